@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lock.py  trim search and lock test of the whole prescaler
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure
+from prescaler_run import Sample, SimulationError, draw
+
+TARGET     = 406.7e6            # Hz, the tester's trim target
+INPUTS     = (2.40e9, 2.44e9, 2.48e9)
+MAIN_INPUT = 2.44e9
+AMPLITUDE  = 0.1                # V a side, 400 mVpp differential EMF
+TRIM_VDD   = 1.8
+TRIM_TEMP  = 27
+CODES      = 32
+KICK       = "0.17u"            # A rms at a 100 ps step, one load's thermal noise (kick bench)
+ENABLE_AT  = "2n"
+
+TRIM_STOP    = 60e-9            # s, one free-running run
+TRIM_WINDOW  = (25e-9, 60e-9)
+LOCK_STOP    = 400e-9           # s, one input
+LOCK_WINDOW  = (99e-9, 399e-9)
+MOVES        = 4                # neighbour steps after the bisection
+
+# A ring free-running 0.01% off f/6 drifts 0.073 input cycles in 300 ns, which
+# the first bound of 0.5 passed as locked with TEST held high. Locked runs at
+# the edges of the range settle to within 0.03.
+LOCK_BOUND   = 0.05             # input cycles of phase spread
+
+
+def free_running(sample, code):
+    """CLK_OUT frequency with TEST high and the input quiet, at the tester's conditions."""
+    name = f"trim_code{code}"
+    params = {"code": code, "test": 1, "fin": MAIN_INPUT, "amp": 0, "ten": ENABLE_AT, "kick": KICK}
+    control = f"tran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
+    log = sample.run(name, sample.deck(name, TRIM_VDD, TRIM_TEMP, params, control))
+    table = measure.read_table(sample.folder / f"{name}.txt")
+    frequency = measure.frequency(table["time"], table["v(clk)"], TRIM_VDD / 2, *TRIM_WINDOW)
+    return frequency, draw(log)
+
+
+def trim(sample):
+    """The code whose free-running frequency is nearest the target, as the tester picks it."""
+    found, draws = {}, []
+
+    def measured(code):
+        if code not in found:
+            found[code], seen = free_running(sample, code)
+            draws.extend(seen)
+        return found[code]
+
+    # bisection for the first code at or below the target
+    low, high = 0, CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if measured(middle) > TARGET:
+            low = middle + 1
+        else:
+            high = middle
+
+    # neighbours
+    best = min((code for code in (low - 1, low) if 0 <= code < CODES), key=lambda code: abs(measured(code) - TARGET))
+    for _ in range(MOVES):
+        nearest = min((code for code in (best - 1, best, best + 1) if 0 <= code < CODES),
+                      key=lambda code: (abs(measured(code) - TARGET), code))
+        if nearest == best:
+            break
+        best = nearest
+    return best, found, draws
+
+
+def lock_runs(sample, code, test):
+    """The three inputs at the corner's own supply and temperature, in one ngspice run."""
+    name = "lock"
+    params = {"code": code, "test": test, "fin": INPUTS[0], "amp": AMPLITUDE, "ten": ENABLE_AT, "kick": KICK}
+    steps = []
+    for index, frequency in enumerate(INPUTS):
+        if index:
+            steps += [f"alterparam fin={frequency:g}", "reset"]
+        steps += [f"tran 40p {LOCK_STOP:g}", f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd)"]
+    log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, "\n".join(steps)))
+    return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(INPUTS))], draw(log)
+
+
+def judge(table, vdd):
+    time, clock = table["time"], table["v(clk)"]
+    track = measure.phase_track(time, clock, table["v(sp)"], vdd / 2, 0.0, *LOCK_WINDOW, bound=LOCK_BOUND)
+    duty = measure.duty_cycles(time, clock, vdd / 2, *LOCK_WINDOW)
+    current = -measure.mean_value(time, table["i(vdd)"], *LOCK_WINDOW)
+    output = measure.frequency(time, clock, vdd / 2, *LOCK_WINDOW)
+    return track, duty, current, output
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--test-high", action="store_true",
+                        help="hold TEST high through the lock runs (a recorded check that lock is not flagged without injection)")
+    arguments = parser.parse_args()
+    sample = Sample()
+
+    # trim at the tester's conditions
+    try:
+        code, found, trim_draws = trim(sample)
+    except measure.MeasureError as error:
+        print(f"* no free-running clock to trim on: {error}")
+        print("locked = 0")
+        return 0
+    print(f"code = {code}")
+    print(f"f_trim_mhz = {found[code] / 1e6:.4f}")
+    print(f"trim_runs = {len(found)}")
+
+    # lock at the corner
+    tables, lock_draws = lock_runs(sample, code, int(arguments.test_high))
+    if len(set(trim_draws + lock_draws)) != 1:
+        raise SimulationError(f"the trim and lock runs saw different mismatch draws: {sorted(set(trim_draws + lock_draws))}")
+    print(f"draw_delvto_uv = {trim_draws[0] * 1e6:.4f}")
+
+    locked, duties = 0, []
+    for frequency, table in zip(INPUTS, tables):
+        label = f"{frequency / 1e9:.2f}".replace(".", "p")
+        try:
+            track, duty, current, output = judge(table, sample.vdd)
+        except measure.MeasureError as error:
+            print(f"* {label} GHz: no output to judge: {error}")
+            continue
+        print(f"spread_{label} = {track.spread:.4f}")
+        print(f"f_out_{label}_mhz = {output / 1e6:.4f}")
+        if track.locked:
+            locked += 1
+            duties.extend(duty)
+        if frequency == MAIN_INPUT:
+            print(f"idd_ma = {current * 1e3:.4f}")
+            print(f"ratio = {track.ratio_measured:.6f}")
+            print(f"phase_deg = {track.phase_deg:.2f}")
+    print(f"locked = {locked}")
+    if duties:
+        print(f"duty_min_pct = {min(duties) * 100:.3f}")
+        print(f"duty_max_pct = {max(duties) * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"lock bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,407 @@
+# ------------------------------------------------------------------------------
+# measure.py    Waveform measurements for the prescaler testbenches
+# ------------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import io
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple, Sequence
+
+import numpy as np
+
+MIN_CYCLES         = 8        # whole cycles for a frequency or a phase track
+MIN_ZERO_CROSSINGS = 4        # zero crossings that make an oscillation
+MIN_AMPLITUDE      = 10e-3    # V, smallest final amplitude of an oscillation
+WINDOW_SLACK       = 1e-6     # of the record span, for windows ending at tstop
+FINAL_FRACTION     = 0.05     # tail of the record that gives a final value
+COVER_PERIODS      = 1.5      # output periods allowed at each end of a track
+
+
+class MeasureError(ValueError):
+    """A waveform or a request that cannot give a trustworthy figure."""
+
+
+# ------------------------------------------------------------------------------
+# Reading wrdata files
+# ------------------------------------------------------------------------------
+
+class Table(dict):
+    """Columns of a wrdata file, keyed by name exactly as ngspice wrote it.
+
+    Indexing also finds a name in any case, because ngspice keeps the case
+    of the vector as it was typed in the deck (``table["v(xdut.out)"]``
+    returns the column ``v(XDUT.OUT)``). A name that is not there raises
+    MeasureError. ``in``, ``get`` and iteration use the names as written.
+    """
+
+    def __missing__(self, name):
+        folded = str(name).lower()
+        for key in self:
+            if key.lower() == folded:
+                return dict.__getitem__(self, key)
+        known = " ".join(self)
+        raise MeasureError(f"no column {name!r} (columns: {known})")
+
+
+def read_table(path) -> Table:
+    """Read a file written by ``wrdata`` after ``set wr_singlescale`` and
+    ``set wr_vecnames``: one line of column names starting with ``time``,
+    then one row of numbers per time point."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    lines = text.splitlines()
+    while lines and not lines[0].strip():
+        lines.pop(0)
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # column names
+    names = lines[0].split()
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    folded = [name.lower() for name in names]
+    if len(set(folded)) != len(folded):
+        raise MeasureError(
+            f"{path}: repeated column names (was wr_singlescale set?)")
+
+    # numbers
+    body = "\n".join(lines[1:])
+    if not body.strip():
+        raise MeasureError(f"{path}: no data rows")
+    try:
+        data = np.loadtxt(io.StringIO(body), dtype=float, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled data: {error}") from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} numbers a row "
+                           f"for {len(names)} names")
+    for column, name in enumerate(names):
+        if not np.all(np.isfinite(data[:, column])):
+            raise MeasureError(f"{path}: non-finite value in {name}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+
+    return Table((name, data[:, column].copy())
+                 for column, name in enumerate(names))
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def _trace(time, value, name="value"):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise MeasureError(f"time and {name} must be 1-D and of equal length")
+    if time.size < 2:
+        raise MeasureError("fewer than two time points")
+    if not np.all(np.isfinite(time)):
+        raise MeasureError("non-finite time")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError(f"non-finite {name}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def _inside_record(time, moment, name):
+    slack = WINDOW_SLACK * (time[-1] - time[0])
+    if not np.isfinite(moment):
+        raise MeasureError(f"{name} is not finite")
+    if moment < time[0] - slack or moment > time[-1] + slack:
+        raise MeasureError(f"{name} = {moment:g} s lies outside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+
+
+def _window(time, start, stop):
+    _inside_record(time, start, "start")
+    _inside_record(time, stop, "stop")
+    if not stop > start:
+        raise MeasureError(f"empty window ({start:g} to {stop:g} s)")
+
+
+def _between(moments, start, stop):
+    return moments[(moments >= start) & (moments <= stop)]
+
+
+# ------------------------------------------------------------------------------
+# Edges, frequency and duty cycle
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, interpolated linearly.
+
+    A sample at or above the level counts as high, so rising and falling
+    crossings alternate. edge is "rise" or "fall".
+    """
+    time, value = _trace(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if not np.isfinite(level):
+        raise MeasureError("level is not finite")
+
+    high = value >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, start, stop, min_cycles=MIN_CYCLES):
+    """Mean frequency in Hz from the rising crossings inside [start, stop]."""
+    time, value = _trace(time, value)
+    _window(time, start, stop)
+    rises = _between(crossings(time, value, level, "rise"), start, stop)
+    if rises.size - 1 < min_cycles:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole cycles in the "
+                           f"window, {min_cycles} needed")
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def duty_cycles(time, value, level, start, stop):
+    """High time over period for every whole cycle (rise to next rise)
+    inside [start, stop], in order."""
+    time, value = _trace(time, value)
+    _window(time, start, stop)
+    rises = _between(crossings(time, value, level, "rise"), start, stop)
+    falls = crossings(time, value, level, "fall")
+    if rises.size < 2:
+        raise MeasureError("no whole cycle in the window")
+
+    following = np.searchsorted(falls, rises[:-1], side="left")
+    if np.any(following >= falls.size):
+        raise MeasureError("a cycle has no falling edge")
+    fall = falls[following]
+    if np.any(fall > rises[1:]):
+        raise MeasureError("a cycle has no falling edge")
+
+    return (fall - rises[:-1]) / np.diff(rises)
+
+
+# ------------------------------------------------------------------------------
+# Lock by bounded phase
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PhaseTrack:
+    ratio_measured: float   # input cycles per output cycle
+    spread:         float   # peak-to-peak phase error, input cycles
+    phase_deg:      float   # mean phase, output degrees in [0, 360)
+    locked:         bool
+    window:         float   # s, first to last output edge
+    cycles:         int     # output cycles tracked
+
+
+def phase_track(time, out, inp, out_level, in_level, start, stop, ratio=6,
+                bound=0.5, min_window=300e-9):
+    """Judge lock by the phase of out against every ratio-th input edge.
+
+    The input's cycle count phi_in(t) is interpolated between its rising
+    crossings, counted from the first one in the record, which is therefore
+    the reference of phase_deg. At the k-th output rising edge t_k inside
+    the window the error is e_k = phi_in(t_k) - ratio * k, in input cycles.
+    phase_deg is the mean error modulo ratio in output degrees. The output is
+    locked when max(e) - min(e) <= bound and its edges reach within 1.5
+    nominal output periods of both ends of the window, so an output that
+    stops partway through is not reported locked.
+    """
+    time, out = _trace(time, out, "out")
+    time, inp = _trace(time, inp, "inp")
+    _window(time, start, stop)
+    if stop - start < min_window:
+        raise MeasureError(f"window of {stop - start:g} s is shorter than "
+                           f"{min_window:g} s")
+    if not ratio > 0 or not bound > 0:
+        raise MeasureError("ratio and bound must be positive")
+
+    # edges
+    in_edges = crossings(time, inp, in_level, "rise")
+    out_edges = _between(crossings(time, out, out_level, "rise"), start, stop)
+    if out_edges.size - 1 < MIN_CYCLES:
+        raise MeasureError(f"{max(out_edges.size - 1, 0)} output cycles in "
+                           f"the window, {MIN_CYCLES} needed")
+    if in_edges.size < 2 or in_edges[0] > out_edges[0] \
+            or in_edges[-1] < out_edges[-1]:
+        raise MeasureError("input edges do not cover the output edges")
+
+    # phase error
+    count = np.interp(out_edges, in_edges, np.arange(in_edges.size, dtype=float))
+    cycles = out_edges.size - 1
+    error = count - ratio * np.arange(out_edges.size)
+    spread = float(np.max(error) - np.min(error))
+    phase = float(np.mean(error)) % ratio / ratio * 360.0
+
+    # coverage of the window
+    nominal = ratio * float(np.median(np.diff(in_edges)))
+    covered = (out_edges[0] - start <= COVER_PERIODS * nominal
+               and stop - out_edges[-1] <= COVER_PERIODS * nominal)
+
+    return PhaseTrack(
+        ratio_measured=float((count[-1] - count[0]) / cycles),
+        spread=spread,
+        phase_deg=phase % 360.0,
+        locked=bool(spread <= bound and covered),
+        window=float(out_edges[-1] - out_edges[0]),
+        cycles=cycles,
+    )
+
+
+# ------------------------------------------------------------------------------
+# Start-up and settling
+# ------------------------------------------------------------------------------
+
+class StartUp(NamedTuple):
+    t90:       float   # s from start
+    amplitude: float   # V, final peak amplitude
+
+
+def t90(time, diff, start, final_start, final_stop):
+    """Time from start until the envelope of diff first reaches 90% of its
+    final amplitude, and that amplitude.
+
+    The envelope is the peak of |diff| in each half cycle between zero
+    crossings after start. The final amplitude is the median peak inside
+    [final_start, final_stop]. The time returned is that of the first peak
+    at or above 90%, so it is late by at most half a period.
+    """
+    time, diff = _trace(time, diff, "diff")
+    _inside_record(time, start, "start")
+    _window(time, final_start, final_stop)
+    if final_start < start:
+        raise MeasureError("final window begins before start")
+
+    # zero crossings
+    zeros = np.sort(np.concatenate([crossings(time, diff, 0.0, "rise"),
+                                    crossings(time, diff, 0.0, "fall")]))
+    final_zeros = _between(zeros, final_start, final_stop)
+    if final_zeros.size < MIN_ZERO_CROSSINGS:
+        raise MeasureError(f"{final_zeros.size} zero crossings in the final "
+                           f"window, {MIN_ZERO_CROSSINGS} needed")
+    zeros = zeros[zeros >= start]
+
+    # half-cycle peaks
+    bounds = np.searchsorted(time, zeros, side="left")
+    peak_time = []
+    peak = []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        if high > low:
+            index = low + int(np.argmax(np.abs(diff[low:high])))
+            peak_time.append(time[index])
+            peak.append(abs(diff[index]))
+    peak_time = np.array(peak_time)
+    peak = np.array(peak)
+
+    # final amplitude
+    final = peak[(peak_time >= final_start) & (peak_time <= final_stop)]
+    if final.size == 0:
+        raise MeasureError("no whole half cycle in the final window")
+    amplitude = float(np.median(final))
+    if amplitude < MIN_AMPLITUDE:
+        raise MeasureError(f"final amplitude {amplitude:g} V is below "
+                           f"{MIN_AMPLITUDE:g} V")
+
+    reached = np.flatnonzero(peak >= 0.9 * amplitude)
+    if reached.size == 0:
+        raise MeasureError("no peak reaches 90% of the final amplitude")
+    return StartUp(float(peak_time[reached[0]] - start), amplitude)
+
+
+def settle_time(time, value, start, tolerance):
+    """Time from start after which value stays within tolerance of its final
+    value, the mean of the last 5% of the record. The exit from the
+    tolerance band is interpolated between samples."""
+    time, value = _trace(time, value)
+    _inside_record(time, start, "start")
+    if not tolerance > 0:
+        raise MeasureError("tolerance must be positive")
+
+    tail = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
+    final = _average(time, value, tail, time[-1])
+
+    # last sample outside the band
+    deviation = np.abs(value - final)
+    outside = np.flatnonzero((deviation > tolerance) & (time >= start))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1 or time[last] >= tail:
+        raise MeasureError("value does not settle before the last 5% "
+                           "of the record")
+
+    # exit between two samples
+    fraction = (deviation[last] - tolerance) \
+        / (deviation[last] - deviation[last + 1])
+    exit_time = time[last] + fraction * (time[last + 1] - time[last])
+    return float(max(exit_time - start, 0.0))
+
+
+def _average(time, value, start, stop):
+    inner = (time > start) & (time < stop)
+    edge_time = np.array([start, stop])
+    edge_value = np.interp(edge_time, time, value)
+    window_time = np.concatenate([edge_time[:1], time[inner], edge_time[1:]])
+    window_value = np.concatenate([edge_value[:1], value[inner],
+                                   edge_value[1:]])
+    area = np.sum(np.diff(window_time)
+                  * (window_value[1:] + window_value[:-1]) / 2.0)
+    return float(area / (stop - start))
+
+
+def mean_value(time, value, start, stop):
+    """Time average of value over [start, stop] by the trapezoid rule."""
+    time, value = _trace(time, value)
+    _window(time, start, stop)
+    start = max(start, time[0])
+    stop = min(stop, time[-1])
+    return _average(time, value, start, stop)
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+
+class Tuning(NamedTuple):
+    f_low:        float              # Hz, lowest over the codes
+    f_high:       float              # Hz, highest over the codes
+    step_max_pct: float              # largest step between adjacent codes
+    step_codes:   tuple[int, int]    # codes either side of that step
+
+
+def _frequencies(frequencies, least):
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise MeasureError(f"need at least {least} frequencies in a list")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("frequencies must be finite and positive")
+    return values
+
+
+def tuning_figures(frequencies: Sequence[float]) -> Tuning:
+    """Range and largest adjacent step of free-running frequencies indexed
+    by code. A step is |f[k] - f[k+1]| over the lower of the two, and a tie
+    goes to the lower code pair."""
+    values = _frequencies(frequencies, 2)
+    step = np.abs(np.diff(values)) / np.minimum(values[:-1], values[1:]) * 100
+    code = int(np.argmax(step))
+    return Tuning(float(values.min()), float(values.max()), float(step[code]),
+                  (code, code + 1))
+
+
+def nearest_code(frequencies: Sequence[float], target: float) -> int:
+    """Code whose frequency is nearest target, the lower code on a tie."""
+    values = _frequencies(frequencies, 1)
+    if not np.isfinite(target):
+        raise MeasureError("target is not finite")
+    return int(np.argmin(np.abs(values - target)))

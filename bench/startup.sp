@@ -1,0 +1,27 @@
+* startup: ring swing after enable, with the VCO running and TEST low
+* ==============================================================================
+* startup.sp  ring start-up and bias settling after EN rises
+* ==============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/delay_cell.spice
+.include ../spice/cap_bank.spice
+.include ../spice/cml_to_cmos.spice
+.include ../spice/converter_load.spice
+.include ../spice/input_buffer.spice
+.include ../spice/tail_bias.spice
+.include ../spice/ring.spice
+.include ../spice/core.spice
+.include ../spice/prescaler.spice
+
+* Code 12 is the typical part's trimmed code.
+.param vdd=1.8 code=12 test=0 fin=2.44e9 amp=0.1 ten=5n kick=0.17u
+.include harness.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 40p 90n
+wrdata startup v(xdut.xcore.out4p) v(xdut.xcore.out4n) v(xdut.vbn) v(xdut.vbnb) v(en)
+.endc
+.end

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tuning_post.py  figures of the tuning sweep
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure
+
+CODES  = 32
+WINDOW = (20e-9, 80e-9)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    frequencies, currents = [], []
+    for code in range(CODES):
+        table = measure.read_table(folder / f"tune_{code}")
+        frequencies.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, *WINDOW))
+        currents.append(-measure.mean_value(table["time"], table["i(vdd)"], *WINDOW))
+    tuning = measure.tuning_figures(frequencies)
+
+    for code, frequency in enumerate(frequencies):
+        print(f"f_code{code}_mhz = {frequency / 1e6:.4f}")
+    print(f"f_low_mhz = {tuning.f_low / 1e6:.4f}")
+    print(f"f_high_mhz = {tuning.f_high / 1e6:.4f}")
+    print(f"step_max_pct = {tuning.step_max_pct:.4f}")
+    print(f"step_code = {tuning.step_codes[0]}")
+    print(f"idd_test_ma = {max(currents) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

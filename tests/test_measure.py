@@ -1,0 +1,374 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the waveform measurements
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure                                      # noqa: E402
+from measure import MeasureError                    # noqa: E402
+
+CASES    = ROOT / "tests" / "cases" / "measure"
+F_OUT    = 406.7e6      # Hz, trimmed free-running frequency
+F_IN     = 2.44e9       # Hz, centre input
+STEP     = 1e-12        # s, sample spacing of the synthetic records
+
+
+# ------------------------------------------------------------------------------
+# Signals
+# ------------------------------------------------------------------------------
+
+def record(length):
+    return np.arange(0.0, length + STEP / 2, STEP)
+
+
+def trapezoid(time, frequency, duty, first_rise, edge=0.05):
+    """0 V to 1 V clock with linear edges, crossing 0.5 V exactly at
+    first_rise + n / frequency (rising) and duty later (falling)."""
+    phase = np.mod((time - first_rise) * frequency, 1.0)
+    half = edge / 2
+    return np.interp(phase, [0.0, half, duty - half, duty + half, 1.0 - half,
+                             1.0], [0.5, 1.0, 1.0, 0.0, 0.0, 0.5])
+
+
+def clock_from_duties(duties, period, first_rise, edge=5e-12):
+    """Piecewise-linear clock with one duty cycle a period."""
+    corners = []
+    levels = []
+    for index, duty in enumerate(duties):
+        rise = first_rise + index * period
+        fall = rise + duty * period
+        corners += [rise - edge / 2, rise + edge / 2,
+                    fall - edge / 2, fall + edge / 2]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    time = record(first_rise + (len(duties) + 1) * period)
+    return time, np.interp(time, corners, levels)
+
+
+# ------------------------------------------------------------------------------
+# Reading wrdata files
+# ------------------------------------------------------------------------------
+
+def test_read_table_columns():
+    table = measure.read_table(CASES / "rc_pulse.txt")
+
+    assert list(table) == ["time", "v(in)", "v(XDUT.mid)", "v(out)"]
+    assert table["time"].size == 21
+    assert table["time"][-1] == pytest.approx(10e-9, rel=1e-12)
+    assert table["v(out)"][3] == pytest.approx(0.647539726, rel=1e-12)
+    assert table["V(xdut.MID)"] is table["v(XDUT.mid)"]
+
+
+def test_read_table_feeds_crossings():
+    table = measure.read_table(CASES / "rc_pulse.txt")
+
+    rises = measure.crossings(table["time"], table["v(out)"], 0.9, "rise")
+    falls = measure.crossings(table["time"], table["v(out)"], 0.9, "fall")
+
+    first = 1.5e-9 + (0.9 - 0.647539726) / (1.10413722 - 0.647539726) * 0.5e-9
+    assert rises.size == 2
+    assert falls.size == 2
+    assert rises[0] == pytest.approx(first, rel=1e-9)
+    assert falls[0] > rises[0]
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "nan.txt", "short_row.txt",
+                                  "time_repeated.txt", "header_only.txt",
+                                  "multiscale.txt", "missing.txt"])
+def test_read_table_rejects(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / name)
+
+
+def test_missing_column():
+    table = measure.read_table(CASES / "rc_pulse.txt")
+
+    with pytest.raises(MeasureError):
+        table["v(xdut.out)"]
+
+
+# ------------------------------------------------------------------------------
+# Edges, frequency and duty cycle
+# ------------------------------------------------------------------------------
+
+def test_crossings_of_square():
+    time = record(20e-9)
+    value = trapezoid(time, F_OUT, 0.40, first_rise=0.25 / F_OUT)
+
+    rises = measure.crossings(time, value, 0.5, "rise")
+    falls = measure.crossings(time, value, 0.5, "fall")
+
+    count = rises.size
+    assert np.allclose(rises, (np.arange(count) + 0.25) / F_OUT,
+                       rtol=0, atol=1e-16)
+    assert np.allclose(falls[:count], (np.arange(count) + 0.65) / F_OUT,
+                       rtol=0, atol=1e-16)
+
+
+def test_crossings_edge_name():
+    time = record(5e-9)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, np.sin(2 * np.pi * F_OUT * time), 0.0, "up")
+
+
+def test_frequency_of_sine():
+    time = record(100e-9)
+    value = 0.3 * np.sin(2 * np.pi * F_OUT * time + 0.3)
+
+    frequency = measure.frequency(time, value, 0.0, 10e-9, 90e-9)
+
+    assert frequency == pytest.approx(F_OUT, rel=1e-6)
+
+
+def test_frequency_of_square():
+    time = record(100e-9)
+    value = trapezoid(time, F_OUT, 0.40, first_rise=0.25 / F_OUT)
+
+    frequency = measure.frequency(time, value, 0.5, 10e-9, 90e-9)
+
+    assert frequency == pytest.approx(F_OUT, rel=1e-6)
+
+
+def test_duty_of_square():
+    time = record(100e-9)
+    value = trapezoid(time, F_OUT, 0.40, first_rise=0.25 / F_OUT)
+
+    duty = measure.duty_cycles(time, value, 0.5, 10e-9, 90e-9)
+
+    assert duty.size == 32
+    assert np.allclose(duty, 0.40, rtol=0, atol=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_worst_in_both_orders(order):
+    duties = [0.45, 0.47, 0.50, 0.53, 0.55, 0.52, 0.49, 0.46][::order]
+    time, value = clock_from_duties(duties, 1 / F_OUT, first_rise=1e-9)
+
+    duty = measure.duty_cycles(time, value, 0.5, 0.5e-9, time[-1])
+
+    assert np.allclose(duty, duties[:-1], rtol=0, atol=1e-9)
+    assert duty.min() == pytest.approx(0.45 if order == 1 else 0.46, abs=1e-9)
+    assert duty.max() == pytest.approx(0.55, abs=1e-9)
+
+
+def test_too_few_edges():
+    time = record(20e-9)
+    value = trapezoid(time, F_OUT, 0.5, first_rise=0.25 / F_OUT)
+
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, 0.5, 1e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        measure.duty_cycles(time, value, 0.5, 1e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.zeros_like(time), 0.5, 1e-9, 19e-9)
+
+
+def test_nan_in_trace():
+    time = record(30e-9)
+    value = np.sin(2 * np.pi * F_OUT * time + 0.3)
+    value[1000] = np.nan
+
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, 0.0, 1e-9, 29e-9)
+
+
+def test_bad_windows():
+    time = record(30e-9)
+    value = np.sin(2 * np.pi * F_OUT * time + 0.3)
+
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, 0.0, 20e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, 0.0, 1.0, 25.0)
+
+    stalled = time.copy()
+    stalled[5000] = stalled[4999]
+    with pytest.raises(MeasureError):
+        measure.frequency(stalled, value, 0.0, 1e-9, 29e-9)
+
+
+# ------------------------------------------------------------------------------
+# Lock by bounded phase
+# ------------------------------------------------------------------------------
+
+def two_tones(output_frequency, delay=1.5 / F_IN, length=500e-9):
+    time = record(length)
+    first = 0.1 / F_IN
+    inp = 0.3 * np.sin(2 * np.pi * F_IN * (time - first))
+    out = trapezoid(time, output_frequency, 0.5, first_rise=first + delay)
+    return time, out, inp
+
+
+def test_phase_track_locked():
+    time, out, inp = two_tones(F_IN / 6)
+
+    track = measure.phase_track(time, out, inp, 0.5, 0.0, 50e-9, 450e-9)
+
+    assert track.locked
+    assert track.ratio_measured == pytest.approx(6, rel=1e-6)
+    assert track.spread < 1e-6
+    assert track.phase_deg == pytest.approx(90.0, abs=1e-3)
+    assert track.window == pytest.approx(track.cycles * 6 / F_IN, rel=1e-9)
+
+
+def test_phase_track_late_output():
+    time, out, inp = two_tones(F_IN / 6, delay=4.5 / F_IN)
+
+    track = measure.phase_track(time, out, inp, 0.5, 0.0, 50e-9, 450e-9)
+
+    assert track.locked
+    assert track.phase_deg == pytest.approx(270.0, abs=1e-3)
+
+
+def test_phase_track_detuned():
+    time, out, inp = two_tones(F_IN / 6 * (1 + 1e-3))
+
+    track = measure.phase_track(time, out, inp, 0.5, 0.0, 50e-9, 450e-9)
+
+    assert not track.locked
+    assert track.spread > 0.5
+    assert track.spread == pytest.approx(6 * track.cycles * 1e-3 / 1.001,
+                                         abs=1e-6)
+    assert track.ratio_measured == pytest.approx(6 / 1.001, rel=1e-6)
+
+
+def test_phase_track_wrong_ratio():
+    time, out, inp = two_tones(F_IN / 5)
+
+    track = measure.phase_track(time, out, inp, 0.5, 0.0, 50e-9, 450e-9)
+
+    assert track.ratio_measured == pytest.approx(5, rel=1e-6)
+    assert not track.locked
+
+
+def test_phase_track_output_stops():
+    time, out, inp = two_tones(F_IN / 6)
+    out[time > 250e-9] = 0.0
+
+    track = measure.phase_track(time, out, inp, 0.5, 0.0, 50e-9, 450e-9)
+
+    assert track.spread < 1e-6
+    assert not track.locked
+
+
+def test_phase_track_refuses():
+    time, out, inp = two_tones(F_IN / 6)
+
+    with pytest.raises(MeasureError):
+        measure.phase_track(time, out, inp, 0.5, 0.0, 50e-9, 250e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_track(time, np.zeros_like(out), inp, 0.5, 0.0,
+                            50e-9, 450e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_track(time, out, np.where(time < 100e-9, inp, -0.3),
+                            0.5, 0.0, 50e-9, 450e-9)
+
+
+# ------------------------------------------------------------------------------
+# Start-up and settling
+# ------------------------------------------------------------------------------
+
+def test_t90_of_growing_sine():
+    start = 20e-9
+    initial = 1e-3
+    final = 0.4
+    tau = 5e-9
+    time = record(160e-9)
+    since = np.maximum(time - start, 0.0)
+    envelope = final / (1 + (final / initial - 1) * np.exp(-since / tau))
+    diff = np.where(time >= start,
+                    envelope * np.sin(2 * np.pi * F_OUT * since), 0.0)
+
+    result = measure.t90(time, diff, start, 130e-9, 160e-9)
+
+    expected = tau * math.log(9 * (final / initial - 1))
+    assert expected == pytest.approx(40.9e-9, rel=1e-3)
+    assert expected <= result.t90 <= expected + 0.5 / F_OUT + 2 * STEP
+    assert result.amplitude == pytest.approx(final, rel=1e-4)
+
+
+def test_t90_refuses_flat_and_small():
+    time = record(100e-9)
+
+    with pytest.raises(MeasureError):
+        measure.t90(time, np.full_like(time, 0.3), 10e-9, 60e-9, 100e-9)
+    with pytest.raises(MeasureError):
+        measure.t90(time, 5e-3 * np.sin(2 * np.pi * F_OUT * time),
+                    10e-9, 60e-9, 100e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_exponential(sign):
+    start = 10e-9
+    tau = 10e-9
+    time = record(300e-9)
+    since = np.maximum(time - start, 0.0)
+    value = 1.2 + sign * 0.5 * np.exp(-since / tau)
+
+    settle = measure.settle_time(time, value, start, 0.005)
+
+    assert settle == pytest.approx(tau * math.log(100), rel=1e-4)
+
+
+def test_settle_time_already_settled():
+    time = record(100e-9)
+    value = 0.8 + 1e-3 * np.sin(2 * np.pi * F_OUT * time)
+
+    assert measure.settle_time(time, value, 20e-9, 0.01) == 0.0
+
+
+def test_mean_value():
+    time = record(100e-9)
+    current = 1.0e-3 + 0.5e-3 * np.sin(2 * np.pi * F_OUT * time)
+    start = 10.3e-9
+
+    mean = measure.mean_value(time, current, start, start + 20 / F_OUT)
+
+    assert mean == pytest.approx(1.0e-3, rel=1e-6)
+    assert measure.mean_value(time, time, 20e-9, 60e-9) \
+        == pytest.approx(40e-9, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tuning_figures_in_both_orders(order):
+    frequencies = np.array([500.0, 480.0, 478.0, 470.0, 469.0])[::order] * 1e6
+
+    figures = measure.tuning_figures(frequencies)
+
+    assert figures.f_low == 469e6
+    assert figures.f_high == 500e6
+    assert figures.step_max_pct == pytest.approx(20 / 480 * 100, rel=1e-12)
+    assert figures.step_codes == ((0, 1) if order == 1 else (3, 4))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_in_both_orders(order):
+    frequencies = np.array([430.0, 415.0, 405.0, 395.0])[::order] * 1e6
+
+    assert measure.nearest_code(frequencies, 406.7e6) == (2 if order == 1
+                                                          else 1)
+
+
+def test_nearest_code_tie_goes_low():
+    assert measure.nearest_code([420.0, 410.0, 400.0], 405.0) == 1
+    assert measure.nearest_code([400.0, 410.0, 420.0], 405.0) == 0
+
+
+def test_tuning_refuses():
+    with pytest.raises(MeasureError):
+        measure.tuning_figures([406.7e6])
+    with pytest.raises(MeasureError):
+        measure.tuning_figures([406.7e6, float("nan"), 400e6])
+    with pytest.raises(MeasureError):
+        measure.nearest_code([], 406.7e6)
