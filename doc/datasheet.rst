@@ -15,8 +15,8 @@ its complement, so each switch mixes the 6f input with the 4f across it into a
 2f tail current, which the pairs mix down to f.
 
 The switch gates are AC coupled and biased from a replica of the tail nodes,
-about 0.3 V above them at tt, so the switches conduct on the crests of the
-input alone. A 5-bit binary MIM bank on every ring output sets the
+a little above them, so the switches conduct on the crests of the input
+alone. A 5-bit binary MIM bank on every ring output sets the
 free-running frequency, and the CML-to-CMOS converter takes stage 4
 differentially while dummies load stages 1 to 3 alike.
 
@@ -56,39 +56,32 @@ The macro has the pins below. Every digital input is a 1.8 V CMOS level.
 3 Blocks
 ========
 
-Each block is one SPICE subcircuit in spice/. The currents are design values
-at tt, 1.8 V and 27 C.
+Each block is one SPICE subcircuit in spice/. The measured supply current of
+the whole macro is given in the README's results.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Devices
-     - Current
    * - input_buffer
      - two CML stages (w=16 and w=12 pairs, 2.1 and 1.5 kohm loads), 0.3 pF
        coupling to the switch gates, tail replica for the gate bias
-     - 0.9 mA
    * - delay_cell
-     - w=4 pair, 3 kohm loads, 8-unit tail mirror, series EN switch
-     - 4 x 0.16 mA
+     - w=4 pair, 3 kohm loads, tail of 8 mirror units (0.16 mA), series EN
+       switch
    * - ring
      - four delay cells, two w=32 nfet_01v8_lvt switches
-     -
    * - cap_bank
-     - 6.6 x 6.6 um fixed MIM, 31 units of 1.15 x 1.15 um with nfet switches
-       scaled to each bit
-     - 0
+     - 6.28 x 6.28 um fixed MIM, 31 units of 1.33 x 1.33 um with nfet
+       switches scaled to each bit
    * - cml_to_cmos
      - resistor-loaded preamplifier, symmetric current comparator,
        cross-coupled output
-     - 0.29 mA with the clock entry
    * - converter_load
      - gate capacitance equal to the converter's input
-     - 0
    * - tail_bias
      - VBN diode (w=2, l=0.5) with a 3.2 pF MIM, VBNB branch for the buffer
-     - 0.04 mA
 
 4 Trim and test
 ===============
@@ -103,7 +96,8 @@ to every sixth input edge stays within 0.05 input cycles over 300 ns.
 5 Limitations of this cut
 =========================
 
-The lock range at tt is well under 1%, against the 11 to 15% that trim error,
-temperature drift and mismatch need. The part therefore locks 2.44 GHz at tt
+The lock range at tt is well under 1% (2.40 and 2.48 GHz stay unlocked in the
+lock bench at tt), against the 11 to 15% that trim error, temperature drift
+and mismatch need. The part therefore locks 2.44 GHz at tt
 with its trimmed code, but not 2.40 and 2.48 GHz, and not the slow and fast
 corners. The causes are recorded in the design notes.

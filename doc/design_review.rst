@@ -146,3 +146,11 @@ README quotes come from the same runs.
    * - R8
      - tuning at tt, ss_hot and ff_cold (run T1 of the README)
      - Supply current with TEST high is 1.44, 1.35 and 1.56 mA, below the locked 1.92 mA at tt, because the buffer's output stage is off.
+   * - R2
+     - lock at ss_hot over 20 mismatch samples (run F1 of the README). Every
+       trim and lock run of a sample prints the threshold shift of the VBN
+       diode, and the bench stops with an error if the two differ.
+     - Every sample ran to the end, so the trim and the lock runs of each
+       sample saw one draw. The printed shift ranged from 8.92 to 33.58 mV
+       over the samples, against 19.27 mV for the nominal ss corner.
+

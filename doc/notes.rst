@@ -3,8 +3,9 @@ Prescaler design notes
 ======================
 
 Each note records one design failure met while building the first cut, with
-its cause and its fix. All runs were on the schematic at tt unless a corner is
-named.
+its cause and its fix. The figures come from exploration decks run by hand on
+the schematic at tt, which are not kept in the repository, unless a bench or
+a corner is named.
 
 1 Ring frequency three times too high
 =====================================
