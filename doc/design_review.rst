@@ -152,5 +152,6 @@ README quotes come from the same runs.
        diode, and the bench stops with an error if the two differ.
      - Every sample ran to the end, so the trim and the lock runs of each
        sample saw one draw. The printed shift ranged from 8.92 to 33.58 mV
-       over the samples, against 19.27 mV for the nominal ss corner.
+       over the samples, against 19.27 mV for the nominal ss corner. Every
+       sample trimmed to code 3 and locked none of the three inputs.
 

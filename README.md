@@ -56,7 +56,7 @@ unless stated, are:
 | L2 | `signoff sim signoff/prescaler.toml lock --corner ss_hot,ss_cold,ff_cold --samples 0` | final |
 | T1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ff_cold`, then `--corner ss_cold` | final |
 | S1 | `signoff sim signoff/prescaler.toml startup --corner tt,ss_hot,ss_cold,ff_cold` | final |
-| F1 | `signoff run signoff/prescaler.toml`, whole | before the bank's final sizing (1.15 um units, 6.6 um fixed MIM) |
+| F1 | `bash .ci/run` on a clean clone of the first commit, which runs `signoff run signoff/prescaler.toml` whole (SIGNOFF OPEN, the planted ring fault caught) | final |
 
 CI repeats every row on the final design at each landing.
 
