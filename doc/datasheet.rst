@@ -68,7 +68,8 @@ the whole macro is given in the README's results.
      - two CML stages (w=16 and w=12 pairs, 2.1 and 1.5 kohm loads), 0.3 pF
        coupling to the switch gates, tail replica for the gate bias
    * - delay_cell
-     - w=4 pair, 3 kohm loads, tail of 8 mirror units (0.16 mA), series EN
+     - w=4 pair, 3 kohm loads, tail of 8 mirror units (0.16 mA by the
+       mirror ratio), series EN
        switch
    * - ring
      - four delay cells, two w=32 nfet_01v8_lvt switches

@@ -97,3 +97,28 @@ was shortened to l=0.35. VBNB took 20 ns to come up from VSS and is now
 preset to VBN while EN is low. VBN stepped 71 mV when the ring tails turned
 on, which a 3.2 pF MIM cut to about 12 mV. The first stage's tail was in
 triode at ss_cold until the input bias was raised to 0.72 VDD.
+
+10 Output converter
+===================
+
+The converter's bench (bench converter, all four corners) met 45 to 55% with a
+first cut that fed the comparator straight from the input pair, but a
+30-copy mismatch deck run by hand gave a duty-cycle sigma near 3%. The pair
+sat near triode under its PMOS diode loads, so its offset reached 45 mV. A
+resistor-loaded preamplifier now sits in front of the comparator. The two
+comparator outputs were each high about 51.8% of the period at ss_cold,
+because the pull-down passes two mirrors, until a cross-coupled pair between
+the first inverters made them switch together. Short NMOS mirrors at low
+overdrive left the sigma at 1.6%, and w=1 l=0.5 mirrors with a 100 uA
+comparator tail brought it to about 1.0%. Clamping both comparator outputs
+high with EN low made the cross-coupled pair fight the inverters (210 uA),
+so one is now clamped high and the other low. With resistors high and the
+input at VDD - 0.35 V the comparator tail had 0.19 V at ss_cold, and the
+preamplifier loads were cut from 22.5 to 19.5 kohm.
+
+The dummy load matches the converter's input capacitance within 3% at the
+ring's own swing, but by -13.6% (ss_hot, 0.4 V swing) to +11.8% (ff_cold,
+0.6 V swing) over the whole swing range, because a passive gate cannot follow
+the converter's swing-dependent input. A copy of the preamplifier would match
+at 40 uA for each dummy. This is left as it is for the first cut.
+
