@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt startup-r3 clean
+.PHONY: all check test signoff lock-tt startup-r3 clean python-test python-plot
 
 all: check
 
@@ -17,7 +18,7 @@ all: check
 
 check: test signoff
 
-test:
+test: python-test
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. The pending list is printed first, so the
@@ -35,14 +36,45 @@ signoff: | $(RUNS)
 $(RUNS):
 	mkdir -p $@
 
+# Python packages that the tests and the plots import
+python-test:
+	$(PIP) numpy pytest
+
+python-plot:
+	$(PIP) numpy matplotlib
+
 # ------------------------------------------------------------------------------
 # Main job and recorded runs
 # ------------------------------------------------------------------------------
 
 # The prescaler locked at 2.44 GHz at the typical corner, with its plot.
-lock-tt: | $(RUNS)
+lock-tt: python-plot | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock --corner tt --samples 0 | tee $(RUNS)/lock-tt.log
 	$(PYTHON) doc/plot_lock.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/lock_tt.png
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC          ?= magic
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT         := build/layout
+
+.PHONY: layout layout-plot
+
+# Each device size that the SPICE files name is drawn once by the kit's own
+# generators, then the script places and wires them. Both steps are rerun
+# every time, because they take seconds and follow every resize.
+layout:
+	rm -rf $(LAYOUT)/devices
+	mkdir -p $(LAYOUT)/devices
+	$(KLAYOUT_PYTHON) layout/core.py --generator $(LAYOUT)/devices.tcl
+	cd $(LAYOUT)/devices && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../devices.tcl > ../devices.log 2>&1
+	$(KLAYOUT_PYTHON) layout/core.py $(LAYOUT)/core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/core.gds doc/core_layout.png

@@ -32,22 +32,22 @@ XDUT     iref en vbn vbnb vddbias 0 tail_bias
 * ------------------------------------------------------------------------------
 * VBN load
 * ------------------------------------------------------------------------------
-* The ring and converter tails are modelled as transistors (4 x 8 and 7 units
+* The ring and converter tails are modelled as transistors (4 x 12 and 7 units
 * of w=2 l=0.5), each with a series EN switch between its drain and the pair
 * sources, so the charge kicked back when EN rises is included. The pair sources
 * sit at 0.65 V. The 0.2 pF capacitor is an estimated wire load that brings the
 * line to about 0.6 pF.
 
 VPAIR    pair     0        0.65
-XSWRING1 pair en ring1 0 sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58  ps=17.16
-XSWRING2 pair en ring2 0 sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58  ps=17.16
-XSWRING3 pair en ring3 0 sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58  ps=17.16
-XSWRING4 pair en ring4 0 sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58  ps=17.16
+XSWRING1 pair en ring1 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4  ad=1.74 as=2.61 pd=13.16 ps=19.74
+XSWRING2 pair en ring2 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4  ad=1.74 as=2.61 pd=13.16 ps=19.74
+XSWRING3 pair en ring3 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4  ad=1.74 as=2.61 pd=13.16 ps=19.74
+XSWRING4 pair en ring4 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4  ad=1.74 as=2.61 pd=13.16 ps=19.74
 XSWCONV  pair en conv  0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4  ad=1.74 as=2.61 pd=13.16 ps=19.74
-XTRING1  ring1 vbn 0 0   sky130_fd_pr__nfet_01v8 w=16 l=0.5  nf=8  ad=2.32 as=2.61 pd=18.3  ps=20.6
-XTRING2  ring2 vbn 0 0   sky130_fd_pr__nfet_01v8 w=16 l=0.5  nf=8  ad=2.32 as=2.61 pd=18.3  ps=20.6
-XTRING3  ring3 vbn 0 0   sky130_fd_pr__nfet_01v8 w=16 l=0.5  nf=8  ad=2.32 as=2.61 pd=18.3  ps=20.6
-XTRING4  ring4 vbn 0 0   sky130_fd_pr__nfet_01v8 w=16 l=0.5  nf=8  ad=2.32 as=2.61 pd=18.3  ps=20.6
+XTRING1  ring1 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XTRING2  ring2 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XTRING3  ring3 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XTRING4  ring4 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 XTCONV   conv  vbn 0 0   sky130_fd_pr__nfet_01v8 w=14 l=0.5  nf=7  ad=2.03 as=2.32 pd=16.0  ps=18.3
 CWIREVBN vbn      0        0.2p
 
@@ -59,7 +59,7 @@ CWIREVBN vbn      0        0.2p
 
 RQUIETP  inp      0        50
 RQUIETN  inn      0        50
-XBUFFER  inp inn injp injn vbnb en test vddload 0 input_buffer
+XBUFFER  inp inn injp injn vbn vbnb en test vddload 0 input_buffer
 CLOADP   injp     0        25f
 CLOADN   injn     0        25f
 

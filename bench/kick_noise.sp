@@ -3,7 +3,7 @@
 * kick_noise.sp  load noise current behind the start-up source
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
 

@@ -14,18 +14,24 @@ from prescaler_run import Sample, SimulationError, draw
 
 TARGET     = 406.7e6            # Hz, the tester's trim target
 INPUTS     = (2.40e9, 2.44e9, 2.48e9)
+STAGES     = " ".join(f"v(xdut.xcore.out{stage}p) v(xdut.xcore.out{stage}n)" for stage in range(1, 5))
+RATIO      = 6
 MAIN_INPUT = 2.44e9
 AMPLITUDE  = 0.1                # V a side, 400 mVpp differential EMF
 TRIM_VDD   = 1.8
 TRIM_TEMP  = 27
 CODES      = 32
 KICK       = "0.17u"            # A rms at a 100 ps step, one load's thermal noise (kick bench)
-ENABLE_AT  = "2n"
+ENABLE_AT  = 2e-9              # s
 
-TRIM_STOP    = 60e-9            # s, one free-running run
-TRIM_WINDOW  = (25e-9, 60e-9)
-LOCK_STOP    = 400e-9           # s, one input
-LOCK_WINDOW  = (99e-9, 399e-9)
+# With TEST high the switch gates charge to the TEST tap through the coupling
+# caps from a 20 uA source, which takes about 100 ns after EN.
+TRIM_STOP    = 160e-9           # s, one free-running run
+TRIM_WINDOW  = (110e-9, 160e-9)
+
+# Near its lower edge the ring pulls in for up to 150 ns after EN.
+LOCK_STOP    = 460e-9           # s, one input
+LOCK_WINDOW  = (150e-9, 459e-9)
 MOVES        = 4                # neighbour steps after the bisection
 
 # A ring free-running 0.01% off f/6 drifts 0.073 input cycles in 300 ns, which
@@ -34,14 +40,14 @@ MOVES        = 4                # neighbour steps after the bisection
 LOCK_BOUND   = 0.05             # input cycles of phase spread
 
 
-def free_running(sample, code):
-    """CLK_OUT frequency with TEST high and the input quiet, at the tester's conditions."""
-    name = f"trim_code{code}"
+def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None):
+    """CLK_OUT frequency with TEST high and the input quiet, by default at the tester's conditions."""
+    name = name or f"trim_code{code}"
     params = {"code": code, "test": 1, "fin": MAIN_INPUT, "amp": 0, "ten": ENABLE_AT, "kick": KICK}
     control = f"tran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
-    log = sample.run(name, sample.deck(name, TRIM_VDD, TRIM_TEMP, params, control))
+    log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
-    frequency = measure.frequency(table["time"], table["v(clk)"], TRIM_VDD / 2, *TRIM_WINDOW)
+    frequency = measure.frequency(table["time"], table["v(clk)"], vdd / 2, *TRIM_WINDOW)
     return frequency, draw(log)
 
 
@@ -75,17 +81,16 @@ def trim(sample):
     return best, found, draws
 
 
-def lock_runs(sample, code, test):
-    """The three inputs at the corner's own supply and temperature, in one ngspice run."""
-    name = "lock"
-    params = {"code": code, "test": test, "fin": INPUTS[0], "amp": AMPLITUDE, "ten": ENABLE_AT, "kick": KICK}
+def lock_runs(sample, code, test, inputs=INPUTS, name="lock"):
+    """Inputs at the corner's own supply and temperature, in one ngspice run."""
+    params = {"code": code, "test": test, "fin": inputs[0], "amp": AMPLITUDE, "ten": ENABLE_AT, "kick": KICK}
     steps = []
-    for index, frequency in enumerate(INPUTS):
+    for index, frequency in enumerate(inputs):
         if index:
             steps += [f"alterparam fin={frequency:g}", "reset"]
-        steps += [f"tran 40p {LOCK_STOP:g}", f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd)"]
+        steps += [f"tran 40p {LOCK_STOP:g}", f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd) {STAGES}"]
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, "\n".join(steps)))
-    return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(INPUTS))], draw(log)
+    return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(inputs))], draw(log)
 
 
 def judge(table, vdd):
@@ -95,6 +100,23 @@ def judge(table, vdd):
     current = -measure.mean_value(time, table["i(vdd)"], *LOCK_WINDOW)
     output = measure.frequency(time, clock, vdd / 2, *LOCK_WINDOW)
     return track, duty, current, output
+
+
+def acquisition(table, vdd):
+    """Time from EN until the locked phase settles, in seconds."""
+    return measure.acquisition_time(table["time"], table["v(clk)"], table["v(sp)"], vdd / 2, 0.0,
+                                    ENABLE_AT, LOCK_WINDOW[1], bound=LOCK_BOUND)
+
+
+def stage_departure(table):
+    """Largest departure of the four ring stages from 45 degrees each."""
+    stages = [table[f"v(xdut.xcore.out{stage}p)"] - table[f"v(xdut.xcore.out{stage}n)"] for stage in range(1, 5)]
+    return max(abs(value) for value in measure.stage_departures(table["time"], stages, *LOCK_WINDOW))
+
+
+def injection_phase(track):
+    """Phase of the input against the sixth harmonic of CLK_OUT, input degrees."""
+    return track.phase_deg * RATIO % 360.0
 
 
 def main():
@@ -115,13 +137,19 @@ def main():
     print(f"f_trim_mhz = {found[code] / 1e6:.4f}")
     print(f"trim_runs = {len(found)}")
 
+    # TEST-high frequency of the trimmed code at the corner
+    f_test, test_draws = free_running(sample, code, sample.vdd, sample.temp, name="test_corner")
+    print(f"f_test_mhz = {f_test / 1e6:.4f}")
+    print(f"drift_pct = {(f_test / found[code] - 1) * 100:.4f}")
+
     # lock at the corner
     tables, lock_draws = lock_runs(sample, code, int(arguments.test_high))
-    if len(set(trim_draws + lock_draws)) != 1:
-        raise SimulationError(f"the trim and lock runs saw different mismatch draws: {sorted(set(trim_draws + lock_draws))}")
+    draws = set(trim_draws + test_draws + lock_draws)
+    if len(draws) != 1:
+        raise SimulationError(f"the trim and lock runs saw different mismatch draws: {sorted(draws)}")
     print(f"draw_delvto_uv = {trim_draws[0] * 1e6:.4f}")
 
-    locked, duties = 0, []
+    locked, duties, phases, acquired = 0, [], [], []
     for frequency, table in zip(INPUTS, tables):
         label = f"{frequency / 1e9:.2f}".replace(".", "p")
         try:
@@ -134,7 +162,12 @@ def main():
         if track.locked:
             locked += 1
             duties.extend(duty)
+            phases.append(injection_phase(track))
+            print(f"phase_{label}_deg = {phases[-1]:.2f}")
+            acquired.append(acquisition(table, sample.vdd))
+            print(f"acquire_{label}_ns = {acquired[-1] * 1e9:.2f}")
         if frequency == MAIN_INPUT:
+            print(f"stage_departure_deg = {stage_departure(table):.3f}")
             print(f"idd_ma = {current * 1e3:.4f}")
             print(f"ratio = {track.ratio_measured:.6f}")
             print(f"phase_deg = {track.phase_deg:.2f}")
@@ -142,6 +175,18 @@ def main():
     if duties:
         print(f"duty_min_pct = {min(duties) * 100:.3f}")
         print(f"duty_max_pct = {max(duties) * 100:.3f}")
+    if acquired:
+        print(f"acquire_ns = {max(acquired) * 1e9:.2f}")
+
+    # lock centre from the locked phases, against the TEST-high frequency
+    if locked == len(INPUTS):
+        fit = measure.adler_fit(INPUTS, phases)
+        centre = fit.centre / RATIO
+        print(f"centre_mhz = {centre / 1e6:.4f}")
+        print(f"half_range_pct = {fit.half_range / fit.centre * 100:.4f}")
+        print(f"offset_pct = {(f_test / centre - 1) * 100:.4f}")
+    else:
+        print("* the lock centre needs all three inputs locked, so no offset is printed")
     return 0
 
 

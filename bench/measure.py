@@ -258,6 +258,77 @@ def phase_track(time, out, inp, out_level, in_level, start, stop, ratio=6,
     )
 
 
+def acquisition_time(time, out, inp, out_level, in_level, start, stop,
+                     ratio=6, bound=0.5):
+    """Time from start to the first output edge after which the phase error
+    stays within bound / 2 of its final value, the median error over the
+    last quarter of [start, stop]. Errors are those of phase_track, in input
+    cycles; an output that never settles raises MeasureError."""
+    time, out = _trace(time, out, "out")
+    time, inp = _trace(time, inp, "inp")
+    _window(time, start, stop)
+    if not ratio > 0 or not bound > 0:
+        raise MeasureError("ratio and bound must be positive")
+
+    # errors at every output edge
+    in_edges = crossings(time, inp, in_level, "rise")
+    out_edges = _between(crossings(time, out, out_level, "rise"), start, stop)
+    if out_edges.size - 1 < MIN_CYCLES:
+        raise MeasureError(f"{max(out_edges.size - 1, 0)} output cycles, "
+                           f"{MIN_CYCLES} needed")
+    if in_edges.size < 2 or in_edges[0] > out_edges[0] \
+            or in_edges[-1] < out_edges[-1]:
+        raise MeasureError("input edges do not cover the output edges")
+    count = np.interp(out_edges, in_edges, np.arange(in_edges.size, dtype=float))
+    error = count - ratio * np.arange(out_edges.size)
+
+    # last edge outside the band
+    final_start = stop - (stop - start) / 4
+    final = error[out_edges >= final_start]
+    if final.size < 2:
+        raise MeasureError("too few output edges in the last quarter")
+    outside = np.flatnonzero(np.abs(error - np.median(final)) > bound / 2)
+    if outside.size == 0:
+        return float(out_edges[0] - start)
+    if out_edges[outside[-1]] >= final_start:
+        raise MeasureError("the phase does not settle before the last quarter")
+    return float(out_edges[outside[-1] + 1] - start)
+
+
+class AdlerFit(NamedTuple):
+    centre:     float   # Hz, input frequency at the centre of the lock range
+    half_range: float   # Hz, input frequency from the centre to either edge
+    phase0_deg: float   # injection phase at the centre, degrees
+
+
+def adler_fit(frequencies, phases_deg):
+    """Centre, half range and centre phase of a lock range from the locked
+    injection phase at three or more input frequencies.
+
+    Each point obeys sin(theta - theta0) = (f - fc) / H, which is linear in
+    fc, H cos(theta0) and H sin(theta0), so the three are fitted together by
+    least squares (exactly for three points). theta is the phase of the
+    input against the ratio-th harmonic of the output, in input degrees.
+    """
+    f = np.asarray(frequencies, dtype=float)
+    theta = np.radians(np.asarray(phases_deg, dtype=float))
+    if f.ndim != 1 or theta.shape != f.shape or f.size < 3:
+        raise MeasureError("need at least three frequencies with one phase each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(theta))):
+        raise MeasureError("frequencies and phases must be finite")
+    if np.unique(f).size != f.size:
+        raise MeasureError("frequencies must differ")
+
+    matrix = np.column_stack([np.sin(theta), np.cos(theta), np.ones_like(f)])
+    if np.linalg.matrix_rank(matrix, tol=1e-6) < 3:
+        raise MeasureError("the phases do not separate centre and range")
+    (a, b, centre), *_ = np.linalg.lstsq(matrix, f, rcond=None)
+    half_range = float(np.hypot(a, b))
+    if not half_range > 0:
+        raise MeasureError("no lock range in the fit")
+    return AdlerFit(float(centre), half_range, float(np.degrees(np.arctan2(-b, a))))
+
+
 # ------------------------------------------------------------------------------
 # Start-up and settling
 # ------------------------------------------------------------------------------
@@ -366,6 +437,62 @@ def mean_value(time, value, start, stop):
     start = max(start, time[0])
     stop = min(stop, time[-1])
     return _average(time, value, start, stop)
+
+
+def stage_departures(time, stages, start, stop):
+    """Departure in degrees of each stage of a ring of n differential stages
+    with one inversion from its ideal share, 180 / n degrees. stages are the
+    differential outputs in ring order; the last one feeds the first crossed.
+    Each lag is the mean over the rising zero crossings of the earlier stage
+    inside [start, stop] to the next rising crossing of the later one."""
+    if len(stages) < 2:
+        raise MeasureError("a ring needs at least two stages")
+    count = len(stages)
+    rises = []
+    for signal in stages:
+        trace_time, trace = _trace(time, signal, "stage")
+        rises.append(crossings(trace_time, trace, 0.0, "rise"))
+    first = _between(rises[0], start, stop)
+    if first.size - 1 < MIN_CYCLES:
+        raise MeasureError(f"{max(first.size - 1, 0)} ring cycles in the window, {MIN_CYCLES} needed")
+    period = float(np.median(np.diff(first)))
+
+    # lag of each stage behind the one before; the first follows the last
+    # inverted, so its falling crossing follows the last one's rising
+    falls = crossings(*_trace(time, stages[0], "stage"), 0.0, "fall")
+    departures = []
+    for index in range(count):
+        earlier = _between(rises[index], start, stop)
+        later = rises[index + 1] if index + 1 < count else falls
+        following = np.searchsorted(later, earlier, side="right")
+        keep = following < later.size
+        if keep.sum() < MIN_CYCLES:
+            raise MeasureError("a stage has too few crossings in the window")
+        lag = float(np.mean(later[following[keep]] - earlier[keep])) / period * 360.0
+        departures.append(lag - 180.0 / count)
+    return departures
+
+
+def harmonic(time, value, fundamental, order, start, stop):
+    """Amplitude of the order-th harmonic of fundamental in value, over the
+    whole periods of fundamental that fit from start; order 0 gives the mean."""
+    time, value = _trace(time, value)
+    _window(time, start, stop)
+    if not fundamental > 0 or order < 0 or int(order) != order:
+        raise MeasureError("fundamental must be positive and order a whole number")
+    periods = int(np.floor((stop - start) * fundamental * (1 + 1e-9)))
+    if periods < 1:
+        raise MeasureError("no whole period of the fundamental in the window")
+    stop = start + periods / fundamental
+
+    # resample on a uniform grid of whole periods
+    points = max(64 * periods * max(int(order), 1), 1024)
+    grid = start + (stop - start) * np.arange(points) / points
+    sampled = np.interp(grid, time, value)
+    if order == 0:
+        return float(np.mean(sampled))
+    turn = np.exp(-2j * np.pi * order * fundamental * (grid - start))
+    return float(2 * abs(np.mean(sampled * turn)))
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,8 @@ import subprocess
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/ring.spice", "spice/core.spice", "spice/prescaler.spice"]
+# The core is a listed cell, drawn, so its levels come with $SIGNOFF_NETLIST.
+LEVELS = ["spice/prescaler.spice"]
 
 # Probe of one mismatch draw. The tail diode's threshold shift depends on the
 # sample alone, so every run of one sample must print the same value.

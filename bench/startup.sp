@@ -3,7 +3,7 @@
 * startup.sp  ring start-up and bias settling after EN rises
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/delay_cell.spice
 .include ../spice/cap_bank.spice
 .include ../spice/cml_to_cmos.spice

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
 CODES  = 32
-WINDOW = (20e-9, 80e-9)
+WINDOW = (110e-9, 160e-9)
 
 
 def main():

@@ -24,20 +24,4 @@ XLD1  OUT1P OUT1N VBN EN VDD VSS converter_load
 XLD2  OUT2P OUT2N VBN EN VDD VSS converter_load
 XLD3  OUT3P OUT3N VBN EN VDD VSS converter_load
 
-* estimated wire loads
-* ring nodes about 40 um each, trim lines about 120 um across the banks
-CW1P OUT1P VSS 5f
-CW1N OUT1N VSS 5f
-CW2P OUT2P VSS 5f
-CW2N OUT2N VSS 5f
-CW3P OUT3P VSS 5f
-CW3N OUT3N VSS 5f
-CW4P OUT4P VSS 5f
-CW4N OUT4N VSS 5f
-CWT0 TRIM0 VSS 15f
-CWT1 TRIM1 VSS 15f
-CWT2 TRIM2 VSS 15f
-CWT3 TRIM3 VSS 15f
-CWT4 TRIM4 VSS 15f
-
 .ends core

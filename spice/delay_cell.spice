@@ -5,21 +5,21 @@
 .subckt delay_cell INP INN OUTP OUTN TAIL VBN EN VDD VSS
 
 * loads
-* about 3 kohm with the head, 0.48 V swing at 0.16 mA keeps the pair saturated
+* about 3 kohm with the heads; the ring swings 0.5 V, short of full switching
 XRP VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=5.2
 XRN VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=5.2
 
 * input pair
-* short L for the least gate load on the ring node
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* wide, so the pair switches fully and the tail carries a strong fourth harmonic
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * enable switch
 * wide, so the tail source keeps its headroom at 1.62 V
-XMEN TAIL EN SRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMEN TAIL EN SRC VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * tail source
-* 8 units of the w=2 l=0.5 mirror diode, 0.16 mA at 20 uA reference
-XMT SRC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.61 pd=18.3 ps=20.6
+* 12 units of the w=2 l=0.5 mirror diode, 0.24 mA at 20 uA reference
+XMT SRC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 .ends delay_cell

@@ -2,7 +2,7 @@
 * input_buffer.spice  two-stage CML buffer driving the injection switches
 * ==============================================================================
 
-.subckt input_buffer INP INN INJP INJN VBNB EN TEST VDD VSS
+.subckt input_buffer INP INN INJP INJN VBN VBNB EN TEST VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input coupling and bias
@@ -36,11 +36,11 @@ XMT1     TAIL1 VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=20   l=0.5  nf
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
+* TEST stops the tail alone. The loads stay on VDD, so the outputs rest there
+* and the coupled gates step down, away from conduction, when TEST falls.
 
-XMLP     LOADP TEST  VDD   VDD      sky130_fd_pr__pfet_01v8     w=16   l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74 $ about 0.2 kohm in series with the load
-XMLN     LOADN TEST  VDD   VDD      sky130_fd_pr__pfet_01v8     w=16   l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74 $ matched to XMLP
-XR2P     LOADP DRVP  VSS            sky130_fd_pr__res_high_po   w=1.41 l=5.3                                            $ 1.5 kohm, 0.6 V at low resistors
-XR2N     LOADN DRVN  VSS            sky130_fd_pr__res_high_po   w=1.41 l=5.3                                            $ matched to XR2P
+XR2P     VDD   DRVP  VSS            sky130_fd_pr__res_high_po   w=1.41 l=6.0                                            $ 1.7 kohm, 0.6 V at low resistors
+XR2N     VDD   DRVN  VSS            sky130_fd_pr__res_high_po   w=1.41 l=6.0                                            $ matched to XR2P
 
 XM2P     DRVN  FIRSTP SOURCE2 VSS   sky130_fd_pr__nfet_01v8     w=12   l=0.15 nf=4  ad=1.74  as=2.61  pd=13.16 ps=19.74 $ switches fully on the first stage swing
 XM2N     DRVP  FIRSTN SOURCE2 VSS   sky130_fd_pr__nfet_01v8     w=12   l=0.15 nf=4  ad=1.74  as=2.61  pd=13.16 ps=19.74 $ matched to XM2P
@@ -49,36 +49,55 @@ XME2     SOURCE2 RUN TAIL2 VSS      sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf
 XMT2     TAIL2 VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=32   l=0.5  nf=64 ad=4.64  as=4.785 pd=50.56 ps=52.14 $ 64 fingers, 0.54 mA
 
 * ------------------------------------------------------------------------------
-* Switch gate coupling and bias
+* Switch gate coupling
 * ------------------------------------------------------------------------------
-* The gates are AC coupled and sit at GATEBIAS, about 0.3 V above the ring's
-* tail nodes, so the switches conduct only on the input's crests. Driven from
-* the stage's own common mode they conducted on average, which pulled the ring
-* 3% below its TEST-high frequency and let the tails latch at 1.5 V.
 
 XCCP     DRVP  INJP                 sky130_fd_pr__cap_mim_m3_1  w=12  l=12                                              $ 0.3 pF, 80% of the swing into 65 fF of gate
 XCCN     DRVN  INJN                 sky130_fd_pr__cap_mim_m3_1  w=12  l=12                                              $ matched to XCCP
-XRGP     GATEBIAS INJP VSS          sky130_fd_pr__res_high_po   w=0.35 l=32                                             $ 30 kohm, corner near 15 MHz
-XRGN     GATEBIAS INJN VSS          sky130_fd_pr__res_high_po   w=0.35 l=32                                             $ matched to XRGP
+XRGP     GATEBIAS INJP VSS          sky130_fd_pr__res_high_po   w=0.35 l=10.5                                           $ 10 kohm, 3 ns with the coupling cap
+XRGN     GATEBIAS INJN VSS          sky130_fd_pr__res_high_po   w=0.35 l=10.5                                           $ matched to XRGP
 
-* tail replica
-* A follower from VDD tracks the ring's tail nodes over process, supply and
-* temperature. GATEBIAS sits a resistor ratio of (VDD - GATEBIAS) above it.
-XMREPLICA VDD  VDD  REPLICA VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ about 30 uA/um, the pair near its crossing
-XMRSINK  REPLICA EN   RSINKD VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
-XMRTAIL  RSINKD VBNB VSS   VSS      sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=8  ad=0.58  as=0.725 pd=6.32  ps=7.9   $ 8 fingers, near 70 uA
-XRTOP2   BIASTOP GATEBIAS VSS       sky130_fd_pr__res_high_po   w=0.35 l=85                                             $ 85 kohm, about 10 uA
-XROFFSET GATEBIAS REPLICA VSS       sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, gates about 0.3 V over the tails at tt
-XMBTOP   BIASTOP ENB  VDD   VDD     sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
+* ------------------------------------------------------------------------------
+* Tail replica
+* ------------------------------------------------------------------------------
+* A quarter of a delay cell at DC: two ring loads in series, a quarter of a
+* pair device and three tail units on VBN, so TAILREP sits where the ring's
+* tails sit over process, supply, temperature and the tail current.
+
+XRR1     VDD   LOADREP1 VSS         sky130_fd_pr__res_high_po   w=0.69 l=5.2                                            $ ring load
+XRR2     LOADREP1 LOADREP VSS       sky130_fd_pr__res_high_po   w=0.69 l=5.2                                            $ ring load
+XMFOLLOW LOADREP LOADREP TAILREP VSS sky130_fd_pr__nfet_01v8    w=16   l=0.15 nf=4  ad=2.32  as=3.48  pd=18.32 ps=27.48 $ half of one ring pair device
+XMREPEN  TAILREP EN  REPSRC VSS     sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ a quarter of the ring's enable switch
+XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf=3  ad=0.87  as=1.16  pd=6.87  ps=9.16  $ three ring tail units, 60 uA
+
+* ------------------------------------------------------------------------------
+* Gate bias and TEST tap
+* ------------------------------------------------------------------------------
+* XMSWREP is a copy of one injection switch, diode-connected on the tail
+* replica, so TAP is the gate level at which the switches conduct as the TEST
+* trim needs and follows their threshold. In use, a fixed current through
+* XROFFSET sets the gates below TAP, so the switches conduct on the crests
+* alone. In TEST that current stops, XROFFSET carries nothing and the gates
+* rest at TAP.
+
+XMSWREP  TAP   TAP   TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=4  ad=4.64  as=6.96  pd=34.32 ps=51.48 $ the injection switch
+XMREF    PREF  VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ 10 uA, one buffer finger
+XMREFEN  REFD  EN    PREF  VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
+XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=5  ad=1.45  as=1.74  pd=12.9  ps=15.48 $ five units of w=2
+XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=9  ad=2.61  as=2.9   pd=23.22 ps=25.8  $ nine units, 18 uA
+XMPOFF   OFFS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 30 uA
+XMPOFFSW TAP   STOP  OFFS  VDD      sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ off in TEST
+XROFFSET TAP   GATEBIAS VSS         sky130_fd_pr__res_high_po   w=0.35 l=5                                              $ 5 kohm, 0.17 V at 33 uA
+XMNOFFSW GATEBIAS RUN OFFD  VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ off in TEST
+XMNOFF   OFFD  VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=1.5  l=0.5  nf=3  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 30 uA, three fingers as XMREF
 
 * ------------------------------------------------------------------------------
 * Gate clamp
 * ------------------------------------------------------------------------------
-* STOP is TEST or not EN. The loads and tail are already off, so the clamps
-* only hold the gates against the 30 kohm bias resistors.
+* With EN low the gates are held at VSS against the bias resistors.
 
-XMCLAMPP INJP  STOP  VSS   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ holds 30 mV against 30 kohm
-XMCLAMPN INJN  STOP  VSS   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matched to XMCLAMPP
+XMCLAMPP INJP  ENB   VSS   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ holds the gates against 10 kohm
+XMCLAMPN INJN  ENB   VSS   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matched to XMCLAMPP
 
 * ------------------------------------------------------------------------------
 * Enable logic

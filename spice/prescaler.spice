@@ -5,7 +5,7 @@
 .subckt prescaler INP INN IREF EN TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT VDD VSS
 
 XBIAS   IREF EN VBN VBNB VDD VSS tail_bias
-XBUFFER INP INN INJP INJN VBNB EN TEST VDD VSS input_buffer
+XBUFFER INP INN INJP INJN VBN VBNB EN TEST VDD VSS input_buffer
 XCORE   INJP INJN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN EN CLK_OUT VDD VSS core
 
 * estimated wire loads

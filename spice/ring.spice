@@ -18,10 +18,4 @@ X4 OUT3P OUT3N OUT4P OUT4N TAIL4 VBN EN VDD VSS delay_cell
 XMI12 TAIL1 INJP TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XMI34 TAIL3 INJN TAIL4 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 
-* tail wiring
-CW1 TAIL1 VSS 3f
-CW2 TAIL2 VSS 3f
-CW3 TAIL3 VSS 3f
-CW4 TAIL4 VSS 3f
-
 .ends ring

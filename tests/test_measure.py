@@ -271,6 +271,96 @@ def test_phase_track_refuses():
                             0.5, 0.0, 50e-9, 450e-9)
 
 
+def pulled_in(settle, length=500e-9, offset=2.0):
+    """Output locked to F_IN / 6 after settle, with a phase error that moves
+    linearly from offset input cycles to zero before it."""
+    time = record(length)
+    first = 0.1 / F_IN
+    inp = 0.3 * np.sin(2 * np.pi * F_IN * (time - first))
+    error = np.clip(1.0 - time / settle, 0.0, 1.0) * offset
+    phase = (time - first - 1.5 / F_IN) * F_IN / 6 - error / 6
+    out = np.where(np.mod(phase, 1.0) < 0.5, 1.0, 0.0)
+    return time, out, inp
+
+
+@pytest.mark.parametrize("settle", [60e-9, 180e-9])
+def test_acquisition_time_of_known_pull_in(settle):
+    time, out, inp = pulled_in(settle)
+
+    acquired = measure.acquisition_time(time, out, inp, 0.5, 0.0, 2e-9,
+                                        480e-9, bound=0.05)
+
+    # the error leaves the 0.025-cycle band at 98.75% of the ramp
+    expected = settle * (1 - 0.025 / 2.0) - 2e-9
+    assert acquired == pytest.approx(expected, abs=6 / F_IN)
+
+
+def test_acquisition_time_refuses():
+    time, out, inp = pulled_in(60e-9)
+    detuned_time, detuned, detuned_inp = two_tones(F_IN / 6 * (1 + 1e-3))
+
+    with pytest.raises(MeasureError):
+        measure.acquisition_time(detuned_time, detuned, detuned_inp, 0.5,
+                                 0.0, 2e-9, 480e-9, bound=0.05)
+    with pytest.raises(MeasureError):
+        measure.acquisition_time(time, np.zeros_like(out), inp, 0.5, 0.0,
+                                 2e-9, 480e-9)
+    with pytest.raises(MeasureError):
+        measure.acquisition_time(time, out, inp, 0.5, 0.0, 2e-9, 480e-9,
+                                 bound=0.0)
+
+
+def adler_phases(frequencies, centre, half_range, phase0_deg):
+    detuning = (np.asarray(frequencies) - centre) / half_range
+    return phase0_deg + np.degrees(np.arcsin(detuning))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
+def test_adler_fit_of_known_range(order):
+    inputs = np.array([2.40e9, 2.44e9, 2.48e9])
+    centre, half_range = 2.41e9, 0.15e9
+    phases = adler_phases(inputs, centre, half_range, 40.0)
+    index = list(order)
+
+    fit = measure.adler_fit(inputs[index], phases[index])
+
+    assert fit.centre == pytest.approx(centre, rel=1e-9)
+    assert fit.half_range == pytest.approx(half_range, rel=1e-9)
+    assert fit.phase0_deg == pytest.approx(40.0, abs=1e-6)
+
+
+def test_adler_fit_keeps_the_sign_of_the_offset():
+    inputs = np.array([2.40e9, 2.44e9, 2.48e9])
+    low = measure.adler_fit(inputs, adler_phases(inputs, 2.38e9, 0.2e9, 0.0))
+    high = measure.adler_fit(inputs, adler_phases(inputs, 2.50e9, 0.2e9, 0.0))
+
+    assert low.centre == pytest.approx(2.38e9, rel=1e-9)
+    assert high.centre == pytest.approx(2.50e9, rel=1e-9)
+
+
+def test_adler_fit_with_phases_wrapped():
+    inputs = np.array([2.40e9, 2.44e9, 2.48e9])
+    phases = adler_phases(inputs, 2.45e9, 0.1e9, 170.0)
+
+    fit = measure.adler_fit(inputs, np.mod(phases, 360.0) - 360.0)
+
+    assert fit.centre == pytest.approx(2.45e9, rel=1e-9)
+    assert fit.half_range == pytest.approx(0.1e9, rel=1e-9)
+
+
+def test_adler_fit_refuses():
+    inputs = [2.40e9, 2.44e9, 2.48e9]
+
+    with pytest.raises(MeasureError):
+        measure.adler_fit(inputs[:2], [10.0, 20.0])
+    with pytest.raises(MeasureError):
+        measure.adler_fit(inputs, [10.0, float("nan"), 30.0])
+    with pytest.raises(MeasureError):
+        measure.adler_fit(inputs, [10.0, 10.0, 10.0])
+    with pytest.raises(MeasureError):
+        measure.adler_fit([2.4e9, 2.4e9, 2.48e9], [10.0, 20.0, 30.0])
+
+
 # ------------------------------------------------------------------------------
 # Start-up and settling
 # ------------------------------------------------------------------------------
@@ -334,6 +424,69 @@ def test_mean_value():
     assert mean == pytest.approx(1.0e-3, rel=1e-6)
     assert measure.mean_value(time, time, 20e-9, 60e-9) \
         == pytest.approx(40e-9, rel=1e-9)
+
+
+def ring_stages(lags_deg, frequency=400e6, length=80e-9):
+    """Sine outputs of a ring whose stage k lags stage k-1 by lags_deg[k-1];
+    the first stage is the reference."""
+    time = record(length)
+    phases = np.concatenate([[0.0], np.cumsum(lags_deg)])
+    return time, [np.sin(2 * np.pi * frequency * time - np.radians(phase)) for phase in phases]
+
+
+def test_stage_departures_of_even_ring():
+    time, stages = ring_stages([45.0, 45.0, 45.0])
+
+    departures = measure.stage_departures(time, stages, 5e-9, 75e-9)
+
+    assert np.allclose(departures, 0.0, atol=0.05)
+
+
+@pytest.mark.parametrize("lags", [[50.0, 40.0, 45.0], [45.0, 40.0, 50.0], [60.0, 45.0, 45.0]])
+def test_stage_departures_of_uneven_ring(lags):
+    time, stages = ring_stages(lags)
+
+    departures = measure.stage_departures(time, stages, 5e-9, 75e-9)
+
+    # the first stage follows the last inverted, so the wrap takes 180 less the rest
+    expected = [lag - 45.0 for lag in lags] + [180.0 - sum(lags) - 45.0]
+    assert np.allclose(departures, expected, atol=0.05)
+    assert max(abs(value) for value in departures) == pytest.approx(max(abs(value) for value in expected), abs=0.05)
+
+
+def test_stage_departures_refuses():
+    time, stages = ring_stages([45.0, 45.0, 45.0])
+
+    with pytest.raises(MeasureError):
+        measure.stage_departures(time, stages[:1], 5e-9, 75e-9)
+    with pytest.raises(MeasureError):
+        measure.stage_departures(time, [stages[0], np.zeros_like(time)] + stages[2:], 5e-9, 75e-9)
+    with pytest.raises(MeasureError):
+        measure.stage_departures(time, stages, 5e-9, 10e-9)
+
+
+def test_harmonic_of_known_sum():
+    time = record(60e-9)
+    f = F_IN / 6
+    value = 0.2 + 0.05 * np.cos(2 * np.pi * 4 * f * time + 0.3) \
+        + 0.01 * np.sin(2 * np.pi * 6 * f * time)
+
+    assert measure.harmonic(time, value, f, 0, 5e-9, 55e-9) == pytest.approx(0.2, rel=1e-4)
+    assert measure.harmonic(time, value, f, 4, 5e-9, 55e-9) == pytest.approx(0.05, rel=1e-3)
+    assert measure.harmonic(time, value, f, 6, 5e-9, 55e-9) == pytest.approx(0.01, rel=1e-3)
+    assert measure.harmonic(time, value, f, 2, 5e-9, 55e-9) < 1e-5
+
+
+def test_harmonic_refuses():
+    time = record(20e-9)
+    value = np.cos(2 * np.pi * 1e9 * time)
+
+    with pytest.raises(MeasureError):
+        measure.harmonic(time, value, 10e6, 1, 1e-9, 19e-9)
+    with pytest.raises(MeasureError):
+        measure.harmonic(time, value, 1e9, -1, 1e-9, 19e-9)
+    with pytest.raises(MeasureError):
+        measure.harmonic(time, value, 1e9, 1, 1e-9, 30e-9)
 
 
 # ------------------------------------------------------------------------------
