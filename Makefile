@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt startup-r3 clean python-test python-plot
+.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range conduction channel-removed
 
 all: check
 
@@ -23,7 +23,7 @@ test: python-test
 
 # Every configuration is run whole. The pending list is printed first, so the
 # open items stand beside the verdict in the log.
-signoff: | $(RUNS)
+signoff: layout | $(RUNS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -48,9 +48,32 @@ python-plot:
 # ------------------------------------------------------------------------------
 
 # The prescaler locked at 2.44 GHz at the typical corner, with its plot.
-lock-tt: python-plot | $(RUNS)
+lock-tt: python-plot layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock --corner tt --samples 0 | tee $(RUNS)/lock-tt.log
 	$(PYTHON) doc/plot_lock.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/lock_tt.png
+
+# Lock edges between fixed-frequency runs at one corner (CORNER, SAMPLES).
+CORNER  ?= tt
+SAMPLES ?= 0
+
+lock-range: layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml lock_range --corner $(CORNER) --samples $(SAMPLES) \
+	  | tee $(RUNS)/lock-range-$(CORNER)-$(SAMPLES).log
+
+# Switch conductance in lock at the trimmed code, from device probes.
+conduction: layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml conduction --corner tt --samples 0 | tee $(RUNS)/conduction.log
+
+# The same lock range with the switch channels removed and their capacitance
+# kept, in a patched copy of the project.
+channel-removed: | $(RUNS)
+	rm -rf build/channel_removed
+	mkdir -p build/channel_removed
+	git ls-files | tar -cf - -T - | tar -xf - -C build/channel_removed
+	cd build/channel_removed && patch -p1 < bench/variants/switch_channel_removed.patch
+	$(MAKE) -C build/channel_removed layout
+	cd build/channel_removed && $(SIGNOFF) sim signoff/prescaler.toml lock_range --corner tt --samples 0 \
+	  | tee ../runs/channel-removed.log
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 * ==============================================================================
 * harness.spice  sources and loads around the prescaler
 * ==============================================================================
-* The including deck sets code, test, fin, amp, ten and kick.
+* The including deck sets code, test, tfall, fin, amp, ten and kick. TEST falls
+* at tfall, which a deck sets past its run to hold TEST as it is.
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control pins
@@ -12,7 +13,7 @@ IREF   VDD    IREF   20u
 
 VEN    ENS    0      pwl(0 0 {ten} 0 {ten + 200p} {vdd})
 REN    ENS    EN     1k
-VTEST  TESTS  0      {test * vdd}
+VTEST  TESTS  0      pwl(0 {test * vdd} {tfall} {test * vdd} {tfall + 200p} 0)
 RTEST  TESTS  TEST   1k
 
 .func trimbit(n) {floor(code / pow(2, n)) - 2 * floor(code / pow(2, n + 1))}

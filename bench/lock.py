@@ -29,9 +29,11 @@ ENABLE_AT  = 2e-9              # s
 TRIM_STOP    = 160e-9           # s, one free-running run
 TRIM_WINDOW  = (110e-9, 160e-9)
 
-# Near its lower edge the ring pulls in for up to 150 ns after EN.
-LOCK_STOP    = 460e-9           # s, one input
-LOCK_WINDOW  = (150e-9, 459e-9)
+# The switch gates take up to about 130 ns after EN to reach their bias at
+# ss_cold, and the ring then pulls in for some 50 ns more, so the judged
+# window starts at 250 ns.
+LOCK_STOP    = 560e-9           # s, one input
+LOCK_WINDOW  = (250e-9, 559e-9)
 MOVES        = 4                # neighbour steps after the bisection
 
 # A ring free-running 0.01% off f/6 drifts 0.073 input cycles in 300 ns, which
@@ -43,7 +45,7 @@ LOCK_BOUND   = 0.05             # input cycles of phase spread
 def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None):
     """CLK_OUT frequency with TEST high and the input quiet, by default at the tester's conditions."""
     name = name or f"trim_code{code}"
-    params = {"code": code, "test": 1, "fin": MAIN_INPUT, "amp": 0, "ten": ENABLE_AT, "kick": KICK}
+    params = {"code": code, "test": 1, "tfall": 1, "fin": MAIN_INPUT, "amp": 0, "ten": ENABLE_AT, "kick": KICK}
     control = f"tran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
@@ -83,7 +85,7 @@ def trim(sample):
 
 def lock_runs(sample, code, test, inputs=INPUTS, name="lock"):
     """Inputs at the corner's own supply and temperature, in one ngspice run."""
-    params = {"code": code, "test": test, "fin": inputs[0], "amp": AMPLITUDE, "ten": ENABLE_AT, "kick": KICK}
+    params = {"code": code, "test": test, "tfall": 1, "fin": inputs[0], "amp": AMPLITUDE, "ten": ENABLE_AT, "kick": KICK}
     steps = []
     for index, frequency in enumerate(inputs):
         if index:

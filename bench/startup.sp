@@ -14,14 +14,14 @@
 .include ../spice/core.spice
 .include ../spice/prescaler.spice
 
-* Code 12 is the typical part's trimmed code.
-.param vdd=1.8 code=12 test=0 fin=2.44e9 amp=0.1 ten=5n kick=0.17u
+* Code 13 is the typical part's trimmed code.
+.param vdd=1.8 code=13 test=0 tfall=1 fin=2.44e9 amp=0.1 ten=5n kick=0.17u
 .include harness.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p 90n
+tran 40p 120n
 wrdata startup v(xdut.xcore.out4p) v(xdut.xcore.out4n) v(xdut.vbn) v(xdut.vbnb) v(en)
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure
 
-FINAL     = (70e-9, 90e-9)      # s, window of the final swing
+FINAL     = (95e-9, 120e-9)     # s, window of the final swing
 TOLERANCE = 0.01                # of the final bias voltage
 
 

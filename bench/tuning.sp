@@ -14,7 +14,7 @@
 .include ../spice/core.spice
 .include ../spice/prescaler.spice
 
-.param vdd=1.8 code=0 test=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
+.param vdd=1.8 code=0 test=1 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
 .include harness.spice
 
 * One run per code keeps one mismatch sample across the sweep. The switch

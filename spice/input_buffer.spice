@@ -79,17 +79,26 @@ XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf
 * XROFFSET sets the gates below TAP, so the switches conduct on the crests
 * alone. In TEST that current stops, XROFFSET carries nothing and the gates
 * rest at TAP.
+*
+* The replica current is set by XRREF, not by the tail mirror. With the
+* tail mirror's share, which rises about 3700 ppm/K, the switches conducted
+* more at 85 C and the trimmed ring ran 5% low at ss_hot; with a resistor the
+* drift is within about 2% at the three extreme corners.
 
 XMSWREP  TAP   TAP   TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=4  ad=4.64  as=6.96  pd=34.32 ps=51.48 $ the injection switch
-XMREF    PREF  VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ 10 uA, one buffer finger
+XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=100                                            $ 100 kohm, about 10 uA
 XMREFEN  REFD  EN    PREF  VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
 XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=5  ad=1.45  as=1.74  pd=12.9  ps=15.48 $ five units of w=2
-XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=9  ad=2.61  as=2.9   pd=23.22 ps=25.8  $ nine units, 18 uA
+XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=22   l=0.5  nf=11 ad=3.19  as=3.48  pd=28.38 ps=30.96 $ eleven units, 22 uA
 XMPOFF   OFFS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 30 uA
 XMPOFFSW TAP   STOP  OFFS  VDD      sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ off in TEST
-XROFFSET TAP   GATEBIAS VSS         sky130_fd_pr__res_high_po   w=0.35 l=5                                              $ 5 kohm, 0.17 V at 33 uA
+XROFFSET TAP   GATEBIAS VSS         sky130_fd_pr__res_high_po   w=0.35 l=6                                              $ 6 kohm, 0.18 V at 30 uA
+
+* offset sink, a copy of the same reference
+XMPSINK  SINKG REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 30 uA
+XMNSINKD SINKG SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=3    l=0.5  nf=3  ad=0.435 as=0.58  pd=3.87  ps=5.16  $ diode of XMNOFF
 XMNOFFSW GATEBIAS RUN OFFD  VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ off in TEST
-XMNOFF   OFFD  VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=1.5  l=0.5  nf=3  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 30 uA, three fingers as XMREF
+XMNOFF   OFFD  SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=3    l=0.5  nf=3  ad=0.435 as=0.58  pd=3.87  ps=5.16  $ 30 uA, matched to XMNSINKD
 
 * ------------------------------------------------------------------------------
 * Gate clamp

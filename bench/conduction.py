@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# conduction.py  injection switch conductance of the locked prescaler
+# ==============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lock
+import measure
+from prescaler_run import Sample, SimulationError
+
+WINDOW = lock.LOCK_WINDOW
+MODEL  = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def switches(netlist):
+    """Probe paths of the switch devices between tails 1-2 and 3-4, each with
+    the sign of its drain current from the first tail to the second, and the
+    tail node paths, for an extracted (flat) or a schematic core."""
+    text = netlist.read_text()
+    flat = re.findall(rf"(?mi)^(X\S+)\s+(xring_tail\d)\s+(INJ[PN])\s+(xring_tail\d)\s+VSS\s+{MODEL}\b", text)
+    if flat:
+        pairs = {"12": [], "34": []}
+        for instance, drain, gate, source in flat:
+            label = "12" if gate.upper() == "INJP" else "34"
+            sign = 1 if drain.lower().endswith(label[0]) else -1
+            pairs[label].append((f"xdut.xcore.{instance.lower()}", sign))
+        tails = {label: (f"xdut.xcore.xring_tail{label[0]}", f"xdut.xcore.xring_tail{label[1]}") for label in pairs}
+        return pairs, tails
+    if re.search(rf"(?mi)^XMI12\s+TAIL1\s+INJP\s+TAIL2\s+VSS\s+{MODEL}\b", text):
+        pairs = {"12": [("xdut.xcore.xring.xmi12", 1)], "34": [("xdut.xcore.xring.xmi34", 1)]}
+        tails = {label: (f"xdut.xcore.xring.tail{label[0]}", f"xdut.xcore.xring.tail{label[1]}") for label in pairs}
+        return pairs, tails
+    raise SimulationError(f"no injection switches found in {netlist}")
+
+
+def main():
+    sample = Sample()
+    pairs, tails = switches(sample.netlist)
+    code, found, draws = lock.trim(sample)
+    print(f"code = {code}")
+
+    # one locked run at the main input with the switch probes
+    probe = lambda path, item: f"@m.{path}.m{MODEL}[{item}]"
+    vectors = ["v(clk)", "v(sp)"]
+    for label in pairs:
+        vectors += [f"v({node})" for node in tails[label]]
+        vectors += [probe(path, item) for path, _ in pairs[label] for item in ("gds", "id")]
+    name = "conduction"
+    params = {"code": code, "test": 0, "tfall": 1, "fin": lock.MAIN_INPUT, "amp": lock.AMPLITUDE,
+              "ten": lock.ENABLE_AT, "kick": lock.KICK}
+    control = "\n".join([f"save {' '.join(vectors)}", f"tran 40p {lock.LOCK_STOP:g}",
+                         f"wrdata {name}.txt {' '.join(vectors)}"])
+    sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, control))
+    table = measure.read_table(sample.folder / f"{name}.txt")
+    time = table["time"]
+
+    track, *_ = lock.judge(table, sample.vdd)
+    print(f"locked = {int(track.locked)}")
+    if not track.locked:
+        print("* the main input is not locked, so the harmonics below are not at the ring's own frequency")
+
+    output = lock.MAIN_INPUT / lock.RATIO
+    for label in pairs:
+        # halves of one switch are wired in either direction
+        conductance = sum(table[probe(path, "gds")] for path, _ in pairs[label])
+        current = sum(sign * table[probe(path, "id")] for path, sign in pairs[label])
+        across = table[f"v({tails[label][0]})"] - table[f"v({tails[label][1]})"]
+        print(f"g0_{label}_us = {measure.harmonic(time, conductance, output, 0, *WINDOW) * 1e6:.2f}")
+        print(f"g6_{label}_us = {measure.harmonic(time, conductance, output, 6, *WINDOW) * 1e6:.2f}")
+        print(f"v4_{label}_mv = {measure.harmonic(time, across, output, 4, *WINDOW) * 1e3:.2f}")
+        print(f"i2_{label}_ua = {measure.harmonic(time, current, output, 2, *WINDOW) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"conduction bench: {error}", file=sys.stderr)
+        sys.exit(1)
