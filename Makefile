@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range conduction channel-removed
+.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range conduction channel-removed crossings
 
 all: check
 
@@ -74,6 +74,14 @@ channel-removed: | $(RUNS)
 	$(MAKE) -C build/channel_removed layout
 	cd build/channel_removed && $(SIGNOFF) sim signoff/prescaler.toml lock_range --corner tt --samples 0 \
 	  | tee ../runs/channel-removed.log
+
+# Each block's shortest bench at the crossings of the corner ranges.
+crossings: layout | $(RUNS)
+	for bench in buffer bias_startup converter startup; do \
+	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high \
+	    > $(RUNS)/crossings-$$bench.log || exit 1; \
+	  cat $(RUNS)/crossings-$$bench.log; \
+	done
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ RSRCN    emfn    inn  50
 * ------------------------------------------------------------------------------
 
 XBIAS    iref en vbn vbnb vdd 0 tail_bias
-XDUT     inp inn injp injn vbnb en test vdd 0 input_buffer
+XDUT     inp inn injp injn vbn vbnb en test vdd 0 input_buffer
 
 * Ring gate line, estimated as a plain capacitance
 CVBN     vbn     0   0.6p
@@ -55,18 +55,19 @@ CWIREN   injn    0   10f
 * Run and figures
 * ------------------------------------------------------------------------------
 * Figures are taken over eight input cycles from 3 ns with TEST low, and over
-* 8 to 10 ns after TEST rises at 6.5 ns. Both supply figures count IREF.
+* 130 to 150 ns after TEST rises at 6.5 ns, when the gates rest at the TEST
+* tap. Both supply figures count IREF.
 
 .control
 set num_threads=1
 save v(injp) v(injn) i(VDD)
-tran 5p 10n
+tran 5p 150n
 linearize v(injp) v(injn) i(VDD)
 
 let run_start  = 3e-9
 let run_stop   = 3e-9 + 8/2.44e9
-let test_start = 8e-9
-let test_stop  = 10e-9
+let test_start = 130e-9
+let test_stop  = 150e-9
 let in_run  = (time ge run_start) * (time le run_stop)
 let in_test = (time ge test_start) * (time le test_stop)
 

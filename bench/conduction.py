@@ -51,7 +51,7 @@ def main():
         vectors += [f"v({node})" for node in tails[label]]
         vectors += [probe(path, item) for path, _ in pairs[label] for item in ("gds", "id")]
     name = "conduction"
-    params = {"code": code, "test": 0, "tfall": 1, "fin": lock.MAIN_INPUT, "amp": lock.AMPLITUDE,
+    params = {"code": code, "codestep": 1, "tsweep": 0, "test": 0, "tfall": 1, "fin": lock.MAIN_INPUT, "amp": lock.AMPLITUDE,
               "ten": lock.ENABLE_AT, "kick": lock.KICK}
     control = "\n".join([f"save {' '.join(vectors)}", f"tran 40p {lock.LOCK_STOP:g}",
                          f"wrdata {name}.txt {' '.join(vectors)}"])

@@ -14,19 +14,16 @@
 .include ../spice/core.spice
 .include ../spice/prescaler.spice
 
-.param vdd=1.8 code=0 test=1 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
+* The switch gates reach the TEST tap about 100 ns after EN. The code then
+* steps from 0 to 31 every 55 ns in one run, which keeps one mismatch sample
+* across the sweep and waits for the gates once.
+.param vdd=1.8 code=0 codestep=55n tsweep=110n test=1 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
 .include harness.spice
 
-* One run per code keeps one mismatch sample across the sweep. The switch
-* gates reach the TEST tap about 100 ns after EN, so each run is 160 ns.
 .control
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $code
-  reset
-  tran 40p 160n
-  wrdata tune_$code v(clk) i(vdd)
-end
+tran 40p 1870n
+wrdata tune v(clk) i(vdd)
 .endc
 .end

@@ -12,18 +12,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
 CODES  = 32
-WINDOW = (110e-9, 160e-9)
+SWEEP  = 110e-9                 # s, code 0 starts
+STEP   = 55e-9                  # s, one code
+SETTLE = 12e-9                  # s, after each code change
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    table = measure.read_table(folder / "tune")
     frequencies, currents = [], []
     for code in range(CODES):
-        table = measure.read_table(folder / f"tune_{code}")
-        frequencies.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, *WINDOW))
-        currents.append(-measure.mean_value(table["time"], table["i(vdd)"], *WINDOW))
+        window = (SWEEP + code * STEP + SETTLE, SWEEP + (code + 1) * STEP)
+        frequencies.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, *window))
+        currents.append(-measure.mean_value(table["time"], table["i(vdd)"], *window))
     tuning = measure.tuning_figures(frequencies)
 
     for code, frequency in enumerate(frequencies):

@@ -8,9 +8,10 @@ Prescaler design review record
 The plan was reviewed before design work by readers who had no part in it.
 Findings R1 to R9 came from that review, and D1 to D3 from a second reading of
 the plan and the specification. D4 was met while the first circuit was being
-built. Each row gives the failing case, its severity, the fix or the reason
-for none, and the run that covers it. The status of each covering run is
-given in section 2.
+built. C1 to C5 came from a review of the revised plan by one reader who had
+no part in it, and L1 and L2 from measurements of copies of the first cut.
+Each row gives the failing case, its severity, the fix or the reason for none,
+and the run that covers it. The runs are named in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -72,16 +73,17 @@ given in section 2.
    * - R7
      - A bisection lock-edge search costs about 30 CPU minutes.
      - CI time
-     - Not built yet, with the model. The lock bench is limited to three
-       fixed inputs, about 5 CPU minutes a sample.
-     - model_edges (pending)
+     - The edge search is a recorded make target (lock-range), two edges as
+       two processes, and stays out of CI. The model bench is not built.
+     - E1 (recorded); model_edges (pending)
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
        draws about 3.3 mA in TEST mode.
      - margin
-     - TEST stops the buffer's output stage at its loads and tail before the
-       clamps pull the gates low.
-     - tuning prints idd_test_ma
+     - Superseded by C4: in TEST only the output tail stops, the loads stay
+       on VDD and the gates rest at the TEST tap through the coupling
+       capacitors, so no clamp fights a load.
+     - T2 prints idd_test_ma
    * - R9
      - The planned fault with both switches on the true output stops lock
        outright.
@@ -93,18 +95,19 @@ given in section 2.
      - With the switch gates at the buffer's common mode, closed switches can
        latch the tails in a common-mode state.
      - blocks function
-     - Confirmed: with both gates held at 1.5 V the ring left its mode and
-       ran near 1.3 GHz with tails 1 and 2 apart by 0.12 V. The gates are now
-       AC coupled and biased from a tail replica near the switches'
-       threshold, and clamped low while EN is low or TEST is high.
-     - still open: a start-up run with a common-mode imbalance of either
-       sign, on the pending list
+     - Confirmed on the first cut: with both gates held at 1.5 V the ring
+       left its mode and ran near 1.3 GHz with tails 1 and 2 apart by 0.12 V.
+       The gates are AC coupled and biased from a switch replica, and the
+       common-mode loop gain stays near 0.2 at tt with the switches'
+       mean conductance of about 150 uS.
+     - M1: cm_startup at every corner, with the imbalance of either sign
    * - D2
      - A slow part trimmed half a step low needs about 7.5% of pull when hot.
      - blocks lock at ss_hot
-     - Not met. The first cut locks over well under 1% (section 2), so the
-       slow corners do not lock at all. Listed with the lock rows.
-     - lock at ss_hot with trim errors of half a step (pending)
+     - The lock range is now about 15% at tt and all three inputs lock at
+       ss_hot with the trimmed code. The runs with a trim error of half a
+       step of either sign are not made yet.
+     - slow-trim-half-step (pending)
    * - D3
      - code_high and code_low are reachable with a larger unit.
      - binding rows given up too early
@@ -119,6 +122,60 @@ given in section 2.
      - The AC-coupled, replica-biased gates of D1. The trimmed code now
        locks at 2.44 GHz at tt.
      - lock at tt
+   * - C1
+     - A constant-gm beta multiplier leaves the loads' drift, about -2 to
+       -2.9% at ss_hot.
+     - would block lock at ss_hot
+     - The tail current carries a res_high_po beta multiplier's share. With
+       the switches at the TEST tap the free-running frequency hardly follows
+       the tail current, so the drift is set mostly by the tap (design notes,
+       section 16). The drift is printed at every corner and sample.
+     - L1, L2, F1 print drift_pct
+   * - C2
+     - At ss the trimmed code sits where the step is 3.4 to 3.6%, so the
+       half-step trim error takes about 1.75% of the lock range.
+     - blocks lock_mismatch
+     - The lock range is measured between fixed-frequency runs (lock-range)
+       and the half-step runs are listed.
+     - E1; slow-trim-half-step (pending)
+   * - C3
+     - The switches' conductance is convex in the gate voltage, so a trim
+       with the gates at rest misses the locked band's centre.
+     - blocks lock
+     - TEST moves the gates to a tap held by a copy of the switch on a
+       replica of the tails, at which the free-running ring sits at the
+       band's centre. The lock bench prints the offset from a centre fitted
+       to the locked phases at every corner and sample.
+     - L1, L2, F1 print offset_pct
+   * - C4
+     - With the buffer's loads and tail both off in TEST, the gates can
+       step above 1.98 V when TEST falls.
+     - overstress
+     - In TEST only the output tail stops. The loads stay on VDD, so the
+       gates step down when TEST falls.
+     - M1: test_release_gate and test_release_tails at every corner
+   * - C5
+     - A one-detuning fit of the model's lock range cannot separate the
+       centre from the width.
+     - blocks model_edges
+     - The lock bench fits centre, half range and phase together from the
+       three locked inputs. The model itself is not built yet.
+     - model_edges (pending)
+   * - L1
+     - The first cut's lock came from the switch capacitance: its switches
+       conducted a mean 7 uS in lock, and a copy whose switches never
+       conducted locked as widely.
+     - the specified technique not used
+     - The switches conduct on every crest (design notes, section 11). The
+       lock range with the switch channels removed and their capacitance
+       kept is compared with the design's.
+     - E1 and E2; G1 prints the conductance
+   * - L2
+     - The trimmed ring drifted -5.3% at ss_hot.
+     - blocks lock at ss_hot
+     - A temperature-rising tail share and a TEST tap whose reference does
+       not rise with the tail mirror (design notes, section 16).
+     - L2 prints drift_pct
 
 2 Recorded runs
 ===============

@@ -2,10 +2,13 @@
 Prescaler design notes
 ======================
 
-Each note records one design failure met while building the first cut, with
-its cause and its fix. The figures come from exploration decks run by hand on
-the schematic at tt, which are not kept in the repository, unless a bench or
-a corner is named.
+Each note records one design failure, with its cause and its fix. Notes 1 to
+10 were met while building the first cut, notes 11 onwards while moving the
+lock onto the switches' conduction and drawing the core. The figures come from
+exploration decks run by hand at tt, which are not kept in the repository,
+unless a bench or a corner is named. Notes 1 to 10 are on the schematic;
+from note 14 on, the core is the extracted layout unless the note says
+otherwise.
 
 1 Ring frequency three times too high
 =====================================
@@ -122,3 +125,91 @@ ring's own swing, but by -13.6% (ss_hot, 0.4 V swing) to +11.8% (ff_cold,
 the converter's swing-dependent input. A copy of the preamplifier would match
 at 40 uA for each dummy. This is left as it is for the first cut.
 
+
+11 Lock through the switch capacitance (lock, attempt 2)
+=======================================================
+
+The first cut's switches barely conducted (mean conductance 7 uS in lock),
+and its lock came from the 6f gate swing coupling through the switch
+capacitance into the tails. The pairs were widened to w=32 with 12 tail
+units, the gate bias network was made four times faster, and the gates now
+sit about 0.3 V above the tails, so the switches conduct on every crest. On
+the schematic at tt that gave a mean conductance of 154 uS with a 6f part of
+278 uS, 41 mV of fourth harmonic across the switch and 22 uA of 2f current
+through it, and a lock range from 2.075 to 2.45 GHz (16.6% of its centre)
+between fixed-frequency runs. The band's centre sat 8% below six times the
+TEST-high frequency, as the conduction pulls the ring down.
+
+12 TEST tap on the ring's own tails
+===================================
+
+The first TEST tap held four replica switches, one on each ring tail, so
+that the tap followed the tails exactly. At the conductance the trim needs,
+the replicas loaded each tail with about 230 uS to a common node, which
+shunted the fourth harmonic, and the lock range at tt fell to 2.35 to
+2.40 GHz. The replicas were moved to a DC replica of a quarter delay cell in
+the buffer (two ring loads in series, a quarter pair device, three tail
+units on VBN), so the ring's tails carry no extra load.
+
+The replica's follower carries its sink current less the tap current, so the
+tap rises about 16 mV for each 2 uA of tap current, and the TEST-high
+frequency falls about 10 MHz for each. The tap current and the run-mode
+offset resistor are set together, so that a change of the TEST level leaves
+the run-mode gate level where it was.
+
+13 Slow switch gates in TEST
+============================
+
+With TEST high the gates charge to the tap through the coupling capacitors
+from the 20 uA tap source, after VBNB has settled, so the free-running ring
+reaches its TEST-high frequency about 100 to 110 ns after EN. The trim runs,
+the tuning sweep and the drift run measure from 110 ns onwards.
+
+14 Wiring on the drawn core
+===========================
+
+The first drawing of the core put 53 to 75 fF of wiring on each ring node,
+against the 5 fF that the schematic's estimate carried, and 27 to 30 fF on the
+tails. At code 11 the ring fell from 375 to 288 MHz. The nodes were balanced
+to within 1.4 fF of each other (the crossed feedback had made OUT4P and OUT4N
+6.7 fF apart), and the fixed MIM was cut from 6.28 to 3.3 um to restore the
+range. The wiring does not move with the MIM's corner, so the ratio between
+the ss_hot and ff_cold frequencies of one code fell from 1.68 to about 1.41.
+
+15 Output converter on the drawn core
+=====================================
+
+The first drawing put the converter in a block of its own beside the ring,
+with 38 to 40 fF of wiring on the preamplifier outputs (AP, AN) and 20 to
+36 fF on the comparator nodes. With the preamplifier's 19.5 kohm loads that
+is a pole near 200 MHz, and the extracted converter stopped toggling CLK_OUT
+at 574 MHz (code 0 at tt), while its schematic worked at 1.17 GHz. A weaker
+cross-coupled pair and a 160 uA comparator tail did not help, and both were
+taken back. The converter was redrawn above stage 4, with its nets at 3 to
+14 fF, and it now toggles at 576 MHz (code 0, tt) and 713 MHz (code 0,
+ff_cold).
+
+16 Temperature drift with the TEST tap
+======================================
+
+A res_high_po beta multiplier now adds a share that rises about 3700 ppm/K to
+the tail current. With the switches held at the TEST tap, though, the
+free-running frequency hardly follows the tail current (+20% of current gave
++0.4% at tt), so the trimmed ring still drifted -4.96% at ss_hot (85 C,
+1.62 V) and +1.08% at ss_cold. The tap current was then taken from the
+same tail mirror, so it rose with temperature and the switches conducted
+more when hot. Taking the tap's reference from a 100 kohm res_high_po
+instead moved the drift at the same codes to -1.51% (ss_hot), +1.30%
+(ss_cold) and -1.99% (ff_cold), and all three inputs then locked at the four
+corners. The resistor's current rises with the supply, so the tap conducts
+more at 1.98 V. The 1% drift target is not met: a tap current falling with
+temperature and flat with supply is the next step.
+
+17 Slow pull-in at ss_cold
+==========================
+
+At ss_cold the switch gates reach their bias about 130 ns after EN, and the
+ring pulls in for about 50 ns more, so 2.44 GHz failed the phase bound in a
+window from 150 ns while it held a constant phase from about 175 ns. The lock
+bench now judges 250 to 559 ns and prints the acquisition time of each
+locked input.

@@ -753,8 +753,10 @@ class BankRow:
             low, high = fx + fixed.plate.right - 1.0, fx + fixed.plate.right
             x, y = max((self.unit_origin(index, column, 9) for column in range(6)),
                        key=lambda origin: min(origin[0] + unit.plate.right, high) - max(origin[0] + unit.plate.left, low))
-            start = max(x + unit.plate.left, low)
+            # widened over the whole plate where the last micron catches only a sliver of the unit
+            start = max(x + unit.plate.left, fx + fixed.plate.left)
             stop = min(x + unit.plate.right, high)
+            start = max(start, stop - 1.0)
             drawing.box("met3", start, y + unit.plate.top - 0.1, stop, fy + fixed.plate.bottom + 0.1)
 
 

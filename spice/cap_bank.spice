@@ -5,9 +5,10 @@
 .subckt cap_bank OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 
 * fixed part
-* 82 fF beside 4.4 fF units, sized so that code 0 reaches 425 MHz at ss_hot
-* and code 31 reaches 390 MHz at ff_cold, with the typical part near code 11.
-XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* About 20 fF beside 4.4 fF units. The drawn node carries some 50 fF of wiring
+* on top, so the fixed MIM is sized with it for code 0 above 425 MHz at ss_hot
+* and code 31 below 390 MHz at ff_cold, with the typical part near code 11.
+XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
 * bit 0, 1 unit
 * Units are separate instances so that each draws its own mismatch. An off

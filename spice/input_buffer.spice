@@ -86,7 +86,7 @@ XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf
 * drift is within about 2% at the three extreme corners.
 
 XMSWREP  TAP   TAP   TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=4  ad=4.64  as=6.96  pd=34.32 ps=51.48 $ the injection switch
-XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=100                                            $ 100 kohm, about 10 uA
+XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=95                                             $ 95 kohm, about 10 uA
 XMREFEN  REFD  EN    PREF  VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
 XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=5  ad=1.45  as=1.74  pd=12.9  ps=15.48 $ five units of w=2
 XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=22   l=0.5  nf=11 ad=3.19  as=3.48  pd=28.38 ps=30.96 $ eleven units, 22 uA
