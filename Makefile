@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range conduction channel-removed crossings
+.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range conduction crossings
 
 all: check
 
@@ -21,17 +21,24 @@ check: test signoff
 test: python-test
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole. The pending list is printed first, so the
-# open items stand beside the verdict in the log.
+# Every configuration is run whole, all at once, and their logs are printed in
+# turn. The pending list is printed first, so the open items stand beside the
+# verdicts in the log.
 signoff: layout | $(RUNS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@rm -f $(RUNS)/*.signoff.status
 	@for config in $(CONFIGS); do \
+	  ( $(SIGNOFF) run $$config > $(RUNS)/$$(basename $$config .toml).signoff.log 2>&1; \
+	    echo $$? > $(RUNS)/$$(basename $$config .toml).signoff.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config > $(RUNS)/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
-	  cat $(RUNS)/$$(basename $$config .toml).signoff.log; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  cat $(RUNS)/$$name.signoff.log; \
+	  code=$$(cat $(RUNS)/$$name.signoff.status 2>/dev/null || echo 1); \
+	  [ "$$code" -eq 0 ] || status=$$code; \
+	done; exit $$status
 
 $(RUNS):
 	mkdir -p $@
@@ -63,17 +70,6 @@ lock-range: layout | $(RUNS)
 # Switch conductance in lock at the trimmed code, from device probes.
 conduction: layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml conduction --corner tt --samples 0 | tee $(RUNS)/conduction.log
-
-# The same lock range with the switch channels removed and their capacitance
-# kept, in a patched copy of the project.
-channel-removed: | $(RUNS)
-	rm -rf build/channel_removed
-	mkdir -p build/channel_removed
-	git ls-files | tar -cf - -T - | tar -xf - -C build/channel_removed
-	cd build/channel_removed && patch -p1 < bench/variants/switch_channel_removed.patch
-	$(MAKE) -C build/channel_removed layout
-	cd build/channel_removed && $(SIGNOFF) sim signoff/prescaler.toml lock_range --corner tt --samples 0 \
-	  | tee ../runs/channel-removed.log
 
 # Each block's shortest bench at the crossings of the corner ranges.
 crossings: layout | $(RUNS)

@@ -49,12 +49,13 @@ def main():
     vectors = ["v(clk)", "v(sp)"]
     for label in pairs:
         vectors += [f"v({node})" for node in tails[label]]
-        vectors += [probe(path, item) for path, _ in pairs[label] for item in ("gds", "id")]
+        vectors += [probe(path, "gds") for path, _ in pairs[label]]
     name = "conduction"
     params = {"code": code, "codestep": 1, "tsweep": 0, "test": 0, "tfall": 1, "fin": lock.MAIN_INPUT, "amp": lock.AMPLITUDE,
               "ten": lock.ENABLE_AT, "kick": lock.KICK}
-    control = "\n".join([f"save {' '.join(vectors)}", f"tran 40p {lock.LOCK_STOP:g}",
-                         f"wrdata {name}.txt {' '.join(vectors)}"])
+    probes = [vector for vector in vectors if vector.startswith("@")]
+    control = "\n".join([f"save all {' '.join(probes)}", f"tran 40p {lock.LOCK_STOP:g}",
+                         f"wrdata {name}.txt i(vdd) {' '.join(vectors)}"])
     sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     time = table["time"]
@@ -66,10 +67,13 @@ def main():
 
     output = lock.MAIN_INPUT / lock.RATIO
     for label in pairs:
-        # halves of one switch are wired in either direction
+        # The model reports each half's drain current after it swaps drain and
+        # source, so its sign is lost; the channel current is taken as the
+        # conductance times the voltage across, which holds for the 40 mV or so
+        # across a switch.
         conductance = sum(table[probe(path, "gds")] for path, _ in pairs[label])
-        current = sum(sign * table[probe(path, "id")] for path, sign in pairs[label])
         across = table[f"v({tails[label][0]})"] - table[f"v({tails[label][1]})"]
+        current = conductance * across
         print(f"g0_{label}_us = {measure.harmonic(time, conductance, output, 0, *WINDOW) * 1e6:.2f}")
         print(f"g6_{label}_us = {measure.harmonic(time, conductance, output, 6, *WINDOW) * 1e6:.2f}")
         print(f"v4_{label}_mv = {measure.harmonic(time, across, output, 4, *WINDOW) * 1e3:.2f}")

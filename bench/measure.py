@@ -204,6 +204,28 @@ class PhaseTrack:
     cycles:         int     # output cycles tracked
 
 
+def _phase_errors(time, out, inp, out_level, in_level, start, stop, ratio, bound):
+    """Input and output rising edges, the input cycle count at each output
+    edge inside [start, stop], and its error against ratio cycles an edge."""
+    time, out = _trace(time, out, "out")
+    time, inp = _trace(time, inp, "inp")
+    _window(time, start, stop)
+    if not ratio > 0 or not bound > 0:
+        raise MeasureError("ratio and bound must be positive")
+
+    in_edges = crossings(time, inp, in_level, "rise")
+    out_edges = _between(crossings(time, out, out_level, "rise"), start, stop)
+    if out_edges.size - 1 < MIN_CYCLES:
+        raise MeasureError(f"{max(out_edges.size - 1, 0)} output cycles in "
+                           f"the window, {MIN_CYCLES} needed")
+    if in_edges.size < 2 or in_edges[0] > out_edges[0] \
+            or in_edges[-1] < out_edges[-1]:
+        raise MeasureError("input edges do not cover the output edges")
+
+    count = np.interp(out_edges, in_edges, np.arange(in_edges.size, dtype=float))
+    return in_edges, out_edges, count, count - ratio * np.arange(out_edges.size)
+
+
 def phase_track(time, out, inp, out_level, in_level, start, stop, ratio=6,
                 bound=0.5, min_window=300e-9):
     """Judge lock by the phase of out against every ratio-th input edge.
@@ -217,29 +239,12 @@ def phase_track(time, out, inp, out_level, in_level, start, stop, ratio=6,
     nominal output periods of both ends of the window, so an output that
     stops partway through is not reported locked.
     """
-    time, out = _trace(time, out, "out")
-    time, inp = _trace(time, inp, "inp")
-    _window(time, start, stop)
     if stop - start < min_window:
         raise MeasureError(f"window of {stop - start:g} s is shorter than "
                            f"{min_window:g} s")
-    if not ratio > 0 or not bound > 0:
-        raise MeasureError("ratio and bound must be positive")
-
-    # edges
-    in_edges = crossings(time, inp, in_level, "rise")
-    out_edges = _between(crossings(time, out, out_level, "rise"), start, stop)
-    if out_edges.size - 1 < MIN_CYCLES:
-        raise MeasureError(f"{max(out_edges.size - 1, 0)} output cycles in "
-                           f"the window, {MIN_CYCLES} needed")
-    if in_edges.size < 2 or in_edges[0] > out_edges[0] \
-            or in_edges[-1] < out_edges[-1]:
-        raise MeasureError("input edges do not cover the output edges")
-
-    # phase error
-    count = np.interp(out_edges, in_edges, np.arange(in_edges.size, dtype=float))
+    in_edges, out_edges, count, error = _phase_errors(time, out, inp, out_level, in_level,
+                                                      start, stop, ratio, bound)
     cycles = out_edges.size - 1
-    error = count - ratio * np.arange(out_edges.size)
     spread = float(np.max(error) - np.min(error))
     phase = float(np.mean(error)) % ratio / ratio * 360.0
 
@@ -264,23 +269,8 @@ def acquisition_time(time, out, inp, out_level, in_level, start, stop,
     stays within bound / 2 of its final value, the median error over the
     last quarter of [start, stop]. Errors are those of phase_track, in input
     cycles; an output that never settles raises MeasureError."""
-    time, out = _trace(time, out, "out")
-    time, inp = _trace(time, inp, "inp")
-    _window(time, start, stop)
-    if not ratio > 0 or not bound > 0:
-        raise MeasureError("ratio and bound must be positive")
-
-    # errors at every output edge
-    in_edges = crossings(time, inp, in_level, "rise")
-    out_edges = _between(crossings(time, out, out_level, "rise"), start, stop)
-    if out_edges.size - 1 < MIN_CYCLES:
-        raise MeasureError(f"{max(out_edges.size - 1, 0)} output cycles, "
-                           f"{MIN_CYCLES} needed")
-    if in_edges.size < 2 or in_edges[0] > out_edges[0] \
-            or in_edges[-1] < out_edges[-1]:
-        raise MeasureError("input edges do not cover the output edges")
-    count = np.interp(out_edges, in_edges, np.arange(in_edges.size, dtype=float))
-    error = count - ratio * np.arange(out_edges.size)
+    _, out_edges, _, error = _phase_errors(time, out, inp, out_level, in_level,
+                                           start, stop, ratio, bound)
 
     # last edge outside the band
     final_start = stop - (stop - start) / 4

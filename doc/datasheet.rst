@@ -11,14 +11,20 @@ res_high_po loads runs near 406.7 MHz. Each cell shifts 45 degrees, so the
 fourth harmonic at the tail of cell k sits at 180k degrees. One nfet_01v8_lvt
 switch joins the tails of cells 1 and 2 and another joins cells 3 and 4. The
 input buffer gates the first switch with its true output and the second with
-its complement, so each switch mixes the 6f input with the 4f across it into a
-2f tail current, which the pairs mix down to f.
+its complement. The switches conduct on every crest of the gate swing, so each
+mixes the 6f input with the 4f across it into a 2f tail current, which the
+pairs mix down to f.
 
-The switch gates are AC coupled and biased from a replica of the tail nodes,
-a little above them, so the switches conduct on the crests of the input
-alone. A 5-bit binary MIM bank on every ring output sets the
-free-running frequency, and the CML-to-CMOS converter takes stage 4
-differentially while dummies load stages 1 to 3 alike.
+The switch gates are AC coupled from the buffer and biased a fixed offset below
+a tap held by a copy of the switch on a DC replica of the ring's tails, so the
+conduction follows the switch threshold and the tail level. With TEST high the
+buffer's output tail stops and the gates rest at the tap itself, where the
+free-running ring sits at the centre of its lock band, so the tester trims the
+ring as it runs when locked. A 5-bit binary MIM bank on every ring output sets
+the free-running frequency, and the CML-to-CMOS converter takes stage 4
+differentially while dummies load stages 1 to 3 alike. The tail current is the
+bench reference IREF plus a share from a res_high_po beta multiplier that rises
+with temperature.
 
 2 Pins
 ======
@@ -42,10 +48,11 @@ The macro has the pins below. Every digital input is a 1.8 V CMOS level.
      - 20 uA reference into the mirror diode, drawn with EN low too
    * - EN
      - input
-     - high enables buffer, ring and converter
+     - high enables buffer, ring, converter and the beta multiplier
    * - TEST
      - input
-     - high stops injection and clamps the switch gates low, for trim
+     - high stops the buffer's output tail and holds the switch gates at the
+       TEST tap, for trim
    * - TRIM0 to TRIM4
      - input
      - bank code, binary, 0 is the highest frequency
@@ -53,52 +60,226 @@ The macro has the pins below. Every digital input is a 1.8 V CMOS level.
      - output
      - CMOS clock at f_in/6
 
-3 Blocks
+3 Operating conditions
+======================
+
+The corners below are those of the sign-off. Slow and fast move the
+resistors and capacitors with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - 0 C
+     - low
+
+4 Electrical characteristics
+============================
+
+Each figure below comes from the drawn core, extracted (capacitance only),
+with the buffer and the bias from their schematics, in the run named in the
+README's table of runs. Minimum and maximum are over the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Run
+   * - Input cycles per output cycle at 2.44 GHz
+     - 5.999965
+     - 6.000002
+     - 6.000002
+     - F1
+   * - Inputs locked of 2.40, 2.44 and 2.48 GHz, trimmed code
+     - 2 (ss_hot)
+     - 3
+     - 3
+     - L1
+   * - Output duty cycle while locked
+     - 51.41%
+     - 51.75 to 51.90%
+     - 52.72%
+     - L1
+   * - Supply current, locked at 2.44 GHz
+     - 1.87 mA (ss_cold)
+     - 2.455 mA
+     - 2.82 mA (ff_cold)
+     - L1
+   * - Free-running frequency, code 31 (TEST high)
+     - 222.6 MHz (ss_hot)
+     -
+     - 381.1 MHz (ff_cold)
+     - T1
+   * - Free-running frequency, code 0 (TEST high)
+     - 453.8 MHz (ss_hot)
+     -
+     - 636.7 MHz (ff_cold)
+     - T1
+   * - Largest step between adjacent codes
+     - 3.83%
+     -
+     - 5.01% (ss_cold)
+     - T1
+   * - Drift of the trimmed ring from its trim value
+     - -3.49% (ff_cold)
+     - 0
+     - +2.71% (ss_cold)
+     - L1
+   * - Time from EN to lock, slowest input
+     - 95 ns (ff_cold)
+     - 119 ns
+     - 158 ns (ss_cold)
+     - L1
+   * - Largest departure of a ring stage from 45 degrees
+     - 0.62 degrees
+     - 1.32 degrees
+     - 1.37 degrees (ff_cold)
+     - L1
+   * - Ring start-up to 90% of its swing after EN
+     - 2.8 ns (ss_cold)
+     - 15.4 ns
+     - 33.1 ns (ss_hot)
+     - F1
+   * - Switch conductance in lock, mean and 6f part, each switch
+     -
+     - 132 to 135 uS, 232 to 240 uS
+     -
+     - G1
+
+5 Blocks
 ========
 
-Each block is one SPICE subcircuit in spice/. The measured supply current of
-the whole macro is given in the README's results.
+Each block is one SPICE subcircuit in spice/. The table gives the devices and
+whether the block holds a feedback loop.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Devices
+     - Feedback loop
    * - input_buffer
-     - two CML stages (w=16 and w=12 pairs, 2.1 and 1.5 kohm loads), 0.3 pF
-       coupling to the switch gates, tail replica for the gate bias
+     - two CML stages (w=16 and w=12 pairs, 2.1 and 1.7 kohm loads), 0.3 pF
+       coupling to the switch gates, a quarter-cell tail replica, a switch
+       replica and the gate bias, all set from a 95 kohm res_high_po
+       reference
+     - none. The tap is a diode-connected device fed by a current, with no
+       loop around it.
    * - delay_cell
-     - w=4 pair, 3 kohm loads, tail of 8 mirror units (0.16 mA by the
-       mirror ratio), series EN
+     - w=32 pair, 3 kohm loads, tail of 12 mirror units (0.24 mA), series EN
        switch
+     - none inside the cell. The ring is the intended oscillating loop.
    * - ring
      - four delay cells, two w=32 nfet_01v8_lvt switches
+     - the tails of cells 1 and 2 (and 3 and 4) form a positive common-mode
+       loop through a conducting switch. Its gain, (R/2) g0 gm/(gm + 2 g0),
+       is about 0.2 at tt with the mean conductance of about 150 uS, below
+       the bound of 0.5. The mode_change bench starts the ring against a tail
+       imbalance of either sign and releases TEST with the input on (rows
+       cm_startup, test_release_tails).
    * - cap_bank
-     - 6.28 x 6.28 um fixed MIM, 31 units of 1.33 x 1.33 um with nfet
-       switches scaled to each bit
+     - 2.9 x 2.9 um fixed MIM, 31 units of 1.33 x 1.33 um with nfet switches
+       scaled to each bit
+     - none
    * - cml_to_cmos
      - resistor-loaded preamplifier, symmetric current comparator,
        cross-coupled output
+     - the cross-coupled pair is a latch by design, weaker than the inverters
+       that drive it
    * - converter_load
      - gate capacitance equal to the converter's input
+     - none
    * - tail_bias
-     - VBN diode (w=2, l=0.5) with a 3.2 pF MIM, VBNB branch for the buffer
+     - VBN diode of four units carrying IREF and the beta share, res_high_po
+       beta multiplier (22.5 kohm) with start-up and enable, supply-dependent
+       sink, VBNB branch for the buffer
+     - the beta multiplier is a self-biased loop. The bias_startup bench
+       shows its start-up from EN and from a supply ramp at every corner,
+       a monotonic response to a current step and no peak in the impedance
+       at its gate node.
 
-4 Trim and test
+6 Trim and test
 ===============
 
 The tester sets TEST high, holds the input quiet, and picks the code whose
-CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The lock bench does
-the same with a bisection over the codes and a check of the neighbours of the
-code that it finds, then applies 2.40, 2.44 and 2.48 GHz at the corner's own
-supply and temperature. An input counts as locked when the phase of CLK_OUT
-to every sixth input edge stays within 0.05 input cycles over 300 ns.
+CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The switch gates
+reach the TEST tap about 110 ns after EN, so the count must start later than
+that. The lock bench does the same with a bisection over the codes and a check
+of the neighbours of the code that it finds, then applies 2.40, 2.44 and
+2.48 GHz at the corner's own supply and temperature. An input counts as
+locked when the phase of CLK_OUT to every sixth input edge stays within
+0.05 input cycles from 250 to 559 ns after EN. The bench also prints the
+drift of the trimmed code's TEST-high frequency from its trim value, and the
+offset of the TEST-high frequency from a lock centre fitted to the locked
+phases of the three inputs (an Adler fit, which reads the half range about
+half of what fixed-frequency runs give, so only its centre is used).
 
-5 Limitations of this cut
-=========================
+7 Layout
+========
 
-The lock range at tt is well under 1% (2.40 and 2.48 GHz stay unlocked in the
-lock bench at tt), against the 11 to 15% that trim error, temperature drift
-and mismatch need. The part therefore locks 2.44 GHz at tt
-with its trimmed code, but not 2.40 and 2.48 GHz, and not the slow and fast
-corners. The causes are recorded in the design notes.
+The core (ring with its switches, the eight banks, the converter and its
+dummy loads) is drawn by layout/core.py from the SPICE files, with the devices
+from the kit's own Magic generators. The four cells stand in a row in one
+orientation with end dummies, the crossed feedback runs symmetrically, and
+the switches sit on the boundaries between cells 1 and 2 and between cells 3
+and 4 with room for a second pair beside them. The eight banks are one cell
+with its unit MIMs in a common array ringed by dummy units, and the
+converter stands above stage 4. Every ring node carries about 50 fF of
+wiring, within 1.4 fF of every other. The core is 141 x 160 um.
+
+.. image:: core_layout.png
+
+8 Rows not met
+==============
+
+The rows below are not met. Each stands in signoff/pending with its best
+figure and its reason, and the design notes record the attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Reason
+   * - lock
+     - 2 of 3 inputs at ss_hot (L1)
+     - the ss part trims 1.2% low at a 3.6% step and drifts 0.4% lower at
+       85 C, so the upper edge (2.46 to 2.47 GHz) falls short of 2.48 GHz
+   * - lock_mismatch
+     - 11 of 20 samples lock all three, 6 lock two, 3 lock one (worst: sample 11) (F1)
+     - follows lock at ss_hot
+   * - code_step
+     - 5.01% at ss_cold (T1)
+     - the drawn bank's steps are not binary: 1.2 to 1.8% where bit 0 turns
+       on, 3.6 to 5.0% on carries
+   * - bias_startup, bias_settle
+     - startup_ok 0 and VBN settled in 54.1 ns at ss_cold (41.9 to 54.1 ns) (F1)
+     - the beta multiplier's share settles just over 50 ns at ss_cold
+   * - model_edges, logic and flow rows
+     - not built
+     - the model, the self-test logic and its flow are later parts

@@ -180,35 +180,43 @@ and the run that covers it. The runs are named in section 2.
 2 Recorded runs
 ===============
 
-The runs below were made on the schematic with ``signoff sim`` on the
-configuration signoff/prescaler.toml, at the corner named. Figures that the
-README quotes come from the same runs.
+The runs that cover the findings are those of the README's table of runs,
+on the drawn core, extracted, with the buffer and the bias from their
+schematics. The runs of the first cut, on its schematic, are superseded.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 40 50
+   :widths: 10 20 70
 
    * - Finding
      - Run
      - Result
-   * - R3
-     - startup deck at tt, code 12, run by hand from signoff's run folder with the source at 0.17 and 1.7 uA and reltol at 1e-3 and 1e-4 (bank of 1.15 um units, before its final sizing)
-     - t90 6.13 and 6.06 ns at 1x, 4.51 and 4.42 ns at 10x (reltol 1e-3, 1e-4). The source moves t90 by 1.6 ns and reltol by under 0.1 ns.
-   * - R4
-     - startup at tt, ss_hot, ss_cold and ff_cold (run S1 of the README)
-     - t90 6.21, 8.59, 6.19 and 4.64 ns. VBN settles within 1% in 0.41, 0, 0 and 3.74 ns after EN, VBNB in 4.33, 7.00, 6.39 and 2.28 ns.
+   * - R2, C1, L2
+     - L1
+     - The lock bench trims each part at 1.8 V and 27 C and tests it at the
+       corner. The trimmed ring drifts 0, -0.43, +2.71 and -3.49% at tt,
+       ss_hot, ss_cold and ff_cold, against the 1% design target.
+   * - R3, R4
+     - F1 (startup, mode_change)
+     - t90 is 15.4, 33.1, 2.8 and 10.1 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 26.8, 33.5, 18.0 and 26.6 ns.
    * - R6
-     - lock_test_high at tt: the lock bench with TEST held high through the lock runs, at the trimmed code 11
-     - All three inputs reported unlocked (phase spread 3.2 input cycles at 2.44 GHz, the ring free-running at 408.5 MHz). With the first bound of 0.5 input cycles, and a ring 0.01% off f/6, the same run had reported 2.44 GHz locked, so the bound is now 0.05 (design notes, section 8).
-   * - R8
-     - tuning at tt, ss_hot and ff_cold (run T1 of the README)
-     - Supply current with TEST high is 1.44, 1.35 and 1.56 mA, below the locked 1.92 mA at tt, because the buffer's output stage is off.
-   * - R2
-     - lock at ss_hot over 20 mismatch samples (run F1 of the README). Every
-       trim and lock run of a sample prints the threshold shift of the VBN
-       diode, and the bench stops with an error if the two differ.
-     - Every sample ran to the end, so the trim and the lock runs of each
-       sample saw one draw. The printed shift ranged from 8.92 to 33.58 mV
-       over the samples, against 19.27 mV for the nominal ss corner. Every
-       sample trimmed to code 3 and locked none of the three inputs.
-
+     - not rerun
+     - The bound of 0.05 input cycles is unchanged, and its test case stays
+       in tests/test_lock.py. lock_test_high was not rerun on the drawn core.
+   * - C3
+     - L1
+     - The TEST-high frequency sits +0.63, +1.77 and -4.61% from the fitted
+       lock centre at tt, ss_cold and ff_cold; at ss_hot 2.48 GHz does not
+       lock, so no centre is fitted.
+   * - C4, D1
+     - F1 (mode_change)
+     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 30.9 ns (ss_hot), with the tails of cells 1 and 2 within 1.71 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 3.85 mV.
+   * - L1
+     - G1
+     - The switches conduct a mean 132 and 135 uS in lock at tt, with a 6f
+       part of 232 and 240 uS and 37 and 38 mV of fourth harmonic across
+       them. The run with the channels removed is not made (pending list).
+   * - C2, D2
+     - not made
+     - The lock-range brackets and the half-step trim runs are on the
+       pending list.

@@ -213,3 +213,44 @@ ring pulls in for about 50 ns more, so 2.44 GHz failed the phase bound in a
 window from 150 ns while it held a constant phase from about 175 ns. The lock
 bench now judges 250 to 559 ns and prints the acquisition time of each
 locked input.
+
+18 2.48 GHz at ss_hot (lock, attempt 2 continued)
+=================================================
+
+With the fixed MIM at 2.5 um all three inputs locked at the four corners, but
+code 31 at ff_cold ran at 395 MHz, above the 390 MHz of code_low. At 3.3 and
+2.9 um code_low is met (381 MHz at 2.9 um), but the ss part trims to code 3
+or 4, where the steps are 3.6 to 4.9%. It trimmed 1.2% low at 2.9 um, its
+ring drifted a further 0.4% at ss_hot, and the upper lock edge at ss_hot
+then lay between 2.46 and 2.47 GHz, so 2.48 GHz did not lock. A 95 kohm tap
+reference in place of 100 kohm moved every band up by about 1%, which was not
+enough. The lock row stays open with 2 of 3 inputs at ss_hot. The remaining
+levers are a bank with steps under 2% (note 19), which halves the trim error,
+and a stronger injection at 1.62 V.
+
+19 Steps of the drawn bank (code_step, attempt 2)
+=================================================
+
+The wiring of the drawn core does not move with the MIM's corner, so the
+frequency of one code spreads 1.41 times from ss_hot to ff_cold, down from
+1.68, below the 1.45 that section 4.2 of the architecture asks for code_step
+and the range rows to be met together. The steps are not binary, though: at
+ss_cold the steps that turn bit 0 on are 1.2 to 1.8%, while the carries
+(codes 1 to 2, 3 to 4, 7 to 8) are 3.6 to 5.0%. Bit 0's unit therefore
+moves the node by less than half of bit 1's pair, which points at the bottom
+plates' wiring and the switches' junctions, which differ by bit. The
+largest step is 5.0% at ss_cold (tuning, all four corners). Matching each
+bit's bottom-plate network for each unit, or a thermometer-coded upper bank,
+is the next attempt.
+
+20 Mismatch at ss_hot (lock_mismatch, attempt 2)
+================================================
+
+Over the 20 samples at ss_hot (run F1), 11 lock all three inputs, 6 lock two
+and 3 lock one. The drift of the trimmed ring spreads from -2.8 to +3.4% over
+the samples, against -0.4% for the nominal part, and one sample reaches only
+373.5 MHz at code 0 at the tester's conditions. The TEST tap comes from a
+single replica switch on a single tail replica, whose own mismatch moves the
+tap by millivolts, at about 0.75 MHz each, and the trim error at the bank's
+carry steps adds up to 2.5%. A replica built from several switch copies
+across the core, and a bank with steps under 2%, are the next attempt.

@@ -41,7 +41,7 @@ def main():
     top.plot(time[shown] * 1e9, 1.0 + 4 * table["v(sp)"][shown], label="INP source (x4, offset)", linewidth=0.8)
     top.set_xlabel("time (ns)")
     top.set_ylabel("V")
-    top.set_title("2.44 GHz input, CLK_OUT at f/6")
+    top.set_title("2.44 GHz input, CLK_OUT at f/6 (tt, core extracted)")
     top.legend(loc="upper right", fontsize=8)
 
     # phase error at the three inputs

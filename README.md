@@ -36,13 +36,41 @@ in every run.
 
 | Row | Limit | Result | Worst at | Met | Source, run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 6.000002 (trimmed code 10) | tt | yes | extracted, F1 |
+| divide: the same at every corner | 5.9994 to 6.0006 | 5.999965 to 6.000002 | ss_hot | yes | extracted, F1 |
+| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at tt, ss_cold and ff_cold; 2 at ss_hot (2.48 GHz unlocked) | ss_hot | no | extracted, L1 |
+| lock_mismatch: the same over 20 samples at ss_hot | 3 | 11 of 20 samples lock all three, 6 lock two, 3 lock one (worst: sample 11) | ss_hot | no | extracted, F1 |
+| code_low: lowest free-running frequency | at most 390 MHz | 381.1 MHz | ff_cold | yes | extracted, T1 |
+| code_high: highest free-running frequency | at least 425 MHz | 453.8 MHz | ss_hot | yes | extracted, T1 |
+| code_high on the drawn core alone (core configuration) | at least 425 MHz | 455.7 MHz | ss_hot | yes | extracted, F1 |
+| code_step: largest step between adjacent codes | at most 2% | 5.01% | ss_cold | no | extracted, T1 |
+| startup: ring at 90% of its swing after EN | at most 50 ns | 33.1 ns (2.8 to 33.1) | ss_hot | yes | extracted, F1 |
+| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.41 to 52.72% | ff_cold, ss_cold | yes | extracted, L1 |
+| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.455 mA | tt | yes | extracted, L1 |
+| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 30.9 ns | ss_hot | yes | extracted, F1 |
+| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.636 V, tails within 3.85 mV | | yes | extracted, F1 |
+| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | startup_ok 0 and VBN settled in 54.1 ns at ss_cold (41.9 to 54.1 ns) | ss_cold | no | schematic bias, F1 |
+| model_edges, lock_range (stretch) | 0.3%, 10% | not built | | no | |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | no | |
+
+The lock bench prints more than the rows hold. From run L1, on the extracted
+core: the trimmed ring's drift from its trim value is -0.43% at ss_hot,
++2.71% at ss_cold and -3.49% at ff_cold, against a design target of 1%, and
+the TEST-high frequency sits +0.63% (tt), +1.77% (ss_cold) and -4.61%
+(ff_cold) from the lock centre fitted to the locked phases. The ring's
+stages depart from 45 degrees by at most 1.37 degrees (ff_cold), and the
+slowest input locks 158 ns after EN (ss_cold). Run G1 gives the switches'
+conductance in lock at tt: a mean of 132 uS (switch 1-2) and 135 uS (switch 3-4) with a 6f part of 232 and 240 uS, 37 and 38 mV of fourth harmonic across each switch, and 14 uA of 2f channel current through each, taken as the conductance times the voltage across.
 
 The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
 | Run | Command | Core |
 |---|---|---|
-RUNS_TABLE
+| L1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | extracted |
+| T1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold` | extracted |
+| F1 | `make check` on the final design, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (39.8 minutes on 8 cores, shared with runs G1 and X1). The core was SIGNOFF PASS. The prescaler failed only on rows that the pending list of that time did not yet hold or no longer needed, and the list was then corrected | extracted |
+| G1 | `make conduction` (the conduction bench at tt, trimmed code) | extracted |
+| X1 | `make crossings` (buffer, bias_startup, converter and startup at four crossings) | extracted |
 
 CI repeats every row of the specification on the final design at each
 landing. Every row that is not met stands in signoff/pending with its reason.
@@ -67,8 +95,7 @@ pytest with pip):
 ![Core layout](doc/core_layout.png)
 
 Recorded runs that CI does not repeat are make targets: `lock-range` (lock
-edges between fixed-frequency runs, CORNER and SAMPLES), `channel-removed`
-(the same with the switch channels removed), `conduction` (switch
+edges between fixed-frequency runs, CORNER and SAMPLES), `conduction` (switch
 conductance in lock) and `crossings` (each block's shortest bench at the
 crossings of the corner ranges).
 
