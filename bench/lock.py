@@ -25,7 +25,7 @@ KICK       = "0.17u"            # A rms at a 100 ps step, one load's thermal noi
 ENABLE_AT  = 2e-9              # s
 
 # With TEST high the switch gates charge to the TEST tap through the coupling
-# caps from a 20 uA source, which takes about 100 ns after EN.
+# caps from the tap source, which takes about 100 ns after EN.
 TRIM_STOP    = 160e-9           # s, one free-running run
 TRIM_WINDOW  = (110e-9, 160e-9)
 

@@ -82,8 +82,7 @@ XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf
 *
 * The replica current is set by XRREF, not by the tail mirror. With the
 * tail mirror's share, which rises about 3700 ppm/K, the switches conducted
-* more at 85 C and the trimmed ring ran 5% low at ss_hot; with a resistor the
-* drift is within about 2% at the three extreme corners.
+* more at 85 C and the trimmed ring ran 5% low at ss_hot.
 
 XMSWREP  TAP   TAP   TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=4  ad=4.64  as=6.96  pd=34.32 ps=51.48 $ the injection switch
 XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=95                                             $ 95 kohm, about 10 uA
