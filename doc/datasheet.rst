@@ -165,6 +165,11 @@ README's table of runs. Minimum and maximum are over the four corners.
      - 15.4 ns
      - 33.1 ns (ss_hot)
      - F1
+   * - Lock range between fixed-frequency runs, share of its centre
+     -
+     - 14.86% (2.2799 to 2.6459 GHz)
+     -
+     - E1
    * - Switch conductance in lock, mean and 6f part, each switch
      -
      - 132 to 135 uS, 232 to 240 uS

@@ -75,7 +75,7 @@ and the run that covers it. The runs are named in section 2.
      - CI time
      - The edge search is a recorded make target (lock-range), two edges as
        two processes, and stays out of CI. The model bench is not built.
-     - E1 (recorded); model_edges (pending)
+     - E1; model_edges (pending)
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
        draws about 3.3 mA in TEST mode.
@@ -169,7 +169,7 @@ and the run that covers it. The runs are named in section 2.
      - The switches conduct on every crest (design notes, section 11). The
        lock range with the switch channels removed and their capacitance
        kept is compared with the design's.
-     - E1 and E2; G1 prints the conductance
+     - G1 prints the conductance; the channel-removed run is pending
    * - L2
      - The trimmed ring drifted -5.3% at ss_hot.
      - blocks lock at ss_hot
@@ -216,7 +216,11 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - The switches conduct a mean 132 and 135 uS in lock at tt, with a 6f
        part of 232 and 240 uS and 37 and 38 mV of fourth harmonic across
        them. The run with the channels removed is not made (pending list).
-   * - C2, D2
+   * - C2
+     - E1
+     - At tt the trimmed part locks from 2.2799 to 2.6459 GHz (14.86%)
+       between fixed-frequency runs. The bracket at ss_hot over 20 samples
+       is not made and stays on the pending list.
+   * - D2
      - not made
-     - The lock-range brackets and the half-step trim runs are on the
-       pending list.
+     - The half-step trim runs are on the pending list.

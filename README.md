@@ -59,7 +59,10 @@ core: the trimmed ring's drift from its trim value is -0.43% at ss_hot,
 the TEST-high frequency sits +0.63% (tt), +1.77% (ss_cold) and -4.61%
 (ff_cold) from the lock centre fitted to the locked phases. The ring's
 stages depart from 45 degrees by at most 1.37 degrees (ff_cold), and the
-slowest input locks 158 ns after EN (ss_cold). Run G1 gives the switches'
+slowest input locks 158 ns after EN (ss_cold). Run E1 brackets the lock
+range at tt between fixed-frequency runs: locked from 2.2799 to 2.6459 GHz
+and unlocked at 2.2753 and 2.6505 GHz, 14.86% of its 2.463 GHz centre,
+against the 14% target. Run G1 gives the switches'
 conductance in lock at tt: a mean of 132 uS (switch 1-2) and 135 uS (switch 3-4) with a 6f part of 232 and 240 uS, 37 and 38 mV of fourth harmonic across each switch, and 14 uA of 2f channel current through each, taken as the conductance times the voltage across.
 
 The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
@@ -70,6 +73,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | T1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold` | extracted |
 | F1 | `make check` on the final design, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (39.8 minutes on 8 cores, shared with runs G1 and X1). The core was SIGNOFF PASS. The prescaler failed only on rows that the pending list of that time did not yet hold or no longer needed, and the list was then corrected | extracted |
 | G1 | `make conduction` (the conduction bench at tt, trimmed code) | extracted |
+| E1 | `make lock-range` (lock edges at tt between fixed-frequency runs, trimmed code) | extracted |
 | X1 | `make crossings` (buffer, bias_startup, converter and startup at four crossings) | extracted |
 
 CI repeats every row of the specification on the final design at each
