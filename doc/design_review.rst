@@ -167,8 +167,8 @@ and the run that covers it. The runs are named in section 2.
        conducted locked as widely.
      - the specified technique not used
      - The switches conduct on every crest (design notes, section 11). The
-       lock range with the switch channels removed and their capacitance
-       kept is compared with the design's.
+       comparison with the switch channels removed and their capacitance
+       kept is not made yet.
      - G1 prints the conductance; the channel-removed run is pending
    * - L2
      - The trimmed ring drifted -5.3% at ss_hot.
