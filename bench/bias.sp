@@ -32,9 +32,10 @@ XDUT     iref en vbn vbnb vddbias 0 tail_bias
 * ------------------------------------------------------------------------------
 * VBN load
 * ------------------------------------------------------------------------------
-* The ring and converter tails are modelled as transistors (4 x 12 and 7 units
-* of w=2 l=0.5), each with a series EN switch between its drain and the pair
-* sources, so the charge kicked back when EN rises is included. The pair sources
+* The ring and converter tails and the buffer's tail replica are modelled as
+* transistors (4 x 12, 7 and 3 units of w=2 l=0.5), each with a series EN
+* switch between its drain and the pair sources, so the charge kicked back
+* when EN rises is included. The pair sources
 * sit at 0.65 V. The 0.2 pF capacitor is an estimated wire load that brings the
 * line to about 0.6 pF.
 
@@ -49,6 +50,8 @@ XTRING2  ring2 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.
 XTRING3  ring3 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 XTRING4  ring4 vbn 0 0   sky130_fd_pr__nfet_01v8 w=24 l=0.5  nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 XTCONV   conv  vbn 0 0   sky130_fd_pr__nfet_01v8 w=14 l=0.5  nf=7  ad=2.03 as=2.32 pd=16.0  ps=18.3
+XSWREP   pair en rep   0 sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1  ad=0.87 as=0.87 pd=6.58  ps=6.58
+XTREP    rep   vbn 0 0   sky130_fd_pr__nfet_01v8 w=6  l=0.5  nf=3  ad=0.87 as=1.16 pd=6.87  ps=9.16
 CWIREVBN vbn      0        0.2p
 
 * ------------------------------------------------------------------------------
