@@ -77,9 +77,9 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | X1 | `make crossings` (buffer, bias_startup, converter and startup at four crossings) | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. A run of .ci/run on a clean clone of this design, with an empty
-HOME, took 29.9 minutes on 8 cores and ended SIGNOFF PASS for the core and
-SIGNOFF OPEN for the prescaler, with the same figures as run F1. Every row
+landing. Two runs of .ci/run on clean clones of this design, with an empty
+HOME, took 29.9 and 35.2 minutes on 8 cores, and both ended SIGNOFF PASS for
+the core and SIGNOFF OPEN for the prescaler, with the same figures as run F1. Every row
 that is not met stands in signoff/pending with its reason.
 
 ## Running it
