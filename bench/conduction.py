@@ -18,21 +18,18 @@ MODEL  = "sky130_fd_pr__nfet_01v8_lvt"
 
 
 def switches(netlist):
-    """Probe paths of the switch devices between tails 1-2 and 3-4, each with
-    the sign of its drain current from the first tail to the second, and the
+    """Probe paths of the switch devices between tails 1-2 and 3-4, and the
     tail node paths, for an extracted (flat) or a schematic core."""
     text = netlist.read_text()
     flat = re.findall(rf"(?mi)^(X\S+)\s+(xring_tail\d)\s+(INJ[PN])\s+(xring_tail\d)\s+VSS\s+{MODEL}\b", text)
     if flat:
         pairs = {"12": [], "34": []}
-        for instance, drain, gate, source in flat:
-            label = "12" if gate.upper() == "INJP" else "34"
-            sign = 1 if drain.lower().endswith(label[0]) else -1
-            pairs[label].append((f"xdut.xcore.{instance.lower()}", sign))
+        for instance, _, gate, _ in flat:
+            pairs["12" if gate.upper() == "INJP" else "34"].append(f"xdut.xcore.{instance.lower()}")
         tails = {label: (f"xdut.xcore.xring_tail{label[0]}", f"xdut.xcore.xring_tail{label[1]}") for label in pairs}
         return pairs, tails
     if re.search(rf"(?mi)^XMI12\s+TAIL1\s+INJP\s+TAIL2\s+VSS\s+{MODEL}\b", text):
-        pairs = {"12": [("xdut.xcore.xring.xmi12", 1)], "34": [("xdut.xcore.xring.xmi34", 1)]}
+        pairs = {"12": ["xdut.xcore.xring.xmi12"], "34": ["xdut.xcore.xring.xmi34"]}
         tails = {label: (f"xdut.xcore.xring.tail{label[0]}", f"xdut.xcore.xring.tail{label[1]}") for label in pairs}
         return pairs, tails
     raise SimulationError(f"no injection switches found in {netlist}")
@@ -41,7 +38,7 @@ def switches(netlist):
 def main():
     sample = Sample()
     pairs, tails = switches(sample.netlist)
-    code, found, draws = lock.trim(sample)
+    code, _, _ = lock.trim(sample)
     print(f"code = {code}")
 
     # one locked run at the main input with the switch probes
@@ -49,10 +46,9 @@ def main():
     vectors = ["v(clk)", "v(sp)"]
     for label in pairs:
         vectors += [f"v({node})" for node in tails[label]]
-        vectors += [probe(path, "gds") for path, _ in pairs[label]]
+        vectors += [probe(path, "gds") for path in pairs[label]]
     name = "conduction"
-    params = {"code": code, "codestep": 1, "tsweep": 0, "test": 0, "tfall": 1, "fin": lock.MAIN_INPUT, "amp": lock.AMPLITUDE,
-              "ten": lock.ENABLE_AT, "kick": lock.KICK}
+    params = lock.run_params(code, 0, lock.MAIN_INPUT, lock.AMPLITUDE)
     probes = [vector for vector in vectors if vector.startswith("@")]
     control = "\n".join([f"save all {' '.join(probes)}", f"tran 40p {lock.LOCK_STOP:g}",
                          f"wrdata {name}.txt i(vdd) {' '.join(vectors)}"])
@@ -71,7 +67,7 @@ def main():
         # source, so its sign is lost; the channel current is taken as the
         # conductance times the voltage across, which holds for the 40 mV or so
         # across a switch.
-        conductance = sum(table[probe(path, "gds")] for path, _ in pairs[label])
+        conductance = sum(table[probe(path, "gds")] for path in pairs[label])
         across = table[f"v({tails[label][0]})"] - table[f"v({tails[label][1]})"]
         current = conductance * across
         print(f"g0_{label}_us = {measure.harmonic(time, conductance, output, 0, *WINDOW) * 1e6:.2f}")

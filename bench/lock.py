@@ -42,10 +42,16 @@ MOVES        = 4                # neighbour steps after the bisection
 LOCK_BOUND   = 0.05             # input cycles of phase spread
 
 
+def run_params(code, test, fin, amp):
+    """Deck parameters of one run at a fixed code, with TEST held as given."""
+    return {"code": code, "codestep": 1, "tsweep": 0, "test": test, "tfall": 1, "fin": fin, "amp": amp,
+            "ten": ENABLE_AT, "kick": KICK}
+
+
 def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None):
     """CLK_OUT frequency with TEST high and the input quiet, by default at the tester's conditions."""
     name = name or f"trim_code{code}"
-    params = {"code": code, "codestep": 1, "tsweep": 0, "test": 1, "tfall": 1, "fin": MAIN_INPUT, "amp": 0, "ten": ENABLE_AT, "kick": KICK}
+    params = run_params(code, 1, MAIN_INPUT, 0)
     control = f"tran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
@@ -85,7 +91,7 @@ def trim(sample):
 
 def lock_runs(sample, code, test, inputs=INPUTS, name="lock"):
     """Inputs at the corner's own supply and temperature, in one ngspice run."""
-    params = {"code": code, "codestep": 1, "tsweep": 0, "test": test, "tfall": 1, "fin": inputs[0], "amp": AMPLITUDE, "ten": ENABLE_AT, "kick": KICK}
+    params = run_params(code, test, inputs[0], AMPLITUDE)
     steps = []
     for index, frequency in enumerate(inputs):
         if index:
