@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range conduction crossings
+.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range half-step channel-removed conduction crossings
 
 all: check
 
@@ -66,6 +66,21 @@ SAMPLES ?= 0
 lock-range: layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_range --corner $(CORNER) --samples $(SAMPLES) \
 	  | tee $(RUNS)/lock-range-$(CORNER)-$(SAMPLES).log
+
+# Lock at the slow corners with a trim error of half a step of either sign.
+half-step: layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_low --corner ss_hot,ss_cold --samples 0 \
+	  > $(RUNS)/half-step-low.log & low=$$!; \
+	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_high --corner ss_hot,ss_cold --samples 0 \
+	  > $(RUNS)/half-step-high.log & high=$$!; \
+	wait $$low; low=$$?; wait $$high; high=$$?; \
+	cat $(RUNS)/half-step-low.log $(RUNS)/half-step-high.log; \
+	test $$low = 0 && test $$high = 0
+
+# Lock edges with the switch channels removed and their capacitance kept.
+channel-removed: layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml lock_range_no_channel --corner $(CORNER) --samples 0 \
+	  | tee $(RUNS)/channel-removed-$(CORNER).log
 
 # Switch conductance in lock at the trimmed code, from device probes.
 conduction: layout | $(RUNS)

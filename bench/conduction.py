@@ -3,7 +3,6 @@
 # conduction.py  injection switch conductance of the locked prescaler
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,28 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lock
 import measure
-from prescaler_run import Sample, SimulationError
+from prescaler_run import SWITCH_MODEL as MODEL, Sample, SimulationError, switches
 
 WINDOW = lock.LOCK_WINDOW
-MODEL  = "sky130_fd_pr__nfet_01v8_lvt"
-
-
-def switches(netlist):
-    """Probe paths of the switch devices between tails 1-2 and 3-4, and the
-    tail node paths, for an extracted (flat) or a schematic core."""
-    text = netlist.read_text()
-    flat = re.findall(rf"(?mi)^(X\S+)\s+(xring_tail\d)\s+(INJ[PN])\s+(xring_tail\d)\s+VSS\s+{MODEL}\b", text)
-    if flat:
-        pairs = {"12": [], "34": []}
-        for instance, _, gate, _ in flat:
-            pairs["12" if gate.upper() == "INJP" else "34"].append(f"xdut.xcore.{instance.lower()}")
-        tails = {label: (f"xdut.xcore.xring_tail{label[0]}", f"xdut.xcore.xring_tail{label[1]}") for label in pairs}
-        return pairs, tails
-    if re.search(rf"(?mi)^XMI12\s+TAIL1\s+INJP\s+TAIL2\s+VSS\s+{MODEL}\b", text):
-        pairs = {"12": ["xdut.xcore.xring.xmi12"], "34": ["xdut.xcore.xring.xmi34"]}
-        tails = {label: (f"xdut.xcore.xring.tail{label[0]}", f"xdut.xcore.xring.tail{label[1]}") for label in pairs}
-        return pairs, tails
-    raise SimulationError(f"no injection switches found in {netlist}")
 
 
 def main():

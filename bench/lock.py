@@ -89,13 +89,29 @@ def trim(sample):
     return best, found, draws
 
 
-def lock_runs(sample, code, test, inputs=INPUTS, name="lock"):
-    """Inputs at the corner's own supply and temperature, in one ngspice run."""
+def half_step(sample, code, found, side):
+    """Relative step from the trimmed code towards a trim error of the given
+    side (+1: ring high, so the next code up; -1: the next code down), at the
+    tester's conditions. The other neighbour stands in at either end."""
+    draws = []
+    for neighbour in (code + side, code - side):
+        if 0 <= neighbour < CODES:
+            break
+    if neighbour not in found:
+        found[neighbour], draws = free_running(sample, neighbour)
+    high, low = max(found[code], found[neighbour]), min(found[code], found[neighbour])
+    return high / low - 1, draws
+
+
+def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=()):
+    """Inputs at the corner's own supply and temperature, in one ngspice run.
+    alters are control lines applied before every input's run."""
     params = run_params(code, test, inputs[0], AMPLITUDE)
     steps = []
     for index, frequency in enumerate(inputs):
         if index:
             steps += [f"alterparam fin={frequency:g}", "reset"]
+        steps += list(alters)
         steps += [f"tran 40p {LOCK_STOP:g}", f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd) {STAGES}"]
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, "\n".join(steps)))
     return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(inputs))], draw(log)
@@ -131,6 +147,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test-high", action="store_true",
                         help="hold TEST high through the lock runs (a recorded check that lock is not flagged without injection)")
+    parser.add_argument("--trim-error", choices=("low", "high"),
+                        help="judge the lock as if the trim had left the ring half a step low or high of the target")
     arguments = parser.parse_args()
     sample = Sample()
 
@@ -145,13 +163,27 @@ def main():
     print(f"f_trim_mhz = {found[code] / 1e6:.4f}")
     print(f"trim_runs = {len(found)}")
 
+    # A trim error of half a step is the same detuning as inputs scaled by the
+    # real trim's frequency over the frequency that the error would have left.
+    inputs = INPUTS
+    if arguments.trim_error:
+        side = 1 if arguments.trim_error == "high" else -1
+        step, more = half_step(sample, code, found, side)
+        trim_draws.extend(more)
+        error = side * step / 2
+        scale = found[code] / (TARGET * (1 + error))
+        inputs = tuple(frequency * scale for frequency in INPUTS)
+        print(f"step_pct = {step * 100:.4f}")
+        print(f"trim_error_pct = {error * 100:.4f}")
+        print(f"input_scale = {scale:.6f}")
+
     # TEST-high frequency of the trimmed code at the corner
     f_test, test_draws = free_running(sample, code, sample.vdd, sample.temp, name="test_corner")
     print(f"f_test_mhz = {f_test / 1e6:.4f}")
     print(f"drift_pct = {(f_test / found[code] - 1) * 100:.4f}")
 
     # lock at the corner
-    tables, lock_draws = lock_runs(sample, code, int(arguments.test_high))
+    tables, lock_draws = lock_runs(sample, code, int(arguments.test_high), inputs)
     draws = set(trim_draws + test_draws + lock_draws)
     if len(draws) != 1:
         raise SimulationError(f"the trim and lock runs saw different mismatch draws: {sorted(draws)}")
@@ -188,7 +220,7 @@ def main():
 
     # lock centre from the locked phases, against the TEST-high frequency
     if locked == len(INPUTS):
-        fit = measure.adler_fit(INPUTS, phases)
+        fit = measure.adler_fit(inputs, phases)
         centre = fit.centre / RATIO
         print(f"centre_mhz = {centre / 1e6:.4f}")
         print(f"half_range_pct = {fit.half_range / fit.centre * 100:.4f}")

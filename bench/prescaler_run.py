@@ -15,6 +15,9 @@ LEVELS = ["spice/prescaler.spice"]
 # sample alone, so every run of one sample must print the same value.
 DRAW_PROBE = "@m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]"
 
+# The injection switches are the core's only devices of this model.
+SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
 # Solver faults that void a run; a failed measure or a ring that never starts
 # is judged by the bench from the waveforms instead.
 FAULT = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|"
@@ -85,3 +88,21 @@ class Sample:
 def draw(log):
     """Every value of the mismatch probe that a log printed."""
     return [float(value) for value in re.findall(r"(?m)^@m\.\S+\[delvto\]\s*=\s*(\S+)", log)]
+
+
+def switches(netlist):
+    """Probe paths of the switch devices between tails 1-2 and 3-4, and the
+    tail node paths, for an extracted (flat) or a schematic core."""
+    text = netlist.read_text()
+    flat = re.findall(rf"(?mi)^(X\S+)\s+(xring_tail\d)\s+(INJ[PN])\s+(xring_tail\d)\s+VSS\s+{SWITCH_MODEL}\b", text)
+    if flat:
+        pairs = {"12": [], "34": []}
+        for instance, _, gate, _ in flat:
+            pairs["12" if gate.upper() == "INJP" else "34"].append(f"xdut.xcore.{instance.lower()}")
+        tails = {label: (f"xdut.xcore.xring_tail{label[0]}", f"xdut.xcore.xring_tail{label[1]}") for label in pairs}
+        return pairs, tails
+    if re.search(rf"(?mi)^XMI12\s+TAIL1\s+INJP\s+TAIL2\s+VSS\s+{SWITCH_MODEL}\b", text):
+        pairs = {"12": ["xdut.xcore.xring.xmi12"], "34": ["xdut.xcore.xring.xmi34"]}
+        tails = {label: (f"xdut.xcore.xring.tail{label[0]}", f"xdut.xcore.xring.tail{label[1]}") for label in pairs}
+        return pairs, tails
+    raise SimulationError(f"no injection switches found in {netlist}")
