@@ -1,9 +1,9 @@
 * ==============================================================================
 * harness.spice  sources and loads around the prescaler
 * ==============================================================================
-* The including deck sets code, codestep, tsweep, test, tfall, fin, amp, ten
-* and kick. TEST falls at tfall, which a deck sets past its run to hold TEST as
-* it is.
+* The including deck sets code, codestep, codeinc, tsweep, test, tfall, fin,
+* amp, ten and kick. TEST falls at tfall, which a deck sets past its run to
+* hold TEST as it is.
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control pins
@@ -17,10 +17,10 @@ REN    ENS    EN     1k
 VTEST  TESTS  0      pwl(0 {test * vdd} {tfall} {test * vdd} {tfall + 200p} 0)
 RTEST  TESTS  TEST   1k
 
-* The code steps up by one every codestep from tsweep, up to 31, so a sweep
+* The code steps up by codeinc every codestep from tsweep, up to 31, so a sweep
 * runs in one transient. A deck with a fixed code sets codestep past its run.
 .func trimbit(n, value) {floor(value / pow(2, n)) - 2 * floor(value / pow(2, n + 1))}
-.func codeat(t) {min(code + floor(max(t - tsweep, 0) / codestep), 31)}
+.func codeat(t) {min(code + codeinc * floor(max(t - tsweep, 0) / codestep), 31)}
 BTRIM0 TS0    0      V = vdd * trimbit(0, codeat(time))
 BTRIM1 TS1    0      V = vdd * trimbit(1, codeat(time))
 BTRIM2 TS2    0      V = vdd * trimbit(2, codeat(time))

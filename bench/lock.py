@@ -25,16 +25,28 @@ KICK       = "0.17u"            # A rms at a 100 ps step, one load's thermal noi
 ENABLE_AT  = 2e-9              # s
 
 # With TEST high the switch gates charge to the TEST tap through the coupling
-# caps from the tap source, which takes about 100 ns after EN.
-TRIM_STOP    = 160e-9           # s, one free-running run
-TRIM_WINDOW  = (110e-9, 160e-9)
+# caps from the tap source. The ring is within 0.1% of its final frequency
+# about 200 ns after EN at ss_cold; from 110 ns it still read 2.4% high.
+TRIM_STOP    = 270e-9           # s, one free-running run
+TRIM_WINDOW  = (220e-9, 270e-9)
+
+# The trim search measures several codes in one run, stepping the code every
+# TRIM_STEP after the gates have settled, as the tuning bench does: first
+# every eighth code, then the codes around the interpolated crossing.
+TRIM_STEP    = 50e-9            # s, one code
+TRIM_SETTLE  = 12e-9            # s, after each code change
+COARSE       = 8                # code increment of the first run
+
+# A slow part runs near 170 MHz at code 31, six cycles in a code's window.
+# That is enough to steer the search; the codes that it picks between run
+# near 406.7 MHz, with about 15 cycles each.
+TRIM_CYCLES  = 4
 
 # The switch gates take up to about 130 ns after EN to reach their bias at
 # ss_cold, and the ring then pulls in for some 50 ns more, so the judged
 # window starts at 250 ns.
 LOCK_STOP    = 560e-9           # s, one input
 LOCK_WINDOW  = (250e-9, 559e-9)
-MOVES        = 4                # neighbour steps after the bisection
 
 # A ring free-running 0.01% off f/6 drifts 0.073 input cycles in 300 ns, which
 # the first bound of 0.5 passed as locked with TEST held high. Locked runs at
@@ -44,8 +56,8 @@ LOCK_BOUND   = 0.05             # input cycles of phase spread
 
 def run_params(code, test, fin, amp):
     """Deck parameters of one run at a fixed code, with TEST held as given."""
-    return {"code": code, "codestep": 1, "tsweep": 0, "test": test, "tfall": 1, "fin": fin, "amp": amp,
-            "ten": ENABLE_AT, "kick": KICK}
+    return {"code": code, "codestep": 1, "codeinc": 1, "tsweep": 0, "test": test, "tfall": 1, "fin": fin,
+            "amp": amp, "ten": ENABLE_AT, "kick": KICK}
 
 
 def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None):
@@ -59,33 +71,76 @@ def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None):
     return frequency, draw(log)
 
 
+def staircase(sample, start, increment, count):
+    """Free-running frequencies of count codes from start, increment apart
+    (clipped at code 31), in one run at the tester's conditions."""
+    name = f"trim_code{start}_by{increment}"
+    params = run_params(start, 1, MAIN_INPUT, 0)
+    params.update(codestep=TRIM_STEP, codeinc=increment, tsweep=TRIM_WINDOW[0])
+    control = f"tran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
+    log = sample.run(name, sample.deck(name, TRIM_VDD, TRIM_TEMP, params, control))
+    table = measure.read_table(sample.folder / f"{name}.txt")
+    found = {}
+    for index in range(count):
+        code = min(start + index * increment, CODES - 1)
+        begin = TRIM_WINDOW[0] + index * TRIM_STEP
+        if code not in found:
+            found[code] = measure.frequency(table["time"], table["v(clk)"], TRIM_VDD / 2,
+                                            begin + TRIM_SETTLE, begin + TRIM_STEP, min_cycles=TRIM_CYCLES)
+    return found, draw(log)
+
+
+def search(measured):
+    """The code whose frequency is nearest TARGET, for frequencies that fall
+    as the code rises, and every frequency read. measured(start, increment,
+    count) returns {code: Hz}. Ties go to the lower code."""
+    def read(start, increment, count):
+        asked = {min(start + index * increment, CODES - 1) for index in range(count)}
+        got = measured(start, increment, count)
+        if set(got) != asked:
+            raise SimulationError(f"the trim run read codes {sorted(got)}, not {sorted(asked)}")
+        found.update(got)
+
+    found = {}
+    read(0, COARSE, (CODES - 1) // COARSE + 2)
+    codes = sorted(found)
+
+    # crossing between two coarse codes, interpolated in period
+    below = next((code for code in codes if found[code] <= TARGET), None)
+    if below is None:
+        guess = codes[-1]
+    elif below == codes[0]:
+        guess = codes[0]
+    else:
+        above = codes[codes.index(below) - 1]
+        share = (1 / TARGET - 1 / found[above]) / (1 / found[below] - 1 / found[above])
+        guess = round(above + share * (below - above))
+
+    # the nearest code and both its neighbours
+    best = guess
+    for _ in range(CODES):
+        wanted = [code for code in (best - 1, best, best + 1) if 0 <= code < CODES]
+        missing = [code for code in wanted if code not in found]
+        if not missing:
+            nearest = min(found, key=lambda code: (abs(found[code] - TARGET), code))
+            if nearest == best:
+                return best, found
+            best = nearest
+            continue
+        read(missing[0], 1, missing[-1] - missing[0] + 1)
+    raise SimulationError("the trim search did not settle on a code")
+
+
 def trim(sample):
     """The code whose free-running frequency is nearest the target, as the tester picks it."""
-    found, draws = {}, []
+    draws = []
 
-    def measured(code):
-        if code not in found:
-            found[code], seen = free_running(sample, code)
-            draws.extend(seen)
-        return found[code]
+    def measured(start, increment, count):
+        found, seen = staircase(sample, start, increment, count)
+        draws.extend(seen)
+        return found
 
-    # bisection for the first code at or below the target
-    low, high = 0, CODES - 1
-    while low < high:
-        middle = (low + high) // 2
-        if measured(middle) > TARGET:
-            low = middle + 1
-        else:
-            high = middle
-
-    # neighbours
-    best = min((code for code in (low - 1, low) if 0 <= code < CODES), key=lambda code: abs(measured(code) - TARGET))
-    for _ in range(MOVES):
-        nearest = min((code for code in (best - 1, best, best + 1) if 0 <= code < CODES),
-                      key=lambda code: (abs(measured(code) - TARGET), code))
-        if nearest == best:
-            break
-        best = nearest
+    best, found = search(measured)
     return best, found, draws
 
 
@@ -161,7 +216,7 @@ def main():
         return 0
     print(f"code = {code}")
     print(f"f_trim_mhz = {found[code] / 1e6:.4f}")
-    print(f"trim_runs = {len(found)}")
+    print(f"trim_codes = {len(found)}")
 
     # A trim error of half a step is the same detuning as inputs scaled by the
     # real trim's frequency over the frequency that the error would have left.

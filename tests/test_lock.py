@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import lock
 import measure
+from prescaler_run import SimulationError
 
 VDD  = 1.8
 FIN  = 2.44e9
@@ -67,3 +68,82 @@ def test_quiet_output_fails():
     quiet["v(clk)"] = np.zeros_like(quiet["time"])
     with pytest.raises(measure.MeasureError):
         lock.judge(quiet, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def curve(frequencies):
+    """A measuring function over a table of frequencies, counting its runs."""
+    runs = []
+
+    def measured(start, increment, count):
+        runs.append((start, increment, count))
+        codes = {min(start + index * increment, lock.CODES - 1) for index in range(count)}
+        return {code: frequencies[code] for code in codes}
+
+    return measured, runs
+
+
+def nearest(frequencies):
+    return min(range(lock.CODES), key=lambda code: (abs(frequencies[code] - lock.TARGET), code))
+
+
+@pytest.mark.parametrize("scale", [0.8, 0.9, 1.0, 1.1, 1.25, 1.4])
+def test_search_finds_the_nearest_code(scale):
+    frequencies = [scale * 530e6 / (1 + 0.026 * code) for code in range(lock.CODES)]
+    measured, runs = curve(frequencies)
+    best, found = lock.search(measured)
+    assert best == nearest(frequencies)
+    assert len(runs) <= 3
+
+
+def test_search_with_uneven_steps():
+    # carries three times the bit-0 step, as the drawn bank has them
+    steps = [0.036 if code in (1, 3, 7, 15) else 0.012 for code in range(lock.CODES - 1)]
+    frequencies = [530e6]
+    for step in steps:
+        frequencies.append(frequencies[-1] / (1 + step))
+    for shift in np.linspace(0.55, 1.05, 21):
+        shifted = [frequency * shift for frequency in frequencies]
+        measured, _ = curve(shifted)
+        assert lock.search(measured)[0] == nearest(shifted)
+
+
+def test_search_ends_of_the_range():
+    high = [900e6 - code for code in range(lock.CODES)]
+    low = [300e6 - code for code in range(lock.CODES)]
+    assert lock.search(curve(high)[0])[0] == lock.CODES - 1
+    assert lock.search(curve(low)[0])[0] == 0
+
+
+def test_search_tie_goes_to_the_lower_code():
+    frequencies = [500e6 - 2e6 * code for code in range(lock.CODES)]
+    frequencies[20], frequencies[21] = lock.TARGET + 1e6, lock.TARGET - 1e6
+    for code in range(22, lock.CODES):
+        frequencies[code] = lock.TARGET - 1e6 * (code - 20)
+    for code in range(20):
+        frequencies[code] = lock.TARGET + 1e6 * (21 - code)
+    assert lock.search(curve(frequencies)[0])[0] == 20
+
+
+def test_search_fails_on_a_missing_code():
+    def measured(start, increment, count):
+        return {}
+
+    with pytest.raises(SimulationError):
+        lock.search(measured)
+
+
+def test_search_fails_on_a_short_run():
+    frequencies = [530e6 / (1 + 0.026 * code) for code in range(lock.CODES)]
+    measured, _ = curve(frequencies)
+
+    def short(start, increment, count):
+        found = measured(start, increment, count)
+        found.pop(max(found))
+        return found
+
+    with pytest.raises(SimulationError):
+        lock.search(short)
