@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-plot lock-range half-step channel-removed conduction crossings
+.PHONY: all check test signoff lock-tt clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings
 
 all: check
 
@@ -24,7 +24,7 @@ test: python-test
 # Every configuration is run whole, all at once, and their logs are printed in
 # turn. The pending list is printed first, so the open items stand beside the
 # verdicts in the log.
-signoff: layout | $(RUNS)
+signoff: python-bench layout | $(RUNS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@rm -f $(RUNS)/*.signoff.status
@@ -47,6 +47,9 @@ $(RUNS):
 python-test:
 	$(PIP) numpy pytest
 
+python-bench:
+	$(PIP) numpy
+
 python-plot:
 	$(PIP) numpy matplotlib
 
@@ -63,12 +66,12 @@ lock-tt: python-plot layout | $(RUNS)
 CORNER  ?= tt
 SAMPLES ?= 0
 
-lock-range: layout | $(RUNS)
+lock-range: python-bench layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_range --corner $(CORNER) --samples $(SAMPLES) \
 	  | tee $(RUNS)/lock-range-$(CORNER)-$(SAMPLES).log
 
 # Lock at the slow corners with a trim error of half a step of either sign.
-half-step: layout | $(RUNS)
+half-step: python-bench layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_low --corner ss_hot,ss_cold --samples 0 \
 	  > $(RUNS)/half-step-low.log & low=$$!; \
 	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_high --corner ss_hot,ss_cold --samples 0 \
@@ -78,16 +81,16 @@ half-step: layout | $(RUNS)
 	test $$low = 0 && test $$high = 0
 
 # Lock edges with the switch channels removed and their capacitance kept.
-channel-removed: layout | $(RUNS)
+channel-removed: python-bench layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_range_no_channel --corner $(CORNER) --samples 0 \
 	  | tee $(RUNS)/channel-removed-$(CORNER).log
 
 # Switch conductance in lock at the trimmed code, from device probes.
-conduction: layout | $(RUNS)
+conduction: python-bench layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml conduction --corner tt --samples 0 | tee $(RUNS)/conduction.log
 
 # Each block's shortest bench at the crossings of the corner ranges.
-crossings: layout | $(RUNS)
+crossings: python-bench layout | $(RUNS)
 	for bench in buffer bias_startup converter startup; do \
 	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high \
 	    > $(RUNS)/crossings-$$bench.log || exit 1; \

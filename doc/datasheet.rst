@@ -233,10 +233,12 @@ whether the block holds a feedback loop.
 
 The tester sets TEST high, holds the input quiet, and picks the code whose
 CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The switch gates
-reach the TEST tap about 110 ns after EN, so the count must start later than
-that. The lock bench does the same with a bisection over the codes and a check
-of the neighbours of the code that it finds, then applies 2.40, 2.44 and
-2.48 GHz at the corner's own supply and temperature. An input counts as
+creep to the TEST tap for about 200 ns after EN, and the ring slows with
+them by up to 2.4% (ss at 0 C), so the count must start at least 220 ns
+after EN. The lock bench does the same. It reads every eighth code in one
+run, then the codes around the crossing, each after 12 ns of settling, and
+picks the nearest code once both of its neighbours are read. It then applies
+2.40, 2.44 and 2.48 GHz at the corner's own supply and temperature. An input counts as
 locked when the phase of CLK_OUT to every sixth input edge stays within
 0.05 input cycles from 250 to 559 ns after EN. The bench also prints the
 drift of the trimmed code's TEST-high frequency from its trim value, and the

@@ -254,3 +254,136 @@ single replica switch on a single tail replica, whose own mismatch moves the
 tap by millivolts, at about 0.75 MHz each, and the trim error at the bank's
 carry steps adds up to 2.5%. A replica built from several switch copies
 across the core, and a bank with steps under 2%, are the next attempt.
+
+21 TEST-high frequency read before it settled
+=============================================
+
+Note 13 put the trim window at 110 to 160 ns, but with TEST high the ring
+keeps slowing after that, as the switch gates creep to the tap. In one run
+of 360 ns at the trimmed code the frequency read 408.37 MHz from 110 ns and
+406.07 MHz from 185 ns on at tt, and at ss_cold 412.5 MHz against a settled
+402.8 MHz, 2.4% apart. The tester reads a settled ring, so the bench chose
+codes as if the ring ran faster than it does, most of all at the slow corner,
+and the drift and offset figures carried the same error. The trim runs, the
+drift run and the tuning sweep now read from 220 ns, where the ring is within
+0.1% of its final frequency at ss_cold. To keep the run time, the trim reads
+several codes in one run as the tuning sweep does: every eighth code first,
+then the codes around the crossing interpolated in period, then any
+neighbour still missing, 50 ns a code with 12 ns of settling.
+
+With the settled trim the nominal part at ss_hot trims to code 3 in place of
+code 4, its trimmed ring runs 0.41% above its trim value at ss_hot, and all
+three inputs lock there (run L2).
+
+22 Lock with the switch channels removed
+========================================
+
+Run N1 (`make channel-removed`) repeats the lock-range bench at tt with the
+mobility of every injection switch scaled by 1e-6 through the model's own
+instance multiplier, which removes the channel's current and keeps the
+device's charges and therefore its capacitance. With the channels removed
+the ring free-runs at 451.3 MHz at the trimmed code, as the conduction no
+longer pulls it down, and it locks from 2.642 to 2.7486 GHz (unlocked at
+2.6369 and 2.7537 GHz), 3.96% of its centre. The design locks over 14.86%
+at tt (run E1), so the capacitive path alone gives 0.27 of the design's
+range, and the lock comes from the switches' conduction.
+
+23 Trim error of half a step at the slow corners
+================================================
+
+Run H1 (`make half-step`) judges the lock at ss_hot and ss_cold as if the
+tester had left the ring half a step off the target. The inputs are scaled
+by the trimmed code's frequency over the target moved by half the step to
+the neighbouring code, which is the same detuning. With the trimmed code 3
+of the nominal part, half a step is +1.85% towards code 4 and -0.98%
+towards code 2, and all three inputs lock in all four cases.
+
+24 Slow start of the beta multiplier (bias_settle, attempt 2)
+============================================================
+
+VBN settled to 1% in 54.1 ns at ss_cold and in 52 to 56 ns at three
+crossings, because the loop's slow pole at NS and the 0.2 V that PG has to
+fall after EN set its pace. XCNS (0.1 pF) now bypasses XRBETA above about
+70 MHz, and when EN rises KICK discharges XCPRE, which pulls PG down by more
+than a volt within 2 ns before XMSTART takes over. XCPRE floats afterwards
+and no longer loads the loop. VBN now settles in 34.5 to 44.2 ns at the four
+corners and in 25.6 to 38.0 ns at the four crossings, and the beta
+multiplier starts at all eight. The price is a larger overshoot at start:
+the tails peak at up to 2.6 times their final current for a few nanoseconds
+(ff, high passives). A stronger XMSTART alone made the overshoot cancel the
+faster start (54.8 ns), and shorter PMOS moved the unit current by up to
+3.8%.
+
+25 Mismatch of the beta multiplier (lock_mismatch, attempt 3)
+============================================================
+
+In the 20 samples at ss_hot the ring's tail current spread far more than
+its devices suggest: one sample's beta-multiplier share was 32 uA against
+64 uA nominal, and its ring ran 19% slow at every code, so even code 0 could
+not reach 406.7 MHz at the tester's conditions. The share's error also
+changes with temperature, so the trimmed ring drifted -2.8% to +3.4% over
+the samples. The share goes as 2dV/(IR) with a threshold offset dV, and IR
+is only about 0.17 V, so small offsets are amplified, and with K=4 a ratio
+error of the PMOS pair passes one to one. Over 20 seeds of tail_bias alone
+(ss, 27 C, 1.8 V) the unit current spread 15.5% (sigma), down to -42%.
+
+The loop's PMOS pair is now four unit areas at L=1, with source resistors
+that take about 50 mV, and XMBOUT stays short so that PG keeps a light load
+and the start-up of note 24 holds. The spread fell to 2.5% (sigma, 20 seeds
+at 1.62 V and 85 C). A larger pair (16 unit areas) or K=16 cut it further
+but slowed the start to 65 to 260 ns. The long pair gains less current with
+temperature, so the unit current at tt moves +1.4% at 0 C and -1.8% at
+85 C against its earlier values, and the share at ss_hot is 2.5% lower.
+Splitting XRBETA into short segments restored the temperature rise in
+simulation, but only because the kit's model gives the resistor's contact
+heads no temperature coefficient, so one resistor was kept.
+
+26 Mismatch of the run-mode gate offset (lock_mismatch, attempt 3)
+=================================================================
+
+In run mode the switch gates sit 0.17 V under the TEST level, set by 30 uA
+from a PMOS copy of the tap reference into XROFFSET and out through an NMOS
+mirror. Any error between source and sink flows through XMSWREP as well, so
+the gate level moves about 14 mV per uA of it. With that mirror at w=3
+l=0.5 the difference between the run-mode and TEST gate levels spread 21 mV
+(sigma) over 12 seeds of the buffer and bias alone (ss, 27 C), about 2.5% of
+the lock band, so a sample's band could sit well away from its TEST-high
+frequency: one sample ran at 421 MHz in run mode against 408 MHz with TEST
+high, and locked none of the inputs. The mirror is now w=12 l=2, which cuts
+the spread to 8 mV, and XROFFSET was cut from 6 to 5.85 um to keep the
+nominal gate level within 4 mV at the four corners. Larger PMOS units on
+the reference took it to 6 mV, but loaded the reference with 1.6 pF and
+slowed the gate bias by some 20 ns, so they were not kept.
+
+27 A switch under every bank unit (code_step, attempt 3)
+========================================================
+
+Each bit of the drawn bank had one switch in a row below the array, so its
+bottom plate carried a bit line the height of the array: 9.6 to 20 fF to
+VSS and other nets for every bit, against 4.5 fF a unit. An off bit is its
+units in series with that parasitic, so bit 0 kept about a third of its
+unit and the carries were three to four times the bit-0 step. Every unit
+now has its own minimum switch drawn under it, its drain straight up to
+the plate, and every column carries the same three gate lines, so every
+off plate sees 1.5 to 1.6 fF and the units' weights agree within about 3%
+at every corner. The unit shrank from 1.33 to 1.3 um and the fixed MIM grew
+from 2.9 to 3.08 um to use the range. On the tuning bench as it read from
+110 ns, the largest step fell from 5.01% to 4.08% (ss_cold), with the steps
+now falling smoothly with the code, and code 0 at ss_hot and code 31 at
+ff_cold stayed at 433.9 and 385.6 MHz.
+
+The largest step is the first, and it cannot reach 2%. With a binary bank
+the period is A + c w at each corner, for code weight w. From ff_cold to
+ss_hot the code-0 period A grows 1.40 times, while the bank's weight c
+grows 2.20 times, because the unit's fringe makes its capacitance move 1.55
+times between the capacitor corners (1.77 with the plate's own parasitic)
+and the 50 fF of wiring on each node does not move at all. Meeting code_high
+at ss_hot and code_low at ff_cold then forces a first step of at least
+2.2 (H/L - 1/1.40)/31, 2.67% at the row limits (H = 425, L = 390 MHz) at
+ss_hot and ss_cold. Meeting 2% would need the bank's corner spread to fall
+to about 1.65 or the code-0 spread to about 1.21, which is a change of
+capacitor or of architecture, not of the bank's drawing. code_step stays
+open with its best figure after three attempts.
+
+The extracted core now holds 1653 coupling capacitors in place of 544, and
+every extracted run takes about twice as long.

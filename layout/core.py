@@ -622,8 +622,18 @@ def plan_spines(stack, spines):
 # Active columns 1 to 4 of a 6 x 10 grid, dummies around. Column 3 mixes the
 # low bits; None marks its one spare unit, drawn as a dummy.
 COLUMNS = {1: [4] * 8, 2: [3] * 8, 3: [2, 1, 2, 0, None, 2, 1, 2], 4: [4] * 8}
-LINES   = {4: 0.0, 3: 0.0, 2: -0.645, 1: -0.215, 0: 0.215, None: 0.645}
 MARGIN  = 1.20     # below the array, so the tracks keep capm.11
+
+# Every unit has its own switch under it. Three met2 gate lines run up each
+# column left of the switches, the column's bits from the first line on and VSS
+# on the rest. Lines that carry no bit are drawn all the same (and in column 5),
+# so that every bottom plate sees the same wiring under and beside it.
+GATE_LINES  = 3
+LINE_PITCH  = 0.44
+LINE_OFFSET = 0.645    # drain stub to the first line
+CONTACT     = 0.25     # capm edge to the bottom plate's via2 centre, capm.8
+DROP        = 0.50     # via2 down to the drain's via1
+JOG         = 0.37     # source strip out to its met1 jog onto the tap bar
 
 
 class BankRow:
@@ -634,10 +644,12 @@ class BankRow:
         units = {element.cell()[0] for name, element in elements.items()
                  if element.model.startswith("cap_mim") and ".XC" in name and ".XCF" not in name}
         fixed = {element.cell()[0] for name, element in elements.items() if name.endswith(".XCF")}
-        if len(units) != 1 or len(fixed) != 1:
-            sys.exit("every unit MIM must be one size, and so must every fixed MIM")
+        switches = {element.cell()[0] for name, element in elements.items() if ".XMS" in name}
+        if len(units) != 1 or len(fixed) != 1 or len(switches) != 1:
+            sys.exit("every unit MIM must be one size, and so must every fixed MIM and every unit switch")
         self.unit = Shape(drawing.layout, shapes[units.pop()].cell, db.DTrans(MIM_ROTATION))
         self.fixed = shapes[fixed.pop()]
+        self.switch = shapes[switches.pop()]
         unit = self.unit
         self.pitch_x = snap(max(unit.capm.right - unit.plate.left, unit.plate.right - unit.capm.left) + CAPM_METAL3)
         self.pitch_y = snap(max(unit.plate.top - unit.capm.bottom, unit.capm.top - unit.plate.bottom) + CAPM_METAL3)
@@ -648,14 +660,29 @@ class BankRow:
         self.fixed_dy = snap(MARGIN + self.array_height + 1.5 - fixed.capm.bottom)
         self.fixed_dx = snap(self.width / 2 - fixed.plate.center().x)
         self.height = MARGIN + self.fixed_dy - MARGIN + fixed.plate.top + 1.1
-        for index, bank in enumerate(banks):
-            counts = {}
+
+        # switch, contact and gate lines in the unit's frame
+        switch = self.switch
+        self.contact = (snap(unit.plate.right - 0.5), snap(unit.capm.top + CONTACT))
+        self.switch_at = (snap(self.contact[0] - switch.strips[0].center().x), snap(self.contact[1] - DROP))
+        self.lines = [snap(self.contact[0] - LINE_OFFSET - line * LINE_PITCH) for line in range(GATE_LINES)]
+        if self.lines[-1] - STUB / 2 < self.contact[0] - self.pitch_x + STUB / 2 + 0.14:
+            sys.exit("the gate lines reach the next column's drain stubs")
+
+        # each unit's bit from its name, and one switch on its plate driven by that bit
+        drawn = {bit: sum(column.count(bit) for column in COLUMNS.values()) for bit in range(5)}
+        for bank in banks:
+            counts, plates = {}, {}
             for name, element in elements.items():
                 if name.startswith(bank + ".XC") and name != bank + ".XCF":
-                    counts[element.nets[1]] = counts.get(element.nets[1], 0) + 1
-            drawn = {f"{bank}.B{bit}": sum(column.count(bit) for column in COLUMNS.values()) for bit in range(5)}
-            if counts != drawn:
-                sys.exit(f"{bank}: the array holds {drawn}, the schematic {counts}")
+                    bit = int(name[len(bank) + 3:].split("_")[0])
+                    counts[bit] = counts.get(bit, 0) + 1
+                    plates[element.nets[1]] = f"TRIM{bit}"
+            gates = {element.nets[0]: element.nets[1] for name, element in elements.items()
+                     if name.startswith(bank + ".XMS")}
+            if counts != drawn or gates != plates:
+                sys.exit(f"{bank}: the array holds {drawn}, each unit with a switch on its own bit; "
+                         f"the schematic has {counts}")
         self.y = 0.0
 
     def set_pitch(self, pitch):
@@ -675,16 +702,17 @@ class BankRow:
     def set_y(self, y):
         self.y = y
 
-    def net(self, index, bit):
-        return f"{self.banks[index]}.B{bit}" if bit is not None else "VSS"
+    def line_nets(self, column):
+        bits = sorted({bit for bit in COLUMNS.get(column, []) if bit is not None}, reverse=True)
+        return [f"TRIM{bit}" for bit in bits] + ["VSS"] * (GATE_LINES - len(bits))
 
     def pins(self):
         found = []
         for index, bank in enumerate(self.banks):
-            for column, bits in COLUMNS.items():
-                for bit in sorted(set(bits), key=lambda bit: LINES[bit]):
-                    x = self.unit_origin(index, column, 0)[0] + LINES[bit]
-                    found.append(Pin(self.net(index, bit), x, "down", lambda: self.y, metal2=True))
+            for column in range(1, 6):
+                x = self.unit_origin(index, column, 0)[0]
+                for line, net in zip(self.lines, self.line_nets(column)):
+                    found.append(Pin(net, x + line, "down", lambda: self.y, metal2=True))
         return found
 
     def riser(self, index):
@@ -693,13 +721,40 @@ class BankRow:
         top = self.fixed.top
         return snap(x0 + self.fixed_dx + top.center().x), snap(self.y + self.fixed_dy + top.top - 0.3)
 
+    def draw_switch(self, drawing, x, y, line):
+        """The unit's switch: drain up to the plate, gate across to its line, source onto the tap bar."""
+        switch = self.switch
+        sx, sy = x + self.switch_at[0], y + self.switch_at[1]
+        drawing.place(switch, sx, sy)
+        cx, cy = x + self.contact[0], y + self.contact[1]
+        drawing.via1(cx, sy)
+        drawing.box("met2", cx - STUB / 2, sy - 0.16, cx + STUB / 2, cy + 0.19)
+        drawing.via2(cx, cy)
+
+        pad = switch.top_pads[0]
+        drawing.box("met1", x + line - STUB / 2, sy + pad.bottom, sx + pad.right, sy + pad.top)
+        drawing.via1(x + line, sy + pad.center().y)
+        spare = switch.bottom_pads[0]
+        drawing.box("met1", sx + spare.center().x - 0.2, sy + spare.bottom, sx + spare.center().x + 0.2, sy + spare.top)
+
+        source, bar = switch.strips[1], switch.bar
+        drawing.box("met1", sx + source.left, sy + source.bottom, sx + source.right + JOG, sy + source.top)
+        drawing.box("met1", sx + source.right + JOG - STUB, sy + bar.bottom, sx + source.right + JOG, sy + source.top)
+
+    def draw_tie(self, drawing, x, y):
+        """A dummy's bottom plate down to the row's VSS rail."""
+        cx, cy = x + self.contact[0], y + self.contact[1]
+        rail = y + self.switch_at[1] + self.switch.bar.center().y
+        drawing.via2(cx, cy)
+        drawing.box("met2", cx - STUB / 2, rail - 0.16, cx + STUB / 2, cy + 0.19)
+        drawing.via1(cx, rail)
+
     def draw(self, drawing):
-        unit, fixed = self.unit, self.fixed
+        unit, fixed, switch = self.unit, self.fixed, self.switch
         for index, bank in enumerate(self.banks):
             x0, y0 = self.origin(index)
-            bar = None
 
-            # units, dummy ring and plate stubs
+            # units, their switches, dummy ring
             for column in range(6):
                 for row in range(10):
                     x, y = self.unit_origin(index, column, row)
@@ -710,17 +765,11 @@ class BankRow:
                         strip = x + self.pitch_x / 2 * (1 if column in (1, 3) else -1)
                         low, high = unit.top.center().y - 0.25, unit.top.center().y + 0.25
                         drawing.box("met4", x + unit.top.center().x, y + low, strip, y + high)
-                        drawing.box("via2", x + LINES[bit] - 0.1, y + unit.capm.top + 0.15,
-                                    x + LINES[bit] + 0.1, y + unit.capm.top + 0.35)
-                        drawing.box("met2", x + LINES[bit] - STUB / 2, y + unit.capm.top + 0.065,
-                                    x + LINES[bit] + STUB / 2, y + unit.capm.top + 0.435)
+                        self.draw_switch(drawing, x, y, self.lines[self.line_nets(column).index(f"TRIM{bit}")])
                         continue
                     drawing.box("met4", x + unit.top.left, y + unit.top.bottom, x + unit.top.right, y + unit.pad.top)
-                    if active or (column == 3 and row == 0):
-                        drawing.box("via2", x + LINES[None] - 0.1, y + unit.capm.top + 0.15,
-                                    x + LINES[None] + 0.1, y + unit.capm.top + 0.35)
-                        drawing.box("met2", x + LINES[None] - STUB / 2, y + unit.capm.top + 0.065,
-                                    x + LINES[None] + STUB / 2, y + unit.capm.top + 0.435)
+                    if 1 <= row <= 8:
+                        self.draw_tie(drawing, x, y)
                     if not active and column < 5 and row in (0, 9):
                         drawing.box("met3", x + unit.plate.right, y + unit.plate.bottom,
                                     x + unit.plate.left + self.pitch_x, y + unit.plate.top)
@@ -728,13 +777,20 @@ class BankRow:
                         drawing.box("met3", x + unit.plate.left, y + unit.plate.top,
                                     x + unit.plate.right, y + unit.plate.bottom + self.pitch_y)
 
-            # bit lines under each column, down to the channel
-            for column, bits in COLUMNS.items():
+            # VSS rails along the tap bars, gate lines down to the channel
+            left = self.unit_origin(index, 0, 0)[0] + unit.plate.left
+            for row in range(1, 9):
+                rail = self.unit_origin(index, 0, row)[1] + self.switch_at[1]
+                drawing.box("met1", left, rail + switch.bar.bottom, left + self.width, rail + switch.bar.top)
+            reach = self.unit_origin(index, 0, 8)[1] + self.switch_at[1] + switch.top_pads[0].top + 0.1
+            for column in range(1, 6):
                 x = self.unit_origin(index, column, 0)[0]
-                for bit in set(bits):
-                    rows = [row + 1 for row, value in enumerate(bits) if value == bit]
-                    high = self.unit_origin(index, column, max(rows))[1] + unit.capm.top + 0.435
-                    drawing.box("met2", x + LINES[bit] - STUB / 2, self.y, x + LINES[bit] + STUB / 2, high)
+                for line, net in zip(self.lines, self.line_nets(column)):
+                    drawing.box("met2", x + line - STUB / 2, self.y, x + line + STUB / 2, reach)
+                    if net == "VSS":
+                        for row in range(1, 9):
+                            y = self.unit_origin(index, column, row)[1]
+                            drawing.via1(x + line, y + self.switch_at[1] + switch.bar.center().y)
 
             # top plates to the fixed MIM
             strips = [self.unit_origin(index, column, 0)[0] + self.pitch_x / 2 for column in (1, 3)]
@@ -954,25 +1010,8 @@ def build(elements, output):
         stage_pitch = max(rows, stage_pitch + GRID)
     bank_row.set_pitch(stage_pitch)
 
-    # main stack: switches, banks, ring
-    switches = []
-    for index, bank in enumerate(banks):
-        x0 = bank_row.lefts[index]
-        lines = [(bank_row.unit_origin(index, column, 0)[0] + LINES[bit], bank_row.net(index, bit))
-                 for column, bits in COLUMNS.items() for bit in set(bits)]
-        x = x0 + 0.4
-        for bit in range(5):
-            element = elements[f"{bank}.XMS{bit}"]
-            shape = shapes[element.cell()[0]]
-            drain = shape.strips[1].center().x - shape.bbox.left
-            while any(net != element.nets[0] and abs(x + drain - line) < STUB + 0.15 for line, net in lines):
-                x += GRID
-            device = Part(shape, element.nets, x, gates="down", drains="up", sources="down")
-            switches.append(device)
-            x = device.extent[1] + ROW_GAP
-        if x > x0 + bank_row.width:
-            sys.exit(f"{bank}: the switches need {x - x0:.2f} um")
-    channels = {name: Channel(name) for name in ("trim", "bits", "sources", "vss")}
+    # main stack: banks, ring
+    channels = {name: Channel(name) for name in ("trim", "sources", "vss")}
     # Tails 1 and 3 share the first track, 2 and 4 the second, and two empty
     # tracks keep the converter's and the supplies' tracks off them.
     channels["tails"] = Channel("tails", [["XRING.TAIL1", "XRING.TAIL3"], ["XRING.TAIL2", "XRING.TAIL4"], [], []])
@@ -982,7 +1021,7 @@ def build(elements, output):
     inputs = [part for part in rows["pair"] if part.nets[0] in ("XCONV.AP", "XCONV.AN")]
     center = (min(part.extent[0] for part in inputs) + max(part.extent[1] for part in inputs)) / 2
     converter, resistors = converter_items(elements, shapes, center)
-    main = Stack([channels["trim"], Row("switches", switches, "VSS", "down"), channels["bits"], bank_row, bus,
+    main = Stack([channels["trim"], bank_row, bus,
                   Row("pair", rows["pair"], "VSS", "up"), channels["tails"],
                   Row("enable", rows["enable"], "VSS", "up"), channels["sources"],
                   Row("tail", rows["tail"], "VSS", "up"), channels["vss"]] + converter)

@@ -91,13 +91,19 @@ XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf
 XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=22   l=0.5  nf=11 ad=3.19  as=3.48  pd=28.38 ps=30.96 $ eleven units, 22 uA
 XMPOFF   OFFS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 30 uA
 XMPOFFSW TAP   STOP  OFFS  VDD      sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ off in TEST
-XROFFSET TAP   GATEBIAS VSS         sky130_fd_pr__res_high_po   w=0.35 l=6                                              $ 6 kohm, 0.18 V at 30 uA
+XROFFSET TAP   GATEBIAS VSS         sky130_fd_pr__res_high_po   w=0.35 l=5.85                                           $ 5.9 kohm, 0.17 V at 30 uA
 
 * offset sink, a copy of the same reference
+* Any error between the offset source and this sink flows through XMSWREP
+* and moves TAP as well as the drop across XROFFSET, so the run-mode gate
+* level follows it at about 14 mV per uA. At w=3 l=0.5 the mirror spread the
+* gate level over the mismatch samples by 21 mV (sigma), about 2.5% of the
+* lock band; at w=12 l=2 by 8 mV. XROFFSET was trimmed with it to keep the
+* nominal gate level.
 XMPSINK  SINKG REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 30 uA
-XMNSINKD SINKG SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=3    l=0.5  nf=3  ad=0.435 as=0.58  pd=3.87  ps=5.16  $ diode of XMNOFF
+XMNSINKD SINKG SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=12   l=2    nf=3  ad=1.74  as=2.32  pd=12.87 ps=17.16 $ diode of XMNOFF, large for matching
 XMNOFFSW GATEBIAS RUN OFFD  VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ off in TEST
-XMNOFF   OFFD  SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=3    l=0.5  nf=3  ad=0.435 as=0.58  pd=3.87  ps=5.16  $ 30 uA, matched to XMNSINKD
+XMNOFF   OFFD  SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=12   l=2    nf=3  ad=1.74  as=2.32  pd=12.87 ps=17.16 $ 30 uA, matched to XMNSINKD
 
 * ------------------------------------------------------------------------------
 * Gate clamp

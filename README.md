@@ -102,9 +102,12 @@ pytest with pip):
 ![Core layout](doc/core_layout.png)
 
 Recorded runs that CI does not repeat are make targets: `lock-range` (lock
-edges between fixed-frequency runs, CORNER and SAMPLES), `conduction` (switch
-conductance in lock) and `crossings` (each block's shortest bench at the
-crossings of the corner ranges).
+edges between fixed-frequency runs, CORNER and SAMPLES), `channel-removed`
+(the same edges with the switch channels removed and their capacitance kept,
+CORNER), `half-step` (lock at ss_hot and ss_cold with a trim error of half a
+step of either sign), `conduction` (switch conductance in lock) and
+`crossings` (each block's shortest bench at the crossings of the corner
+ranges).
 
 ## Sign-off
 
