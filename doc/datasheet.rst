@@ -111,68 +111,73 @@ README's table of runs. Minimum and maximum are over the four corners.
      - Maximum
      - Run
    * - Input cycles per output cycle at 2.44 GHz
-     - 5.999965
-     - 6.000002
-     - 6.000002
-     - F1
+     - 5.999983
+     - 5.999993
+     - 6.000003
+     - F2
    * - Inputs locked of 2.40, 2.44 and 2.48 GHz, trimmed code
-     - 2 (ss_hot)
      - 3
      - 3
-     - L1
+     - 3
+     - F2
    * - Output duty cycle while locked
-     - 51.41%
-     - 51.75 to 51.90%
-     - 52.72%
-     - L1
+     - 51.35%
+     - 51.65 to 51.82%
+     - 52.64%
+     - F2
    * - Supply current, locked at 2.44 GHz
-     - 1.87 mA (ss_cold)
-     - 2.455 mA
-     - 2.82 mA (ff_cold)
-     - L1
+     - 1.90 mA (ss_cold)
+     - 2.457 mA
+     - 2.81 mA (ff_cold)
+     - F2
    * - Free-running frequency, code 31 (TEST high)
-     - 222.6 MHz (ss_hot)
-     -
-     - 381.1 MHz (ff_cold)
-     - T1
+     - 225.3 MHz (ss_hot)
+     - 292.9 MHz
+     - 384.9 MHz (ff_cold)
+     - F2
    * - Free-running frequency, code 0 (TEST high)
-     - 453.8 MHz (ss_hot)
-     -
-     - 636.7 MHz (ff_cold)
-     - T1
+     - 427.6 MHz (ss_hot)
+     - 506.7 MHz
+     - 609.4 MHz (ff_cold)
+     - F2
    * - Largest step between adjacent codes
-     - 3.83%
-     -
-     - 5.01% (ss_cold)
-     - T1
+     - 2.06% (ff_cold)
+     - 2.48%
+     - 2.84% (ss_cold)
+     - F2
    * - Drift of the trimmed ring from its trim value
-     - -3.49% (ff_cold)
+     - -3.97% (ff_cold)
      - 0
-     - +2.71% (ss_cold)
-     - L1
+     - +3.33% (ss_cold)
+     - F2
    * - Time from EN to lock, slowest input
-     - 95 ns (ff_cold)
+     - 94 ns (ff_cold)
      - 119 ns
-     - 158 ns (ss_cold)
-     - L1
+     - 168 ns (ss_cold)
+     - F2
    * - Largest departure of a ring stage from 45 degrees
-     - 0.62 degrees
-     - 1.32 degrees
-     - 1.37 degrees (ff_cold)
-     - L1
+     - 0.79 degrees (ss_hot)
+     - 1.75 degrees
+     - 1.90 degrees (ss_cold)
+     - F2
    * - Ring start-up to 90% of its swing after EN
-     - 2.8 ns (ss_cold)
-     - 15.4 ns
-     - 33.1 ns (ss_hot)
-     - F1
+     - 2.8 ns (ff_cold)
+     - 3.5 ns
+     - 4.6 ns (ss_hot)
+     - F2
    * - Lock range between fixed-frequency runs, share of its centre
      -
-     - 14.86% (2.2799 to 2.6459 GHz)
+     - 14.86% (2.2799 to 2.6459 GHz), on the design before notes 21 to 27
      -
      - E1
+   * - Lock range with the switch channels removed, share of its centre
+     -
+     - 3.96% (2.642 to 2.7486 GHz), on the design before notes 21 to 27
+     -
+     - N1
    * - Switch conductance in lock, mean and 6f part, each switch
      -
-     - 132 to 135 uS, 232 to 240 uS
+     - 132 to 135 uS, 232 to 240 uS, on the design before notes 21 to 27
      -
      - G1
 
@@ -192,7 +197,8 @@ whether the block holds a feedback loop.
      - two CML stages (w=16 and w=12 pairs, 2.1 and 1.7 kohm loads), 0.3 pF
        coupling to the switch gates, a quarter-cell tail replica, a switch
        replica and the gate bias, all set from a 95 kohm res_high_po
-       reference
+       reference. The run-mode gate offset is 30 uA in 5.85 kohm, sunk by a
+       w=12 l=2 mirror for matching
      - none. The tap is a diode-connected device fed by a current, with no
        loop around it.
    * - delay_cell
@@ -208,8 +214,8 @@ whether the block holds a feedback loop.
        imbalance of either sign and releases TEST with the input on (rows
        cm_startup, test_release_tails).
    * - cap_bank
-     - 2.9 x 2.9 um fixed MIM, 31 units of 1.33 x 1.33 um with nfet switches
-       scaled to each bit
+     - 3.08 x 3.08 um fixed MIM, 31 units of 1.3 x 1.3 um, each with its own
+       minimum nfet switch drawn under it
      - none
    * - cml_to_cmos
      - resistor-loaded preamplifier, symmetric current comparator,
@@ -221,8 +227,9 @@ whether the block holds a feedback loop.
      - none
    * - tail_bias
      - VBN diode of four units carrying IREF and the beta share, res_high_po
-       beta multiplier (22.5 kohm) with start-up and enable, supply-dependent
-       sink, VBNB branch for the buffer
+       beta multiplier (22.5 kohm, w=8 l=1 PMOS pair with 6.9 kohm source
+       resistors) with a kick start-up, a bypass at NS and an enable,
+       supply-dependent sink, VBNB branch for the buffer
      - the beta multiplier is a self-biased loop. The bias_startup bench
        shows its start-up from EN and from a supply ramp at every corner,
        a monotonic response to a current step and no peak in the impedance
@@ -256,8 +263,11 @@ orientation with end dummies, the crossed feedback runs symmetrically, and
 the switches sit on the boundaries between cells 1 and 2 and between cells 3
 and 4 with room for a second pair beside them. The eight banks are one cell
 with its unit MIMs in a common array ringed by dummy units, and the
-converter stands above stage 4. Every ring node carries about 50 fF of
-wiring, within 1.4 fF of every other. The core is 141 x 160 um.
+converter stands above stage 4. Every bank unit has its own minimum switch
+drawn under it, and every column of the array carries the same three gate
+lines, so every off bottom plate sees the same 1.5 to 1.6 fF. Every ring
+node carries about 50 fF of wiring, within 1.4 fF of every other. The core
+is 140 x 146 um.
 
 .. image:: core_layout.png
 
@@ -273,20 +283,16 @@ figure and its reason, and the design notes record the attempts.
    * - Row
      - Best figure
      - Reason
-   * - lock
-     - 2 of 3 inputs at ss_hot (L1)
-     - the ss part trims 1.2% low at a 3.6% step and drifts 0.4% lower at
-       85 C, so the upper edge (2.46 to 2.47 GHz) falls short of 2.48 GHz
    * - lock_mismatch
-     - 11 of 20 samples lock all three, 6 lock two, 3 lock one (worst: sample 11) (F1)
-     - follows lock at ss_hot
+     - 19 of 20 samples lock all three; sample 1 locks two (F2)
+     - sample 1's run-mode band sits about 1% above its TEST-high frequency,
+       so 2.40 GHz falls outside it at ss_hot
    * - code_step
-     - 5.01% at ss_cold (T1)
-     - the drawn bank's steps are not binary: 1.2 to 1.8% where bit 0 turns
-       on, 3.6 to 5.0% on carries
-   * - bias_startup, bias_settle
-     - startup_ok 0 and VBN settled in 54.1 ns at ss_cold (41.9 to 54.1 ns) (F1)
-     - the beta multiplier's share settles just over 50 ns at ss_cold
+     - 2.84% at ss_cold, the first step (F2)
+     - the bank's weight moves 2.2 times between ss_hot and ff_cold against
+       1.4 times for the rest of the node, so the first step cannot fall
+       below about 2.7% while code_high and code_low hold (design notes,
+       section 27)
    * - model_edges, logic and flow rows
      - not built
      - the model, the self-test logic and its flow are later parts

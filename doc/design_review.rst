@@ -105,9 +105,10 @@ and the run that covers it. The runs are named in section 2.
      - A slow part trimmed half a step low needs about 7.5% of pull when hot.
      - blocks lock at ss_hot
      - The lock range is now about 15% at tt and all three inputs lock at
-       ss_hot with the trimmed code. The runs with a trim error of half a
-       step of either sign are not made yet.
-     - slow-trim-half-step (pending)
+       ss_hot with the trimmed code. With a trim error of half a step of
+       either sign all three inputs lock at ss_hot and ss_cold (design
+       notes, section 23).
+     - H1
    * - D3
      - code_high and code_low are reachable with a larger unit.
      - binding rows given up too early
@@ -130,14 +131,16 @@ and the run that covers it. The runs are named in section 2.
        the switches at the TEST tap the free-running frequency hardly follows
        the tail current, so the drift is set mostly by the tap (design notes,
        section 16). The drift is printed at every corner and sample.
-     - L1, L2, F1 print drift_pct
+     - F2 prints drift_pct
    * - C2
      - At ss the trimmed code sits where the step is 3.4 to 3.6%, so the
        half-step trim error takes about 1.75% of the lock range.
      - blocks lock_mismatch
-     - The lock range is measured between fixed-frequency runs (lock-range)
-       and the half-step runs are listed.
-     - E1; slow-trim-half-step (pending)
+     - The lock range is measured between fixed-frequency runs (lock-range).
+       The bank now has a switch under every unit, so its steps are binary
+       and the step at the codes where the slow part trims is 2.5 to 2.9%
+       (design notes, section 27). The half-step runs lock all three inputs.
+     - E1, H1
    * - C3
      - The switches' conductance is convex in the gate voltage, so a trim
        with the gates at rest misses the locked band's centre.
@@ -146,7 +149,7 @@ and the run that covers it. The runs are named in section 2.
        replica of the tails, at which the free-running ring sits at the
        band's centre. The lock bench prints the offset from a centre fitted
        to the locked phases at every corner and sample.
-     - L1, L2, F1 print offset_pct
+     - F2 prints offset_pct
    * - C4
      - With the buffer's loads and tail both off in TEST, the gates can
        step above 1.98 V when TEST falls.
@@ -166,16 +169,17 @@ and the run that covers it. The runs are named in section 2.
        conducted a mean 7 uS in lock, and a copy whose switches never
        conducted locked as widely.
      - the specified technique not used
-     - The switches conduct on every crest (design notes, section 11). The
-       comparison with the switch channels removed and their capacitance
-       kept is not made yet.
-     - G1 prints the conductance; the channel-removed run is pending
+     - The switches conduct on every crest (design notes, section 11). With
+       the switch channels removed and their capacitance kept, the lock
+       range at tt is 3.96% against the design's 14.86%, 0.27 of it
+       (design notes, section 22).
+     - G1, N1
    * - L2
      - The trimmed ring drifted -5.3% at ss_hot.
      - blocks lock at ss_hot
      - A temperature-rising tail share and a TEST tap whose reference does
        not rise with the tail mirror (design notes, section 16).
-     - L2 prints drift_pct
+     - F2 prints drift_pct
 
 2 Recorded runs
 ===============
@@ -192,35 +196,43 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - Run
      - Result
    * - R2, C1, L2
-     - L1
+     - F2
      - The lock bench trims each part at 1.8 V and 27 C and tests it at the
-       corner. The trimmed ring drifts 0, -0.43, +2.71 and -3.49% at tt,
-       ss_hot, ss_cold and ff_cold, against the 1% design target.
+       corner. The trimmed ring drifts 0, -0.09, +3.33 and -3.97% at tt,
+       ss_hot, ss_cold and ff_cold, and -1.35 to +1.53% over the 20
+       samples, against the 1% design target.
    * - R3, R4
-     - F1 (startup, mode_change)
-     - t90 is 15.4, 33.1, 2.8 and 10.1 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 26.8, 33.5, 18.0 and 26.6 ns.
+     - F2 (startup, mode_change)
+     - t90 is 3.5, 4.6, 3.1 and 2.8 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 25.1, 25.8, 24.6 and 21.7 ns.
    * - R6
      - not rerun
      - The bound of 0.05 input cycles is unchanged, and its test case stays
        in tests/test_lock.py. lock_test_high was not rerun on the drawn core.
    * - C3
-     - L1
-     - The TEST-high frequency sits +0.63, +1.77 and -4.61% from the fitted
-       lock centre at tt, ss_cold and ff_cold; at ss_hot 2.48 GHz does not
-       lock, so no centre is fitted.
+     - F2
+     - The TEST-high frequency sits +0.74, +0.03, +3.04 and -4.66% from the
+       fitted lock centre at tt, ss_hot, ss_cold and ff_cold, and -1.10 to
+       +2.57% over the 19 samples that lock all three inputs.
    * - C4, D1
-     - F1 (mode_change)
-     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 30.9 ns (ss_hot), with the tails of cells 1 and 2 within 1.71 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 3.85 mV.
+     - F2 (mode_change)
+     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.4 ns (ss_hot), with the tails of cells 1 and 2 within 2.64 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 4.3 mV.
    * - L1
      - G1
      - The switches conduct a mean 132 and 135 uS in lock at tt, with a 6f
        part of 232 and 240 uS and 37 and 38 mV of fourth harmonic across
-       them. The run with the channels removed is not made (pending list).
+       them.
+   * - L1
+     - N1
+     - With the switch channels removed and their capacitance kept, the ring
+       free-runs at 451.3 MHz and locks from 2.642 to 2.7486 GHz, 3.96% of
+       its centre, against 14.86% for the design (E1).
    * - C2
      - E1
      - At tt the trimmed part locks from 2.2799 to 2.6459 GHz (14.86%)
        between fixed-frequency runs. The bracket at ss_hot over 20 samples
        is not made and stays on the pending list.
-   * - D2
-     - not made
-     - The half-step trim runs are on the pending list.
+   * - D2, C2
+     - H1
+     - At ss_hot and ss_cold, with the inputs scaled for a trim error of
+       +1.85% (half the step to code 4) and -0.98% (half the step to code 2)
+       from the trimmed code 3, all three inputs lock in all four cases.

@@ -36,51 +36,61 @@ in every run.
 
 | Row | Limit | Result | Worst at | Met | Source, run |
 |---|---|---|---|---|---|
-| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 6.000002 (trimmed code 10) | tt | yes | extracted, F1 |
-| divide: the same at every corner | 5.9994 to 6.0006 | 5.999965 to 6.000002 | ss_hot | yes | extracted, F1 |
-| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at tt, ss_cold and ff_cold; 2 at ss_hot (2.48 GHz unlocked) | ss_hot | no | extracted, L1 |
-| lock_mismatch: the same over 20 samples at ss_hot | 3 | 11 of 20 samples lock all three, 6 lock two, 3 lock one (worst: sample 11) | ss_hot | no | extracted, F1 |
-| code_low: lowest free-running frequency | at most 390 MHz | 381.1 MHz | ff_cold | yes | extracted, T1 |
-| code_high: highest free-running frequency | at least 425 MHz | 453.8 MHz | ss_hot | yes | extracted, T1 |
-| code_high on the drawn core alone (core configuration) | at least 425 MHz | 455.7 MHz | ss_hot | yes | extracted, F1 |
-| code_step: largest step between adjacent codes | at most 2% | 5.01% | ss_cold | no | extracted, T1 |
-| startup: ring at 90% of its swing after EN | at most 50 ns | 33.1 ns (2.8 to 33.1) | ss_hot | yes | extracted, F1 |
-| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.41 to 52.72% | ff_cold, ss_cold | yes | extracted, L1 |
-| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.455 mA | tt | yes | extracted, L1 |
-| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 30.9 ns | ss_hot | yes | extracted, F1 |
-| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.636 V, tails within 3.85 mV | | yes | extracted, F1 |
-| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | startup_ok 0 and VBN settled in 54.1 ns at ss_cold (41.9 to 54.1 ns) | ss_cold | no | schematic bias, F1 |
+| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999993 (trimmed code 10) | tt | yes | extracted, F2 |
+| divide: the same at every corner | 5.9994 to 6.0006 | 5.999983 to 6.000003 | ss_hot | yes | extracted, F2 |
+| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F2 |
+| lock_mismatch: the same over 20 samples at ss_hot | 3 | 19 of 20 samples lock all three; sample 1 locks two (2.40 GHz unlocked) | ss_hot sample 1 | no | extracted, F2 |
+| code_low: lowest free-running frequency | at most 390 MHz | 384.9 MHz | ff_cold | yes | extracted, F2 |
+| code_high: highest free-running frequency | at least 425 MHz | 427.6 MHz | ss_hot | yes | extracted, F2 |
+| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F2 |
+| code_step: largest step between adjacent codes | at most 2% | 2.84% (the first step) | ss_cold | no | extracted, F2 |
+| startup: ring at 90% of its swing after EN | at most 50 ns | 4.6 ns (2.8 to 4.6) | ss_hot | yes | extracted, F2 |
+| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.35 to 52.64% | ff_cold, ss_cold | yes | extracted, F2 |
+| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.457 mA | tt | yes | extracted, F2 |
+| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.4 ns | ss_hot | yes | extracted, F2 |
+| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.3 mV | ff_cold | yes | extracted, F2 |
+| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F2 |
 | model_edges, lock_range (stretch) | 0.3%, 10% | not built | | no | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | no | |
 
-The lock bench prints more than the rows hold. From run L1, on the extracted
-core: the trimmed ring's drift from its trim value is -0.43% at ss_hot,
-+2.71% at ss_cold and -3.49% at ff_cold, against a design target of 1%, and
-the TEST-high frequency sits +0.63% (tt), +1.77% (ss_cold) and -4.61%
-(ff_cold) from the lock centre fitted to the locked phases. The ring's
-stages depart from 45 degrees by at most 1.37 degrees (ff_cold), and the
-slowest input locks 158 ns after EN (ss_cold). Run E1 brackets the lock
-range at tt between fixed-frequency runs: locked from 2.2799 to 2.6459 GHz
-and unlocked at 2.2753 and 2.6505 GHz, 14.86% of its 2.463 GHz centre,
-against the 14% target. Run G1 gives the switches'
-conductance in lock at tt: a mean of 132 uS (switch 1-2) and 135 uS (switch 3-4) with a 6f part of 232 and 240 uS, 37 and 38 mV of fourth harmonic across each switch, and 14 uA of 2f channel current through each, taken as the conductance times the voltage across.
+The lock bench prints more than the rows hold. From run F2, on the extracted
+core: the trimmed ring's drift from its trim value is -0.09% at ss_hot,
++3.33% at ss_cold and -3.97% at ff_cold, and -1.35 to +1.53% over the 20
+samples, against a design target of 1%. The TEST-high frequency sits +0.74%
+(tt), +0.03% (ss_hot), +3.04% (ss_cold) and -4.66% (ff_cold) from the lock
+centre fitted to the locked phases. The ring's stages depart from 45 degrees
+by at most 1.9 degrees (ss_cold), and the slowest input locks 168 ns after EN
+(ss_cold). Runs E1, G1, N1 and H1 were made on earlier states of the design,
+named in the table below. Run E1 brackets the lock range at tt between
+fixed-frequency runs: locked from 2.2799 to 2.6459 GHz and unlocked at 2.2753
+and 2.6505 GHz, 14.86% of its 2.463 GHz centre, against the 14% target. Run
+N1 repeats it with the switch channels removed and their capacitance kept:
+3.96% (2.642 to 2.7486 GHz), 0.27 of the design's range, so the lock comes
+from the switches' conduction. Run H1 locks all three inputs at ss_hot and
+ss_cold with a trim error of half a step of either sign. Run G1 gives the
+switches' conductance in lock at tt: a mean of 132 uS (switch 1-2) and 135 uS
+(switch 3-4) with a 6f part of 232 and 240 uS, 37 and 38 mV of fourth
+harmonic across each switch, and 14 uA of 2f channel current through each,
+taken as the conductance times the voltage across.
 
 The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
-| Run | Command | Core |
-|---|---|---|
-| L1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | extracted |
-| T1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold` | extracted |
-| F1 | `make check` on the final design, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (39.8 minutes on 8 cores, shared with runs G1 and X1). The core was SIGNOFF PASS. The prescaler failed only on rows that the pending list of that time did not yet hold or no longer needed, and the list was then corrected | extracted |
-| G1 | `make conduction` (the conduction bench at tt, trimmed code) | extracted |
-| E1 | `make lock-range` (lock edges at tt between fixed-frequency runs, trimmed code) | extracted |
-| X1 | `make crossings` (buffer, bias_startup, converter and startup at four crossings) | extracted |
+| Run | Command | Design | Core |
+|---|---|---|---|
+| F2 | `make check`, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (61 minutes on 8 cores). The core was SIGNOFF PASS. The prescaler failed only on rows that are now on the pending list and on three pending rows under which nothing failed any more, which were then removed | 7d57263, this design | extracted |
+| E1 | `make lock-range` (lock edges at tt between fixed-frequency runs, trimmed code) | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
+| N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
+| H1 | `make half-step` (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
+| G1 | `make conduction` (the conduction bench at tt, trimmed code) | 0854904 | extracted |
+| X1 | `make crossings` (buffer, bias_startup, converter and startup at four crossings); bias_startup rerun on this design | 0854904 | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. Two runs of .ci/run on clean clones of this design, with an empty
-HOME, took 29.9 and 35.2 minutes on 8 cores, and both ended SIGNOFF PASS for
-the core and SIGNOFF OPEN for the prescaler, with the same figures as run F1. Every row
-that is not met stands in signoff/pending with its reason.
+landing. A clean-clone run of .ci/run on this design is not yet recorded
+here. The design before the bank with a switch under every unit took 29.9
+and 35.2 minutes on 8 cores; the new bank roughly doubles the time of every
+extracted run, and run F2 took 61 minutes, so CI misses its 30-minute aim
+(pending list, ci-time). Every row that is not met stands in signoff/pending
+with its reason.
 
 ## Running it
 
@@ -98,6 +108,9 @@ pytest with pip):
     make check
 
 ![Lock at tt](doc/lock_tt.png)
+
+The lock plot was made by `make lock-tt` on 0854904, before the changes of
+design notes sections 21 to 27; the layout plot is of this design.
 
 ![Core layout](doc/core_layout.png)
 
