@@ -166,10 +166,10 @@ README's table of runs. Minimum and maximum are over the four corners.
      - 4.6 ns (ss_hot)
      - F2
    * - Lock range between fixed-frequency runs, share of its centre
+     - 12.64% (ss_hot, 2.2387 to 2.5406 GHz)
+     - 14.72% (2.3028 to 2.6688 GHz)
      -
-     - 14.86% (2.2799 to 2.6459 GHz), on the design before notes 21 to 27
-     -
-     - E1
+     - E2
    * - Lock range with the switch channels removed, share of its centre
      -
      - 3.96% (2.642 to 2.7486 GHz), on the design before notes 21 to 27
@@ -177,9 +177,9 @@ README's table of runs. Minimum and maximum are over the four corners.
      - N1
    * - Switch conductance in lock, mean and 6f part, each switch
      -
-     - 132 to 135 uS, 232 to 240 uS, on the design before notes 21 to 27
+     - 129 to 135 uS, 227 to 237 uS
      -
-     - G1
+     - G2
 
 5 Blocks
 ========

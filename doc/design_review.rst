@@ -75,7 +75,7 @@ and the run that covers it. The runs are named in section 2.
      - CI time
      - The edge search is a recorded make target (lock-range), two edges as
        two processes, and stays out of CI. The model bench is not built.
-     - E1; model_edges (pending)
+     - E2; model_edges (pending)
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
        draws about 3.3 mA in TEST mode.
@@ -140,7 +140,7 @@ and the run that covers it. The runs are named in section 2.
        The bank now has a switch under every unit, so its steps are binary
        and the step at the codes where the slow part trims is 2.5 to 2.9%
        (design notes, section 27). The half-step runs lock all three inputs.
-     - E1, H1
+     - E2, H1
    * - C3
      - The switches' conductance is convex in the gate voltage, so a trim
        with the gates at rest misses the locked band's centre.
@@ -173,7 +173,7 @@ and the run that covers it. The runs are named in section 2.
        the switch channels removed and their capacitance kept, the lock
        range at tt is 3.96% against the design's 14.86%, 0.27 of it
        (design notes, section 22).
-     - G1, N1
+     - G2, N1
    * - L2
      - The trimmed ring drifted -5.3% at ss_hot.
      - blocks lock at ss_hot
@@ -217,9 +217,9 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - F2 (mode_change)
      - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.4 ns (ss_hot), with the tails of cells 1 and 2 within 2.64 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 4.3 mV.
    * - L1
-     - G1
-     - The switches conduct a mean 132 and 135 uS in lock at tt, with a 6f
-       part of 232 and 240 uS and 37 and 38 mV of fourth harmonic across
+     - G2
+     - The switches conduct a mean 129 and 135 uS in lock at tt, with a 6f
+       part of 227 and 237 uS and 38 and 39 mV of fourth harmonic across
        them.
    * - L1
      - N1
@@ -227,10 +227,11 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        free-runs at 451.3 MHz and locks from 2.642 to 2.7486 GHz, 3.96% of
        its centre, against 14.86% for the design (E1).
    * - C2
-     - E1
-     - At tt the trimmed part locks from 2.2799 to 2.6459 GHz (14.86%)
-       between fixed-frequency runs. The bracket at ss_hot over 20 samples
-       is not made and stays on the pending list.
+     - E2
+     - Between fixed-frequency runs the trimmed part locks from 2.3028 to
+       2.6688 GHz (14.72%) at tt and the nominal part from 2.2387 to
+       2.5406 GHz (12.64%) at ss_hot. The bracket over the 20 samples at
+       ss_hot is not made and stays on the pending list.
    * - D2, C2
      - H1
      - At ss_hot and ss_cold, with the inputs scaled for a trim error of

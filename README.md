@@ -60,37 +60,46 @@ samples, against a design target of 1%. The TEST-high frequency sits +0.74%
 (tt), +0.03% (ss_hot), +3.04% (ss_cold) and -4.66% (ff_cold) from the lock
 centre fitted to the locked phases. The ring's stages depart from 45 degrees
 by at most 1.9 degrees (ss_cold), and the slowest input locks 168 ns after EN
-(ss_cold). Runs E1, G1, N1 and H1 were made on earlier states of the design,
-named in the table below. Run E1 brackets the lock range at tt between
-fixed-frequency runs: locked from 2.2799 to 2.6459 GHz and unlocked at 2.2753
-and 2.6505 GHz, 14.86% of its 2.463 GHz centre, against the 14% target. Run
-N1 repeats it with the switch channels removed and their capacitance kept:
-3.96% (2.642 to 2.7486 GHz), 0.27 of the design's range, so the lock comes
-from the switches' conduction. Run H1 locks all three inputs at ss_hot and
-ss_cold with a trim error of half a step of either sign. Run G1 gives the
-switches' conductance in lock at tt: a mean of 132 uS (switch 1-2) and 135 uS
-(switch 3-4) with a 6f part of 232 and 240 uS, 37 and 38 mV of fourth
-harmonic across each switch, and 14 uA of 2f channel current through each,
-taken as the conductance times the voltage across.
+(ss_cold). Run E2 brackets the lock range between fixed-frequency runs: at tt it
+locks from 2.3028 to 2.6688 GHz (unlocked at 2.2982 and 2.6733 GHz), 14.72%
+of its 2.486 GHz centre, against the 14% target, and the nominal part at
+ss_hot locks from 2.2387 to 2.5406 GHz, 12.64% of its 2.390 GHz centre,
+against the 12% target that applies to the worst of the 20 samples, which is
+not measured. Runs N1 and H1 were made on earlier states of the design, named
+in the table below. Run N1 repeats the bracket at tt with the switch channels
+removed and their capacitance kept: 3.96% (2.642 to 2.7486 GHz), against
+14.86% for the design of that time (run E1), so the lock comes from the
+switches' conduction. Run H1 locks all three inputs at ss_hot and
+ss_cold with a trim error of half a step of either sign. Run G2 gives the
+switches' conductance in lock at tt: a mean of 129 uS (switch 1-2) and 135 uS
+(switch 3-4) with a 6f part of 227 and 237 uS, 38 and 39 mV of fourth
+harmonic across each switch, and 14.3 and 14.6 uA of 2f channel current
+through each, taken as the conductance times the voltage across. Run X2 runs
+each block's shortest bench at the four crossings of the corner ranges: the
+buffer swings at least 505 mV, the converter toggles with a duty cycle of
+50.5 to 50.8%, the ring reaches 90% of its swing within 25.3 ns and VBN
+settles within 38.0 ns (bias_startup) at every crossing.
 
 The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
 | Run | Command | Design | Core |
 |---|---|---|---|
 | F2 | `make check`, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (61 minutes on 8 cores). The core was SIGNOFF PASS. The prescaler failed only on rows that are now on the pending list and on three pending rows under which nothing failed any more, which were then removed | 7d57263, this design | extracted |
-| E1 | `make lock-range` (lock edges at tt between fixed-frequency runs, trimmed code) | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
+| E2 | `make lock-range` at tt and ss_hot (lock edges between fixed-frequency runs, trimmed code, nominal part) | efc7f2d, this design | extracted |
+| E1 | `make lock-range` at tt | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
 | N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
 | H1 | `make half-step` (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
-| G1 | `make conduction` (the conduction bench at tt, trimmed code) | 0854904 | extracted |
-| X1 | `make crossings` (buffer, bias_startup, converter and startup at four crossings); bias_startup rerun on this design | 0854904 | extracted |
+| G2 | `make conduction` (the conduction bench at tt, trimmed code) | efc7f2d, this design | extracted |
+| X2 | `make crossings` (buffer, bias_startup, converter and startup at four crossings) | efc7f2d, this design | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. A clean-clone run of .ci/run on this design is not yet recorded
-here. The design before the bank with a switch under every unit took 29.9
-and 35.2 minutes on 8 cores; the new bank roughly doubles the time of every
-extracted run, and run F2 took 61 minutes, so CI misses its 30-minute aim
-(pending list, ci-time). Every row that is not met stands in signoff/pending
-with its reason.
+landing. A run of .ci/run on a clean clone of efc7f2d, with an empty HOME,
+exited 0 in 51.8 minutes on 8 cores, with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the prescaler and the same table of rows as run F2. The
+design before the bank with a switch under every unit took 29.9 and 35.2
+minutes; the new bank roughly doubles the time of every extracted run, so CI
+misses its 30-minute aim (pending list, ci-time). Every row that is not met
+stands in signoff/pending with its reason.
 
 ## Running it
 
