@@ -85,12 +85,12 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | Run | Command | Design | Core |
 |---|---|---|---|
 | F2 | `make check`, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (61 minutes on 8 cores). The core was SIGNOFF PASS. The prescaler failed only on rows that are now on the pending list and on three pending rows under which nothing failed any more, which were then removed | 7d57263, this design | extracted |
-| E2 | `make lock-range` at tt and ss_hot (lock edges between fixed-frequency runs, trimmed code, nominal part) | efc7f2d, this design | extracted |
+| E2 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | efc7f2d, this design | extracted |
 | E1 | `make lock-range` at tt | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
 | N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
-| H1 | `make half-step` (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
-| G2 | `make conduction` (the conduction bench at tt, trimmed code) | efc7f2d, this design | extracted |
-| X2 | `make crossings` (buffer, bias_startup, converter and startup at four crossings) | efc7f2d, this design | extracted |
+| H1 | the two `signoff sim` commands of `make half-step`, run by hand (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
+| G2 | `signoff sim signoff/prescaler.toml conduction --corner tt --samples 0`, the command of `make conduction` (the conduction bench at tt, trimmed code) | efc7f2d, this design | extracted |
+| X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, this design | extracted |
 
 CI repeats every row of the specification on the final design at each
 landing. A run of .ci/run on a clean clone of efc7f2d, with an empty HOME,
