@@ -5,6 +5,11 @@
 * amp, ten and kick. TEST falls at tfall, which a deck sets past its run to
 * hold TEST as it is.
 
+* KLU solves the extracted core about a fifth faster than the default sparse
+* solver, with the same waveforms within 0.3 mV. A deck that runs .noise must
+* not include this file, because KLU breaks .noise.
+.option klu
+
 * ------------------------------------------------------------------------------
 * Supply, reference and control pins
 * ------------------------------------------------------------------------------

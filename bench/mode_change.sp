@@ -18,7 +18,6 @@
 .param vdd=1.8 code=13 codestep=1 codeinc=1 tsweep=0 test=0 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
 .param imbalance=0
 .include harness.spice
-.option klu
 
 * ------------------------------------------------------------------------------
 * Common-mode imbalance

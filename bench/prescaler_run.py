@@ -18,11 +18,6 @@ DRAW_PROBE = "@m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]"
 # The injection switches are the core's only devices of this model.
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 
-# KLU solves the extracted core about a fifth faster than the default sparse
-# solver, with the same waveforms within 0.3 mV. It is not used where a deck
-# runs .noise, which it breaks.
-SOLVER = ".option klu"
-
 # Solver faults that void a run; a failed measure or a ring that never starts
 # is judged by the bench from the waveforms instead.
 FAULT = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|"
@@ -61,7 +56,6 @@ class Sample:
         return "\n".join([
             f"* {name}: {self.corner}, {vdd:g} V, {temp:g} C",
             self.conditions(vdd, temp),
-            SOLVER,
             f'.include "{self.netlist}"',
             levels,
             f".param {values}",

@@ -20,7 +20,6 @@
 * gates once.
 .param vdd=1.8 code=0 codestep=55n codeinc=1 tsweep=220n test=1 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
 .include harness.spice
-.option klu
 
 .control
 set wr_singlescale
