@@ -32,14 +32,16 @@ TRIM_WINDOW  = (220e-9, 270e-9)
 
 # The trim search measures several codes in one run, stepping the code every
 # TRIM_STEP after the gates have settled, as the tuning bench does: first
-# every eighth code, then the codes around the interpolated crossing.
-TRIM_STEP    = 50e-9            # s, one code
+# codes 0, 16 and 31, then the codes around the crossing interpolated in
+# period, which a binary bank makes nearly linear in the code.
+TRIM_STEP    = 40e-9            # s, one code
 TRIM_SETTLE  = 12e-9            # s, after each code change
-COARSE       = 8                # code increment of the first run
+COARSE       = 16               # code increment of the first run
+SPREAD       = 2                # codes read either side of the interpolated guess
 
-# A slow part runs near 170 MHz at code 31, six cycles in a code's window.
+# A slow part runs near 225 MHz at code 31, six cycles in a code's window.
 # That is enough to steer the search; the codes that it picks between run
-# near 406.7 MHz, with about 15 cycles each.
+# near 406.7 MHz, with about 11 cycles each.
 TRIM_CYCLES  = 4
 
 # The switch gates take up to about 130 ns after EN to reach their bias at
@@ -80,13 +82,12 @@ def staircase(sample, start, increment, count):
     control = f"tran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
     log = sample.run(name, sample.deck(name, TRIM_VDD, TRIM_TEMP, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
+    codes = [min(start + index * increment, CODES - 1) for index in range(count)]
+    frequencies = measure.staircase(table["time"], table["v(clk)"], TRIM_VDD / 2, TRIM_WINDOW[0],
+                                    TRIM_STEP, TRIM_SETTLE, count, TRIM_CYCLES)
     found = {}
-    for index in range(count):
-        code = min(start + index * increment, CODES - 1)
-        begin = TRIM_WINDOW[0] + index * TRIM_STEP
-        if code not in found:
-            found[code] = measure.frequency(table["time"], table["v(clk)"], TRIM_VDD / 2,
-                                            begin + TRIM_SETTLE, begin + TRIM_STEP, min_cycles=TRIM_CYCLES)
+    for code, frequency in zip(codes, frequencies):
+        found.setdefault(code, frequency)
     return found, draw(log)
 
 
@@ -115,6 +116,12 @@ def search(measured):
         above = codes[codes.index(below) - 1]
         share = (1 / TARGET - 1 / found[above]) / (1 / found[below] - 1 / found[above])
         guess = round(above + share * (below - above))
+
+    # Two codes either side of the guess in one run, because a carry can put
+    # the nearest code one off the interpolation, and a run of its own costs
+    # the gates' settling again.
+    low, high = max(guess - SPREAD, 0), min(guess + SPREAD, CODES - 1)
+    read(low, 1, high - low + 1)
 
     # the nearest code and both its neighbours
     best = guess

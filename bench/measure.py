@@ -170,6 +170,21 @@ def frequency(time, value, level, start, stop, min_cycles=MIN_CYCLES):
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
+def staircase_windows(start, step, settle, count):
+    """Judged window of each of count steps that begin at start, step apart,
+    each read after settle."""
+    if not (0 <= settle < step) or count < 1:
+        raise MeasureError(f"a staircase needs 0 <= settle < step and one step or more, "
+                           f"not settle {settle:g}, step {step:g}, count {count}")
+    return [(start + index * step + settle, start + (index + 1) * step) for index in range(count)]
+
+
+def staircase(time, value, level, start, step, settle, count, min_cycles=MIN_CYCLES):
+    """Frequency in each step of a staircase, in order."""
+    return [frequency(time, value, level, low, high, min_cycles)
+            for low, high in staircase_windows(start, step, settle, count)]
+
+
 def duty_cycles(time, value, level, start, stop):
     """High time over period for every whole cycle (rise to next rise)
     inside [start, stop], in order."""

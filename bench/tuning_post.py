@@ -13,8 +13,11 @@ import measure
 
 CODES  = 32
 SWEEP  = 220e-9                 # s, code 0 starts
-STEP   = 55e-9                  # s, one code
+STEP   = 40e-9                  # s, one code
 SETTLE = 12e-9                  # s, after each code change
+
+# Code 31 at ss_hot runs near 225 MHz, six cycles in a code's window.
+CYCLES = 4
 
 
 def main():
@@ -22,11 +25,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     table = measure.read_table(folder / "tune")
-    frequencies, currents = [], []
-    for code in range(CODES):
-        window = (SWEEP + code * STEP + SETTLE, SWEEP + (code + 1) * STEP)
-        frequencies.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, *window))
-        currents.append(-measure.mean_value(table["time"], table["i(vdd)"], *window))
+    time = table["time"]
+    frequencies = measure.staircase(time, table["v(clk)"], vdd / 2, SWEEP, STEP, SETTLE, CODES, CYCLES)
+    currents = [-measure.mean_value(time, table["i(vdd)"], *window)
+                for window in measure.staircase_windows(SWEEP, STEP, SETTLE, CODES)]
     tuning = measure.tuning_figures(frequencies)
 
     for code, frequency in enumerate(frequencies):

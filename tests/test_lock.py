@@ -96,7 +96,7 @@ def test_search_finds_the_nearest_code(scale):
     measured, runs = curve(frequencies)
     best, found = lock.search(measured)
     assert best == nearest(frequencies)
-    assert len(runs) <= 3
+    assert len(runs) == 2
 
 
 def test_search_with_uneven_steps():

@@ -195,6 +195,66 @@ def test_bad_windows():
 
 
 # ------------------------------------------------------------------------------
+# Staircase of codes
+# ------------------------------------------------------------------------------
+
+STAIR_START  = 20e-9
+STAIR_STEP   = 40e-9
+STAIR_SETTLE = 12e-9
+
+
+def stairs(plateaus, settling=None):
+    """Sine whose frequency holds each plateau for one step, with its phase
+    continuous. settling, if given, is the frequency over the first 10 ns of
+    every step, which the settle time must hide."""
+    time = record(STAIR_START + len(plateaus) * STAIR_STEP)
+    index = np.clip(((time - STAIR_START) // STAIR_STEP).astype(int), 0, len(plateaus) - 1)
+    rate = np.asarray(plateaus)[index]
+    if settling is not None:
+        into = time - STAIR_START - index * STAIR_STEP
+        rate = np.where((time > STAIR_START) & (into < 10e-9), settling, rate)
+    phase = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))])
+    return time, np.sin(2 * np.pi * phase + 0.3)
+
+
+@pytest.mark.parametrize("plateaus", [(430e6, 406.7e6, 385e6), (385e6, 430e6, 406.7e6)])
+def test_staircase_reads_each_step_in_order(plateaus):
+    time, value = stairs(plateaus)
+
+    found = measure.staircase(time, value, 0.0, STAIR_START, STAIR_STEP, STAIR_SETTLE, len(plateaus))
+
+    assert found == pytest.approx(list(plateaus), rel=1e-4)
+
+
+def test_staircase_waits_for_each_step_to_settle():
+    plateaus = (420e6, 400e6, 410e6)
+    time, value = stairs(plateaus, settling=800e6)
+
+    found = measure.staircase(time, value, 0.0, STAIR_START, STAIR_STEP, STAIR_SETTLE, 3, min_cycles=4)
+
+    assert found == pytest.approx(list(plateaus), rel=1e-4)
+
+
+def test_staircase_windows():
+    windows = measure.staircase_windows(STAIR_START, STAIR_STEP, STAIR_SETTLE, 2)
+
+    assert np.array(windows) == pytest.approx(np.array([(32e-9, 60e-9), (72e-9, 100e-9)]), rel=1e-12)
+
+
+def test_staircase_refuses():
+    time, value = stairs((420e6, 400e6))
+
+    with pytest.raises(MeasureError):
+        measure.staircase(time, value, 0.0, STAIR_START, STAIR_STEP, STAIR_SETTLE, 3)
+    with pytest.raises(MeasureError):
+        measure.staircase(time, value, 0.0, STAIR_START, STAIR_STEP, STAIR_STEP, 2)
+    with pytest.raises(MeasureError):
+        measure.staircase(time, value, 0.0, STAIR_START, STAIR_STEP, STAIR_SETTLE, 0)
+    with pytest.raises(MeasureError):
+        measure.staircase(time, np.zeros_like(time), 0.0, STAIR_START, STAIR_STEP, STAIR_SETTLE, 2)
+
+
+# ------------------------------------------------------------------------------
 # Lock by bounded phase
 # ------------------------------------------------------------------------------
 
