@@ -624,10 +624,22 @@ def plan_spines(stack, spines):
 COLUMNS = {1: [4] * 8, 2: [3] * 8, 3: [2, 1, 2, 0, None, 2, 1, 2], 4: [4] * 8}
 MARGIN  = 1.20     # below the array, so the tracks keep capm.11
 
-# Every unit has its own switch under it. Three met2 gate lines run up each
-# column left of the switches, the column's bits from the first line on and VSS
-# on the rest. Lines that carry no bit are drawn all the same (and in column 5),
-# so that every bottom plate sees the same wiring under and beside it.
+# Units of bits 0 to 2 have a minimum switch each. Bits 3 and 4 fill whole
+# columns and are switched in groups of four units (rows 1 to 4 and 5 to 8)
+# whose plates are strapped in met3, with one switch four minimum widths wide
+# under the group's lowest unit. Three met2 gate lines run up each column left
+# of the switches, the column's bits from the first line on and VSS on the rest.
+# Lines that carry no bit are drawn all the same (and in column 5), so that
+# every bottom plate sees the same wiring under and beside it.
+#
+# A group lacks three drain stubs and gate jogs, so every grouped unit carries
+# a met2 VSS patch under its plate, sized so that its share of plate parasitic
+# matches a lone unit's (about 1.55 fF). With 1.44 fF the grouped units weighed
+# about 2% more against bit 0, and the 7 to 8 carry was the largest step.
+GROUP       = 4
+SHARED      = {0: 1, 1: 1, 2: 1, 3: GROUP, 4: GROUP}    # units on one switch, by bit
+STRAP       = 0.50     # met3 from plate to plate in a group, narrow for capm.11
+PATCH_GAP   = 0.40     # VSS patch top to the next row's rail
 GATE_LINES  = 3
 LINE_PITCH  = 0.44
 LINE_OFFSET = 0.645    # drain stub to the first line
@@ -644,12 +656,15 @@ class BankRow:
         units = {element.cell()[0] for name, element in elements.items()
                  if element.model.startswith("cap_mim") and ".XC" in name and ".XCF" not in name}
         fixed = {element.cell()[0] for name, element in elements.items() if name.endswith(".XCF")}
-        switches = {element.cell()[0] for name, element in elements.items() if ".XMS" in name}
-        if len(units) != 1 or len(fixed) != 1 or len(switches) != 1:
-            sys.exit("every unit MIM must be one size, and so must every fixed MIM and every unit switch")
+        switches = {element.w: element.cell()[0] for name, element in elements.items() if ".XMS" in name}
+        widths = sorted(switches)
+        if len(units) != 1 or len(fixed) != 1 or len(widths) != 2 or abs(widths[1] - GROUP * widths[0]) > 1e-6:
+            sys.exit("every unit MIM must be one size, and so must every fixed MIM; the switches must be "
+                     f"one minimum size and one {GROUP} times as wide")
         self.unit = Shape(drawing.layout, shapes[units.pop()].cell, db.DTrans(MIM_ROTATION))
         self.fixed = shapes[fixed.pop()]
-        self.switch = shapes[switches.pop()]
+        self.switches = {1: shapes[switches[widths[0]]], GROUP: shapes[switches[widths[1]]]}
+        self.switch = self.switches[1]
         unit = self.unit
         self.pitch_x = snap(max(unit.capm.right - unit.plate.left, unit.plate.right - unit.capm.left) + CAPM_METAL3)
         self.pitch_y = snap(max(unit.plate.top - unit.capm.bottom, unit.capm.top - unit.plate.bottom) + CAPM_METAL3)
@@ -669,20 +684,31 @@ class BankRow:
         if self.lines[-1] - STUB / 2 < self.contact[0] - self.pitch_x + STUB / 2 + 0.14:
             sys.exit("the gate lines reach the next column's drain stubs")
 
-        # each unit's bit from its name, and one switch on its plate driven by that bit
+        # groups fill their rows alone
+        for column, bits in COLUMNS.items():
+            for start in range(0, len(bits), GROUP):
+                run = bits[start:start + GROUP]
+                if any(SHARED.get(bit, 1) > 1 for bit in run) and len(set(run)) != 1:
+                    sys.exit(f"column {column}: a group must fill rows {start + 1} to {start + GROUP} alone")
+
+        # each unit's bit from its name; every plate holds SHARED[bit] units of one bit
+        # and one switch on that bit, SHARED[bit] minimum widths wide
         drawn = {bit: sum(column.count(bit) for column in COLUMNS.values()) for bit in range(5)}
+        wanted = sorted((bit, SHARED[bit], f"TRIM{bit}", SHARED[bit])
+                        for bit in range(5) for plate in range(drawn[bit] // SHARED[bit]))
         for bank in banks:
-            counts, plates = {}, {}
+            plates = {}
             for name, element in elements.items():
                 if name.startswith(bank + ".XC") and name != bank + ".XCF":
-                    bit = int(name[len(bank) + 3:].split("_")[0])
-                    counts[bit] = counts.get(bit, 0) + 1
-                    plates[element.nets[1]] = f"TRIM{bit}"
-            gates = {element.nets[0]: element.nets[1] for name, element in elements.items()
-                     if name.startswith(bank + ".XMS")}
-            if counts != drawn or gates != plates:
-                sys.exit(f"{bank}: the array holds {drawn}, each unit with a switch on its own bit; "
-                         f"the schematic has {counts}")
+                    plates.setdefault(element.nets[1], []).append(int(name[len(bank) + 3:].split("_")[0]))
+            switched = [(element.nets[0], element.nets[1], round(element.w / widths[0]))
+                        for name, element in elements.items() if name.startswith(bank + ".XMS")]
+            gates = {plate: (gate, width) for plate, gate, width in switched}
+            found = sorted((bits[0] if len(set(bits)) == 1 else -1, len(bits), *gates.get(plate, ("", 0)))
+                           for plate, bits in plates.items())
+            if found != wanted or len(switched) != len(plates):
+                sys.exit(f"{bank}: the array holds {drawn} units, bits 3 and 4 in groups of {GROUP}, each plate "
+                         f"with one switch on its own bit; the schematic has (bit, units, gate, width) {found}")
         self.y = 0.0
 
     def set_pitch(self, pitch):
@@ -721,14 +747,15 @@ class BankRow:
         top = self.fixed.top
         return snap(x0 + self.fixed_dx + top.center().x), snap(self.y + self.fixed_dy + top.top - 0.3)
 
-    def draw_switch(self, drawing, x, y, line):
-        """The unit's switch: drain up to the plate, gate across to its line, source onto the tap bar."""
-        switch = self.switch
-        sx, sy = x + self.switch_at[0], y + self.switch_at[1]
+    def draw_switch(self, drawing, x, y, line, switch):
+        """A plate's switch: drain up to the plate, gate across to its line, source onto the tap bar."""
+        sx = x + self.contact[0] - switch.strips[0].center().x
+        sy = y + self.switch_at[1] + self.switch.bar.center().y - switch.bar.center().y
         drawing.place(switch, sx, sy)
         cx, cy = x + self.contact[0], y + self.contact[1]
-        drawing.via1(cx, sy)
-        drawing.box("met2", cx - STUB / 2, sy - 0.16, cx + STUB / 2, cy + 0.19)
+        drain = sy + switch.strips[0].center().y
+        drawing.via1(cx, drain)
+        drawing.box("met2", cx - STUB / 2, min(drain - 0.16, cy - 0.19), cx + STUB / 2, max(drain + 0.16, cy + 0.19))
         drawing.via2(cx, cy)
 
         pad = switch.top_pads[0]
@@ -740,6 +767,17 @@ class BankRow:
         source, bar = switch.strips[1], switch.bar
         drawing.box("met1", sx + source.left, sy + source.bottom, sx + source.right + JOG, sy + source.top)
         drawing.box("met1", sx + source.right + JOG - STUB, sy + bar.bottom, sx + source.right + JOG, sy + source.top)
+
+    def draw_patch(self, drawing, x, y, switched):
+        """A grouped unit's met2 VSS patch, under its plate and out to the next column's gate lines."""
+        rail = y + self.switch_at[1] + self.switch.bar.center().y
+        right = x + self.pitch_x + self.lines[-1] - STUB / 2 - 0.14
+        if switched:
+            # beside the drain stub, and on into the next unit's patch, which holds the via
+            drawing.box("met2", x + self.contact[0] + STUB / 2 + 0.14, rail - 0.16, right, rail + self.pitch_y)
+            return
+        drawing.box("met2", x + self.lines[0] + STUB / 2 + 0.14, rail - 0.16, right, rail + self.pitch_y - PATCH_GAP)
+        drawing.via1(x + self.contact[0], rail)
 
     def draw_tie(self, drawing, x, y):
         """A dummy's bottom plate down to the row's VSS rail."""
@@ -765,7 +803,16 @@ class BankRow:
                         strip = x + self.pitch_x / 2 * (1 if column in (1, 3) else -1)
                         low, high = unit.top.center().y - 0.25, unit.top.center().y + 0.25
                         drawing.box("met4", x + unit.top.center().x, y + low, strip, y + high)
-                        self.draw_switch(drawing, x, y, self.lines[self.line_nets(column).index(f"TRIM{bit}")])
+                        place = (row - 1) % SHARED[bit]
+                        if place == 0:
+                            line = self.lines[self.line_nets(column).index(f"TRIM{bit}")]
+                            self.draw_switch(drawing, x, y, line, self.switches[SHARED[bit]])
+                        if SHARED[bit] > 1:
+                            self.draw_patch(drawing, x, y, place == 0)
+                        if place < SHARED[bit] - 1:
+                            middle = x + self.contact[0]
+                            drawing.box("met3", middle - STRAP / 2, y + unit.plate.top,
+                                        middle + STRAP / 2, y + unit.plate.bottom + self.pitch_y)
                         continue
                     drawing.box("met4", x + unit.top.left, y + unit.top.bottom, x + unit.top.right, y + unit.pad.top)
                     if 1 <= row <= 8:
