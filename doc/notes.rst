@@ -387,3 +387,46 @@ open with its best figure after three attempts.
 
 The extracted core now holds 1653 coupling capacitors in place of 544, and
 every extracted run takes about twice as long.
+
+28 Off plates kicked at EN, and runs from the rested bias
+=========================================================
+
+An off unit's bottom plate has no DC path but its switch's leakage. When EN
+rises, the ring outputs fall from VDD to their common mode, and every off
+plate follows through its unit to about 0.23 V below VSS on average (ss_cold,
+code 2), with dips to -0.42 V. The plates leak back at about 12 mV per
+microsecond, so a ring started from EN ran at 419.04 MHz from 200 ns at
+ss_cold with TEST high, 0.50% below the 421.16 MHz that it holds when it
+starts from its operating point with EN high, and it was still 0.44% below it
+3 us after EN. At tt the difference is 0.21%. The tester reads the part long
+after its enable, so the trim, tuning, drift and lock runs now start from the
+operating point with EN high (en0 in the harness), where the plates, the
+switch gates and the bias are at rest. The TEST-high frequency is then within
+0.01% of its final value from 100 ns at ss_cold, and the injection pulls the
+ring in within 10 ns inside the band and within 27 ns at 2.31 GHz, 0.2%
+inside the lower edge at tt. The trim windows start at 100 ns and the lock
+window runs from 100 to 409 ns, which also takes about a third off every lock
+run. Runs F2 and earlier started from EN and carry the kick in their
+frequencies. All three inputs locked at the four corners in that state too,
+so the slow first microseconds after an enable do not cost the lock. The
+start-up, mode-change and bias start-up benches still start from EN.
+
+29 Bank bits 3 and 4 in groups of four
+======================================
+
+The bank of note 27 doubled the time of every extracted run. Bits 0 to 2
+keep a minimum switch under every unit, while bits 3 and 4 are now switched
+in groups of four units, with one switch four minimum widths wide under the
+lowest unit of each group and the four plates strapped on met3. With the
+straps alone a grouped unit's share of plate parasitic was 1.27 fF against
+about 1.55 fF for a lone unit, and with 1.44 fF the step from code 7 to 8
+reached 2.95% (ss_hot). A met2 VSS patch under every grouped plate brings its
+share to 1.54 to 1.57 fF (lone units 1.51 to 1.64 fF). The patches add about
+2 fF to every node, so the fixed MIM was cut from 3.08 to 2.95 um to keep
+code 0 at ss_hot above 425 MHz. The extracted core now holds 1061 coupling
+capacitors (1653 before) and 104 bank switches (248), and one tuning run at
+tt took 5 min 43 s of CPU against 9 min 46 s. On the tuning bench as it then
+read (from EN, 55 ns a code), code 0 at ss_hot gave 426.99 MHz and code 31 at
+ff_cold 386.00 MHz, and the largest step fell from 2.84% to 2.81% (ss_cold).
+At every corner the largest step is the one from code 1 to code 2, because
+bit 1's units weigh 3 to 5% more than bit 0's.
