@@ -83,15 +83,6 @@ XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf
 * The replica current is set by XRREF, not by the tail mirror. With the
 * tail mirror's share, which rises about 3700 ppm/K, the switches conducted
 * more at 85 C and the trimmed ring ran 5% low at ss_hot.
-*
-* XRREF's current moves 21% each way between 1.62 and 1.98 V, about twice the
-* correction the ring needs, and the trimmed ring drifted +3.3% at ss_cold and
-* -4.0% at ff_cold. In TEST, XMPTEST therefore adds three units and XMNKNEE
-* takes out twice the knee current, which flows only once VDD clears a PMOS
-* and an NMOS diode in series and so is near zero at 1.62 V and grows fast
-* above. The TEST tap current then falls about 10% at 1.62 V and rises only a
-* few percent at 1.98 V. Both are off in use, so the run-mode gate level and
-* the lock band are unchanged.
 
 XMSWREP  TAP   TAP   TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=4  ad=4.64  as=6.96  pd=34.32 ps=51.48 $ the injection switch
 XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=95                                             $ 95 kohm, 7.8 uA at tt
@@ -113,16 +104,6 @@ XMPSINK  SINKG REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf
 XMNSINKD SINKG SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=12   l=2    nf=3  ad=1.74  as=2.32  pd=12.87 ps=17.16 $ diode of XMNOFF, large for matching
 XMNOFFSW GATEBIAS RUN OFFD  VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ off in TEST
 XMNOFF   OFFD  SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=12   l=2    nf=3  ad=1.74  as=2.32  pd=12.87 ps=17.16 $ 22 uA at tt, matched to XMNSINKD
-
-* TEST tap shaping
-XMPTEST  TESTSRC REFD  VDD   VDD    sky130_fd_pr__pfet_01v8     w=6    l=0.5  nf=3  ad=0.87  as=1.16  pd=6.87  ps=9.16  $ three units, 4.4 uA at tt
-XMPTESTSW TAP   RUN   TESTSRC VDD   sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ on in TEST only
-XMPKNEE  KNEEP KNEEP VDD   VDD      sky130_fd_pr__pfet_01v8     w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ first diode of the knee
-XRKNEE   KNEEP KNEER VSS            sky130_fd_pr__res_high_po   w=0.35 l=40                                             $ 40 kohm, 2.3 uA at tt
-XMKNEEEN KNEER EN    KNEEE VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
-XMKNEETEST KNEEE TEST  KNEEN VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in use
-XMNKNEED KNEEN KNEEN VSS   VSS      sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=2  ad=0.29  as=0.435 pd=2.58  ps=3.87  $ second diode of the knee, two fingers of w=1
-XMNKNEE  TAP   KNEEN VSS   VSS      sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=4  ad=0.58  as=0.87  pd=6.32  ps=9.48  $ four fingers, twice the knee
 
 * ------------------------------------------------------------------------------
 * Gate clamp
