@@ -64,14 +64,22 @@ def run_params(code, test, fin, amp):
             "amp": amp, "en0": 1, "ten": ENABLE_AT, "kick": KICK}
 
 
-def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None):
-    """CLK_OUT frequency with TEST high and the input quiet, by default at the tester's conditions."""
+def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None, stopped=False):
+    """CLK_OUT frequency with TEST high and the input quiet, by default at the
+    tester's conditions. With stopped, a clock that does not run gives None
+    rather than an error."""
     name = name or f"trim_code{code}"
     params = run_params(code, 1, MAIN_INPUT, 0)
     control = f"tran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
-    frequency = measure.frequency(table["time"], table["v(clk)"], vdd / 2, *TRIM_WINDOW)
+    try:
+        frequency = measure.frequency(table["time"], table["v(clk)"], vdd / 2, *TRIM_WINDOW)
+    except measure.MeasureError as error:
+        if not stopped:
+            raise
+        print(f"* {name}: no TEST-high clock: {error}")
+        frequency = None
     return frequency, draw(log)
 
 
@@ -243,9 +251,12 @@ def main():
         print(f"input_scale = {scale:.6f}")
 
     # TEST-high frequency of the trimmed code at the corner
-    f_test, test_draws = free_running(sample, code, sample.vdd, sample.temp, name="test_corner")
-    print(f"f_test_mhz = {f_test / 1e6:.4f}")
-    print(f"drift_pct = {(f_test / found[code] - 1) * 100:.4f}")
+    # A ring that rests latched at the corner gives no drift and no offset,
+    # and the lock runs still judge the part.
+    f_test, test_draws = free_running(sample, code, sample.vdd, sample.temp, name="test_corner", stopped=True)
+    if f_test is not None:
+        print(f"f_test_mhz = {f_test / 1e6:.4f}")
+        print(f"drift_pct = {(f_test / found[code] - 1) * 100:.4f}")
 
     # lock at the corner
     tables, lock_draws = lock_runs(sample, code, int(arguments.test_high), inputs)
@@ -284,7 +295,9 @@ def main():
         print(f"acquire_ns = {max(acquired) * 1e9:.2f}")
 
     # lock centre from the locked phases, against the TEST-high frequency
-    if locked == len(INPUTS):
+    if locked == len(INPUTS) and f_test is None:
+        print("* no TEST-high clock at the corner, so no offset is printed")
+    elif locked == len(INPUTS):
         fit = measure.adler_fit(inputs, phases)
         centre = fit.centre / RATIO
         print(f"centre_mhz = {centre / 1e6:.4f}")

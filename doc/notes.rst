@@ -430,3 +430,58 @@ read (from EN, 55 ns a code), code 0 at ss_hot gave 426.99 MHz and code 31 at
 ff_cold 386.00 MHz, and the largest step fell from 2.84% to 2.81% (ss_cold).
 At every corner the largest step is the one from code 1 to code 2, because
 bit 1's units weigh 3 to 5% more than bit 0's.
+
+30 TEST tap shaped with supply (drift and offset targets)
+=========================================================
+
+Runs at a fixed code split the drift of note 16's design by cause: the ring
+alone (switch gates tied to VSS), the switches' conduction with the tap
+current held at its 1.8 V, 27 C value by an ideal source, and the movement of
+the 95 kohm reference's current. The table gives each share in percent.
+
+=========  ==========  ===========  =========  =====
+Corner     Ring alone  Conduction   Reference  Total
+=========  ==========  ===========  =========  =====
+ss_hot     -3.68       +1.45        +2.14      -0.09
+ss_cold    -1.23       -1.38        +5.94      +3.33
+ff_cold    +1.20       -0.88        -4.29      -3.97
+=========  ==========  ===========  =========  =====
+
+Temperature alone (ss, 1.8 V, 85 C) gives -1.06% and supply alone +2.33%
+(ss, 1.62 V) and -3.69% (ff, 1.98 V). A tap current flat with supply would
+have left -2.23% at ss_hot and -2.61% at ss_cold, because the ring needs the
+tap current to fall 9 to 13% at 1.62 V and to rise 1.3 to 5.8% at 1.98 V,
+while the reference moves 21% each way. No mix of IREF, the beta share and
+resistor references came within about 1.2% at the three corners.
+
+In TEST, XMPTEST now adds three units of the reference to the tap, and
+XMNKNEE takes out twice a knee current that flows only once VDD clears a
+PMOS and an NMOS diode in series, so the TEST tap current falls 9 to 12.5%
+at 1.62 V and rises 0.4 to 2% at 1.98 V. Both are off in use. Raising the
+tap current in both modes at ss_cold moved the TEST-high frequency by -3.2%
+and left the fitted lock centre in place (407.54 MHz), while cutting it at
+ff_cold lost lock at 2.40 GHz, so only the TEST tap is shaped and the
+run-mode gate level and the lock band are unchanged. Run T1 (the lock bench
+at the four corners, still starting from EN) gave a drift of -0.49%
+(ss_hot), +0.60% (ss_cold) and -0.08% (ff_cold), and an offset of +0.91%
+(tt), -0.79%, -0.06% and -0.38%, all within the 1% target. DC analysis
+predicts +1.1 to +1.5% at 1.8 V, 85 C and at 1.98 V, 27 C, which are not
+corners of the specification, and the spread of the TEST-to-run gate step
+over 20 mismatch seeds of the buffer and bias rose from 8.7 to 9.8 mV
+(sigma). The offset comes from a centre fitted to three phases about 70
+degrees apart, and one degree of phase moves that centre by 0.2 to 0.5%, so
+an offset is good to about 0.3 to 0.5%.
+
+The shaping was taken back after the whole CI run on it (run F3a). The
+tuning bench read code 31 at ff_cold at 403.6 MHz against code_low's
+390 MHz, because the TEST-high frequency at 1.98 V rose by about 4.4% at
+every code. The old drift of -3.97% at ff_cold had been holding code_low,
+so the trim range and the drift target have to be met together, with a
+larger bank range, before the tap can be shaped. Run F3a also found parts
+that rest latched from their operating point with TEST high, cells 1 and 3
+off and tails 1 and 2 at 0.60 and 0.88 V with the gates at 1.37 V (sample 2
+at the trim conditions, samples 7, 9, 16 and 18 at ss_hot), a large-signal
+state of the common-mode loop of architecture section 4.4 under the higher
+tap current that the shaping leaves at 1.62 V. In decks of samples 2, 7
+and 9 with the buffer taken back (the core's draws unchanged) the ring runs
+at 427.9 MHz (code 0, trim conditions), 400.7 and 401.6 MHz (ss_hot).

@@ -147,3 +147,47 @@ def test_search_fails_on_a_short_run():
 
     with pytest.raises(SimulationError):
         lock.search(short)
+
+
+# ------------------------------------------------------------------------------
+# Free-running run at the corner
+# ------------------------------------------------------------------------------
+
+class RecordedSample:
+    """Stands in for a signoff sample: every run writes the given clock."""
+
+    def __init__(self, folder, clock_frequency):
+        self.folder = folder
+        self.clock_frequency = clock_frequency
+
+    def deck(self, name, vdd, temp, params, control):
+        return control
+
+    def run(self, name, text):
+        time = np.arange(0, lock.TRIM_STOP + STEP / 2, STEP)
+        if self.clock_frequency:
+            clock = np.where((time * self.clock_frequency) % 1.0 < 0.5, VDD, 0.0)
+        else:
+            clock = np.zeros_like(time)
+        rows = "\n".join(f"{t:.6e} {c:.6e} {-2e-3:.6e}" for t, c in zip(time, clock))
+        (self.folder / f"{name}.txt").write_text(f"time v(clk) i(vdd)\n{rows}\n")
+        return "@m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto] = 1.0e-03\n"
+
+
+def test_free_running_reads_the_clock(tmp_path):
+    frequency, draws = lock.free_running(RecordedSample(tmp_path, 406.7e6), 10)
+
+    assert frequency == pytest.approx(406.7e6, rel=1e-4)
+    assert draws == [1e-3]
+
+
+def test_free_running_stopped_clock(tmp_path, capsys):
+    sample = RecordedSample(tmp_path, 0)
+
+    with pytest.raises(measure.MeasureError):
+        lock.free_running(sample, 10)
+    frequency, draws = lock.free_running(sample, 10, name="test_corner", stopped=True)
+
+    assert frequency is None
+    assert draws == [1e-3]
+    assert "no TEST-high clock" in capsys.readouterr().out
