@@ -477,11 +477,11 @@ tuning bench read code 31 at ff_cold at 403.6 MHz against code_low's
 390 MHz, because the TEST-high frequency at 1.98 V rose by about 4.4% at
 every code. The old drift of -3.97% at ff_cold had been holding code_low,
 so the trim range and the drift target have to be met together, with a
-larger bank range, before the tap can be shaped. Run F3a also found parts
-that rest latched from their operating point with TEST high, cells 1 and 3
-off and tails 1 and 2 at 0.60 and 0.88 V with the gates at 1.37 V (sample 2
-at the trim conditions, samples 7, 9, 16 and 18 at ss_hot), a large-signal
-state of the common-mode loop of architecture section 4.4 under the higher
-tap current that the shaping leaves at 1.62 V. In decks of samples 2, 7
-and 9 with the buffer taken back (the core's draws unchanged) the ring runs
-at 427.9 MHz (code 0, trim conditions), 400.7 and 401.6 MHz (ss_hot).
+larger bank range, before the tap can be shaped. In run F3a sample 2 also
+rested latched from its operating point with TEST high at the trim
+conditions, with cells 1 and 3 off, tails 1 and 2 at 0.60 and 0.88 V and
+the gates at 1.37 V, a large-signal state of the common-mode loop of
+architecture section 4.4, and samples 7, 9, 16 and 18 gave no TEST-high
+clock at ss_hot. In decks of samples 2, 7 and 9 with the buffer taken back
+(the core's draws unchanged) the ring runs, at 427.9 MHz (code 0, trim
+conditions), 400.7 and 401.6 MHz (ss_hot).
