@@ -2,15 +2,8 @@
 * harness.spice  sources and loads around the prescaler
 * ==============================================================================
 * The including deck sets code, codestep, codeinc, tsweep, test, tfall, fin,
-* amp, en0, ten and kick. TEST falls at tfall, which a deck sets past its run
-* to hold TEST as it is.
-*
-* With en0=0 EN rises at ten, for benches that watch the start. With en0=1 EN
-* is high in the operating point, so every bias, the switch gates and the
-* bank's off plates start where they rest after a long enable. A start from EN
-* kicks every off plate about 0.23 V below VSS as the ring outputs fall to
-* their common mode, and the plates take some 20 us to leak back (ss_cold),
-* which holds the ring up to 0.5% slow for that time.
+* amp, ten and kick. TEST falls at tfall, which a deck sets past its run to
+* hold TEST as it is.
 
 * KLU solves the extracted core about a fifth faster than the default sparse
 * solver, with the same waveforms within 0.3 mV. A deck that runs .noise must
@@ -24,7 +17,7 @@
 VDD    VDD    0      {vdd}
 IREF   VDD    IREF   20u
 
-VEN    ENS    0      pwl(0 {en0 * vdd} {ten} {en0 * vdd} {ten + 200p} {vdd})
+VEN    ENS    0      pwl(0 0 {ten} 0 {ten + 200p} {vdd})
 REN    ENS    EN     1k
 VTEST  TESTS  0      pwl(0 {test * vdd} {tfall} {test * vdd} {tfall + 200p} 0)
 RTEST  TESTS  TEST   1k

@@ -22,15 +22,16 @@ TRIM_VDD   = 1.8
 TRIM_TEMP  = 27
 CODES      = 32
 KICK       = "0.17u"            # A rms at a 100 ps step, one load's thermal noise (kick bench)
-ENABLE_AT  = 2e-9               # s, EN's edge in the harness, already high with en0=1
+ENABLE_AT  = 2e-9               # s
 
-# Every run starts from the operating point with EN high, as the part rests
-# after a long enable (harness). The ring then starts from the kick and its
-# TEST-high frequency is within 0.01% of its final value after 100 ns at
-# ss_cold. A start from EN read the ring up to 0.5% slow, because the off
-# plates of the bank are kicked below VSS and leak back over microseconds.
-TRIM_STOP    = 150e-9           # s, one free-running run
-TRIM_WINDOW  = (100e-9, 150e-9)
+# With TEST high the switch gates charge to the TEST tap through the coupling
+# caps from the tap source. The ring is within 0.1% of its final frequency
+# about 200 ns after EN at ss_cold; from 110 ns it still read 2.4% high.
+# Every run starts from EN, because from an operating point with EN high the
+# ring can rest latched with its gates at the TEST tap (design notes,
+# section 28).
+TRIM_STOP    = 270e-9           # s, one free-running run
+TRIM_WINDOW  = (220e-9, 270e-9)
 
 # The trim search measures several codes in one run, stepping the code every
 # TRIM_STEP after the gates have settled, as the tuning bench does: first
@@ -46,11 +47,11 @@ SPREAD       = 2                # codes read either side of the interpolated gue
 # near 406.7 MHz, with about 11 cycles each.
 TRIM_CYCLES  = 4
 
-# From the rested bias the injection pulls the ring in within about 10 ns in
-# the band and within 27 ns at 2.31 GHz, 0.2% inside the lower edge at tt, so
-# a window from 100 ns leaves the pull-in near the edges well behind it.
-LOCK_STOP    = 410e-9           # s, one input
-LOCK_WINDOW  = (100e-9, 409e-9)
+# The switch gates take up to about 130 ns after EN to reach their bias at
+# ss_cold, and the ring then pulls in for some 50 ns more, so the judged
+# window starts at 250 ns.
+LOCK_STOP    = 560e-9           # s, one input
+LOCK_WINDOW  = (250e-9, 559e-9)
 
 # A ring free-running 0.01% off f/6 drifts 0.073 input cycles in 300 ns, which
 # the first bound of 0.5 passed as locked with TEST held high. Locked runs at
@@ -61,7 +62,7 @@ LOCK_BOUND   = 0.05             # input cycles of phase spread
 def run_params(code, test, fin, amp):
     """Deck parameters of one run at a fixed code, with TEST held as given."""
     return {"code": code, "codestep": 1, "codeinc": 1, "tsweep": 0, "test": test, "tfall": 1, "fin": fin,
-            "amp": amp, "en0": 1, "ten": ENABLE_AT, "kick": KICK}
+            "amp": amp, "ten": ENABLE_AT, "kick": KICK}
 
 
 def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None, stopped=False):
@@ -199,10 +200,9 @@ def judge(table, vdd):
 
 
 def acquisition(table, vdd):
-    """Time from the start of the input, with the bias rested, until the
-    locked phase settles, in seconds."""
+    """Time from EN until the locked phase settles, in seconds."""
     return measure.acquisition_time(table["time"], table["v(clk)"], table["v(sp)"], vdd / 2, 0.0,
-                                    0.0, LOCK_WINDOW[1], bound=LOCK_BOUND)
+                                    ENABLE_AT, LOCK_WINDOW[1], bound=LOCK_BOUND)
 
 
 def stage_departure(table):

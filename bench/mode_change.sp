@@ -15,7 +15,7 @@
 .include ../spice/prescaler.spice
 
 * Code 13 is the typical part's trimmed code.
-.param vdd=1.8 code=13 codestep=1 codeinc=1 tsweep=0 test=0 tfall=1 fin=2.44e9 amp=0 en0=0 ten=2n kick=0.17u
+.param vdd=1.8 code=13 codestep=1 codeinc=1 tsweep=0 test=0 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
 .param imbalance=0
 .include harness.spice
 

@@ -14,17 +14,17 @@
 .include ../spice/core.spice
 .include ../spice/prescaler.spice
 
-* EN is high in the operating point, so the run starts from the rested bias,
-* and the ring is within 0.01% of its final frequency 100 ns after its start
-* (ss_cold). The code then steps from 0 to 31 every 40 ns in one run, which
-* keeps one mismatch sample across the sweep.
-.param vdd=1.8 code=0 codestep=40n codeinc=1 tsweep=100n test=1 tfall=1 fin=2.44e9 amp=0 en0=1 ten=2n kick=0.17u
+* With TEST high the ring settles to within 0.1% of its final frequency about
+* 200 ns after EN at ss_cold. The code then steps from 0 to 31 every 40 ns in
+* one run, which keeps one mismatch sample across the sweep and waits for the
+* gates once.
+.param vdd=1.8 code=0 codestep=40n codeinc=1 tsweep=220n test=1 tfall=1 fin=2.44e9 amp=0 ten=2n kick=0.17u
 .include harness.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p 1380n
+tran 40p 1500n
 wrdata tune v(clk) i(vdd)
 .endc
 .end

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
 CODES  = 32
-SWEEP  = 100e-9                 # s, code 0 starts
+SWEEP  = 220e-9                 # s, code 0 starts
 STEP   = 40e-9                  # s, one code
 SETTLE = 12e-9                  # s, after each code change
 

@@ -214,8 +214,9 @@ whether the block holds a feedback loop.
        imbalance of either sign and releases TEST with the input on (rows
        cm_startup, test_release_tails).
    * - cap_bank
-     - 3.08 x 3.08 um fixed MIM, 31 units of 1.3 x 1.3 um, each with its own
-       minimum nfet switch drawn under it
+     - 2.95 x 2.95 um fixed MIM, 31 units of 1.3 x 1.3 um. Bits 0 to 2 have a
+       minimum nfet switch under every unit, and bits 3 and 4 one switch of
+       four minimum widths under every group of four strapped units
      - none
    * - cml_to_cmos
      - resistor-loaded preamplifier, symmetric current comparator,
@@ -239,19 +240,28 @@ whether the block holds a feedback loop.
 ===============
 
 The tester sets TEST high, holds the input quiet, and picks the code whose
-CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The switch gates
-creep to the TEST tap for about 200 ns after EN, and the ring slows with
-them by up to 2.4% (ss at 0 C), so the count must start at least 220 ns
-after EN. The lock bench does the same. It reads every eighth code in one
-run, then the codes around the crossing, each after 12 ns of settling, and
-picks the nearest code once both of its neighbours are read. It then applies
-2.40, 2.44 and 2.48 GHz at the corner's own supply and temperature. An input counts as
-locked when the phase of CLK_OUT to every sixth input edge stays within
-0.05 input cycles from 250 to 559 ns after EN. The bench also prints the
-drift of the trimmed code's TEST-high frequency from its trim value, and the
-offset of the TEST-high frequency from a lock centre fitted to the locked
-phases of the three inputs (an Adler fit, which reads the half range about
-half of what fixed-frequency runs give, so only its centre is used).
+CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The count must be
+taken well after EN. The switch gates creep to the TEST tap for about 200 ns
+after EN, and the ring slows with them by up to 2.4% (ss at 0 C). When EN
+rises, the ring outputs also fall to their common mode and every off bottom
+plate of the bank follows them below VSS. The plates leak back over some
+20 us, and for that time the ring runs up to 0.5% slow (ss at 0 C, 0.2% at
+tt). TEST must be high before EN rises. Raised on a running part, it steps
+the switch gates up by the buffer's swing, and parts have been seen to rest
+latched with the gates at the TEST tap (design notes, section 28).
+
+The lock bench starts every run from EN with TEST already at its level. It
+reads codes 0, 16 and 31 in one run and then two codes either side of the
+crossing interpolated in period, each code for 40 ns after 12 ns of
+settling from 220 ns on, and picks the nearest code once both of its
+neighbours are read. It then applies 2.40, 2.44 and 2.48 GHz at the
+corner's own supply and temperature. An input counts as locked when the
+phase of CLK_OUT to every sixth input edge stays within 0.05 input cycles
+from 250 to 559 ns after EN. The bench also prints the drift of the trimmed
+code's TEST-high frequency from its trim value, and the offset of the
+TEST-high frequency from a lock centre fitted to the locked phases of the
+three inputs (an Adler fit, which reads the half range about half of what
+fixed-frequency runs give, so only its centre is used).
 
 7 Layout
 ========
@@ -263,9 +273,11 @@ orientation with end dummies, the crossed feedback runs symmetrically, and
 the switches sit on the boundaries between cells 1 and 2 and between cells 3
 and 4 with room for a second pair beside them. The eight banks are one cell
 with its unit MIMs in a common array ringed by dummy units, and the
-converter stands above stage 4. Every bank unit has its own minimum switch
-drawn under it, and every column of the array carries the same three gate
-lines, so every off bottom plate sees the same 1.5 to 1.6 fF. Every ring
+converter stands above stage 4. Every unit of bits 0 to 2 has its own
+minimum switch drawn under it, bits 3 and 4 are strapped in groups of four
+on one switch with a met2 VSS patch under every grouped plate, and every
+column of the array carries the same three gate lines, so every off unit
+sees 1.5 to 1.6 fF of plate parasitic. Every ring
 node carries about 50 fF of wiring, within 1.4 fF of every other. The core
 is 140 x 146 um.
 

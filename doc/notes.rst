@@ -388,8 +388,8 @@ open with its best figure after three attempts.
 The extracted core now holds 1653 coupling capacitors in place of 544, and
 every extracted run takes about twice as long.
 
-28 Off plates kicked at EN, and runs from the rested bias
-=========================================================
+28 Off plates kicked at EN, and a latched state at the TEST tap
+===============================================================
 
 An off unit's bottom plate has no DC path but its switch's leakage. When EN
 rises, the ring outputs fall from VDD to their common mode, and every off
@@ -399,17 +399,29 @@ microsecond, so a ring started from EN ran at 419.04 MHz from 200 ns at
 ss_cold with TEST high, 0.50% below the 421.16 MHz that it holds when it
 starts from its operating point with EN high, and it was still 0.44% below it
 3 us after EN. At tt the difference is 0.21%. The tester reads the part long
-after its enable, so the trim, tuning, drift and lock runs now start from the
-operating point with EN high (en0 in the harness), where the plates, the
-switch gates and the bias are at rest. The TEST-high frequency is then within
-0.01% of its final value from 100 ns at ss_cold, and the injection pulls the
-ring in within 10 ns inside the band and within 27 ns at 2.31 GHz, 0.2%
-inside the lower edge at tt. The trim windows start at 100 ns and the lock
-window runs from 100 to 409 ns, which also takes about a third off every lock
-run. Runs F2 and earlier started from EN and carry the kick in their
-frequencies. All three inputs locked at the four corners in that state too,
-so the slow first microseconds after an enable do not cost the lock. The
-start-up, mode-change and bias start-up benches still start from EN.
+after its enable, so the trim and lock benches read the ring up to 0.5% slow
+against it, in the same sense at the trim and at the corner.
+
+Runs that start from the operating point with EN high hold the plates at
+rest, pull the ring into lock within 10 ns (27 ns at 2.31 GHz, 0.2% inside
+the lower edge at tt) and take about a third off every lock run. In two
+whole CI runs with that start (F3a on the TEST tap shaping of note 30 and
+F3b without it), though, some parts never started. The nominal ff part at
+the trim conditions (F3b), sample 14 at the trim conditions and sample 12 at
+ss_hot (F3b), and sample 2 at the trim conditions and samples 7, 9, 16 and
+18 at ss_hot (F3a) gave no TEST-high clock. In sample 2 (F3a) the
+operating point had cells 1 and 3 off, tails 1 and 2 at 0.60 and 0.88 V and
+the gates at 1.37 V, a latched state of the common-mode loop of
+architecture section 4.4 that holds with the gates at the TEST tap. Raising
+TEST 2 ns after an operating point with TEST low did not help: the buffer's
+outputs rise to VDD as its tail stops, the gates step up to 1.47 V (ff, trim
+conditions) and 1.61 V (sample 14), and neither part started. A start from
+EN, with TEST already high, charges the gates from VSS after the ring has
+started, and no run from EN has been seen to latch, so every bench starts
+from EN.
+The latched state and the gate step on a rising TEST stand on the pending
+list (test-tap-latch), because a tester that raises TEST on a running part
+could meet them.
 
 29 Bank bits 3 and 4 in groups of four
 ======================================
@@ -474,14 +486,9 @@ an offset is good to about 0.3 to 0.5%.
 
 The shaping was taken back after the whole CI run on it (run F3a). The
 tuning bench read code 31 at ff_cold at 403.6 MHz against code_low's
-390 MHz, because the TEST-high frequency at 1.98 V rose by about 4.4% at
-every code. The old drift of -3.97% at ff_cold had been holding code_low,
+390 MHz, because the TEST-high frequency at 1.98 V rose by 3.8 to 4.4% over
+the codes. The old drift of -3.97% at ff_cold had been holding code_low,
 so the trim range and the drift target have to be met together, with a
-larger bank range, before the tap can be shaped. In run F3a sample 2 also
-rested latched from its operating point with TEST high at the trim
-conditions, with cells 1 and 3 off, tails 1 and 2 at 0.60 and 0.88 V and
-the gates at 1.37 V, a large-signal state of the common-mode loop of
-architecture section 4.4, and samples 7, 9, 16 and 18 gave no TEST-high
-clock at ss_hot. In decks of samples 2, 7 and 9 with the buffer taken back
-(the core's draws unchanged) the ring runs, at 427.9 MHz (code 0, trim
-conditions), 400.7 and 401.6 MHz (ss_hot).
+larger bank range, before the tap can be shaped. Run F3a started its runs
+from the operating point and also met the latched state of note 28, which
+run F3b without the shaping met as well.
