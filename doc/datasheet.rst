@@ -247,7 +247,7 @@ rises, the ring outputs also fall to their common mode and every off bottom
 plate of the bank follows them below VSS. The plates leak back over some
 20 us, and for that time the ring runs up to 0.5% slow (ss at 0 C, 0.2% at
 tt). TEST must be high before EN rises. Raised on a running part, it steps
-the switch gates up by the buffer's swing, and parts have been seen to rest
+the switch gates up by the buffer's swing, and the ring can stop and rest
 latched with the gates at the TEST tap (design notes, section 28).
 
 The lock bench starts every run from EN with TEST already at its level. It

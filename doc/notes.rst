@@ -404,24 +404,25 @@ against it, in the same sense at the trim and at the corner.
 
 Runs that start from the operating point with EN high hold the plates at
 rest, pull the ring into lock within 10 ns (27 ns at 2.31 GHz, 0.2% inside
-the lower edge at tt) and take about a third off every lock run. In two
-whole CI runs with that start (F3a on the TEST tap shaping of note 30 and
-F3b without it), though, some parts never started. The nominal ff part at
-the trim conditions (F3b), sample 14 at the trim conditions and sample 12 at
-ss_hot (F3b), and sample 2 at the trim conditions and samples 7, 9, 16 and
-18 at ss_hot (F3a) gave no TEST-high clock. In sample 2 (F3a) the
-operating point had cells 1 and 3 off, tails 1 and 2 at 0.60 and 0.88 V and
-the gates at 1.37 V, a latched state of the common-mode loop of
-architecture section 4.4 that holds with the gates at the TEST tap. Raising
-TEST 2 ns after an operating point with TEST low did not help: the buffer's
-outputs rise to VDD as its tail stops, the gates step up to 1.47 V (ff, trim
-conditions) and 1.61 V (sample 14), and neither part started. A start from
-EN, with TEST already high, charges the gates from VSS after the ring has
-started, and no run from EN has been seen to latch, so every bench starts
-from EN.
-The latched state and the gate step on a rising TEST stand on the pending
-list (test-tap-latch), because a tester that raises TEST on a running part
-could meet them.
+the lower edge at tt) and take about a third off every lock run. In two whole
+CI runs with that start (F3a on the TEST tap shaping of note 30 and F3b
+without it), though, some parts never started. The nominal ff part at the
+trim conditions (F3b), sample 14 at the trim conditions and sample 12 at
+ss_hot (F3b), and sample 2 at the trim conditions and samples 7, 9, 16 and 18
+at ss_hot (F3a) gave no TEST-high clock. In sample 2 (F3a) the operating
+point had cells 1 and 3 off, tails 1 and 2 at 0.60 and 0.88 V and the gates
+at 1.37 V, a latched state of the common-mode loop of architecture section
+4.4 that holds with the gates at the TEST tap. Raising TEST 2 ns after an
+operating point with TEST low did not help: the buffer's outputs rise to VDD
+as its tail stops, the gates step up to 1.47 V (ff, trim conditions) and 1.61
+V (sample 14), and neither part started. Raised at 60 ns instead, with the
+rings running at 682.7 MHz (ff, code 0) and 469.2 MHz (sample 14), TEST
+stepped the gates to 1.49 and 1.63 V and both rings stopped within 40 ns and
+stayed stopped. A start from EN, with TEST already high, charges the gates
+from VSS after the ring has started, and no run from EN has been seen to
+latch, so every bench starts from EN. The latched state and the gate step on
+a rising TEST stand on the pending list (test-tap-latch), because a tester
+that raises TEST on a running part meets them.
 
 29 Bank bits 3 and 4 in groups of four
 ======================================
