@@ -111,63 +111,63 @@ README's table of runs. Minimum and maximum are over the four corners.
      - Maximum
      - Run
    * - Input cycles per output cycle at 2.44 GHz
-     - 5.999983
-     - 5.999993
-     - 6.000003
-     - F2
+     - 5.999980
+     - 5.999988
+     - 6.000008
+     - F3
    * - Inputs locked of 2.40, 2.44 and 2.48 GHz, trimmed code
      - 3
      - 3
      - 3
-     - F2
+     - F3
    * - Output duty cycle while locked
      - 51.35%
-     - 51.65 to 51.82%
-     - 52.64%
-     - F2
+     - 51.66 to 51.83%
+     - 52.65%
+     - F3
    * - Supply current, locked at 2.44 GHz
      - 1.90 mA (ss_cold)
      - 2.457 mA
      - 2.81 mA (ff_cold)
-     - F2
+     - F3
    * - Free-running frequency, code 31 (TEST high)
-     - 225.3 MHz (ss_hot)
-     - 292.9 MHz
-     - 384.9 MHz (ff_cold)
-     - F2
+     - 225.5 MHz (ss_hot)
+     - 293.7 MHz
+     - 386.0 MHz (ff_cold)
+     - F3
    * - Free-running frequency, code 0 (TEST high)
-     - 427.6 MHz (ss_hot)
-     - 506.7 MHz
-     - 609.4 MHz (ff_cold)
-     - F2
+     - 427.0 MHz (ss_hot)
+     - 505.4 MHz
+     - 607.3 MHz (ff_cold)
+     - F3
    * - Largest step between adjacent codes
-     - 2.06% (ff_cold)
-     - 2.48%
-     - 2.84% (ss_cold)
-     - F2
+     - 2.04% (ff_cold)
+     - 2.45%
+     - 2.81% (ss_cold)
+     - F3
    * - Drift of the trimmed ring from its trim value
      - -3.97% (ff_cold)
-     - 0
-     - +3.33% (ss_cold)
-     - F2
+     - -0.02%
+     - +3.31% (ss_cold)
+     - F3
    * - Time from EN to lock, slowest input
      - 94 ns (ff_cold)
      - 119 ns
      - 168 ns (ss_cold)
-     - F2
+     - F3
    * - Largest departure of a ring stage from 45 degrees
-     - 0.79 degrees (ss_hot)
-     - 1.75 degrees
-     - 1.90 degrees (ss_cold)
-     - F2
+     - 0.72 degrees (ss_hot)
+     - 1.73 degrees
+     - 1.84 degrees (ss_cold)
+     - F3
    * - Ring start-up to 90% of its swing after EN
-     - 2.8 ns (ff_cold)
-     - 3.5 ns
-     - 4.6 ns (ss_hot)
-     - F2
+     - 2.9 ns (ff_cold)
+     - 3.6 ns
+     - 4.8 ns (ss_hot)
+     - F3
    * - Lock range between fixed-frequency runs, share of its centre
-     - 12.64% (ss_hot, 2.2387 to 2.5406 GHz)
-     - 14.72% (2.3028 to 2.6688 GHz)
+     - 12.64% (ss_hot, 2.2387 to 2.5406 GHz), before the grouped bank
+     - 14.72% (2.3028 to 2.6688 GHz), before the grouped bank
      -
      - E2
    * - Lock range with the switch channels removed, share of its centre
@@ -177,7 +177,7 @@ README's table of runs. Minimum and maximum are over the four corners.
      - N1
    * - Switch conductance in lock, mean and 6f part, each switch
      -
-     - 129 to 135 uS, 227 to 237 uS
+     - 129 to 135 uS, 227 to 237 uS, before the grouped bank
      -
      - G2
 
@@ -296,15 +296,17 @@ figure and its reason, and the design notes record the attempts.
      - Best figure
      - Reason
    * - lock_mismatch
-     - 19 of 20 samples lock all three; sample 1 locks two (F2)
-     - sample 1's run-mode band sits about 1% above its TEST-high frequency,
-       so 2.40 GHz falls outside it at ss_hot
+     - 17 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz and
+       sample 11 misses 2.48 GHz (F3)
+     - the run-mode band of a sample sits up to about 3% from its TEST-high
+       frequency, and the trim leaves up to half of a 2.8% step, so the
+       band misses one input at ss_hot
    * - code_step
-     - 2.84% at ss_cold, the first step (F2)
+     - 2.81% at ss_cold, codes 1 to 2 (F3)
      - the bank's weight moves 2.2 times between ss_hot and ff_cold against
-       1.4 times for the rest of the node, so the first step cannot fall
-       below about 2.7% while code_high and code_low hold (design notes,
-       section 27)
+       1.4 times for the rest of the node, so the steps near code 0 cannot
+       fall below about 2.7% while code_high and code_low hold (design
+       notes, section 27)
    * - model_edges, logic and flow rows
      - not built
      - the model, the self-test logic and its flow are later parts

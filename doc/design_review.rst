@@ -99,8 +99,14 @@ and the run that covers it. The runs are named in section 2.
        left its mode and ran near 1.3 GHz with tails 1 and 2 apart by 0.12 V.
        The gates are AC coupled and biased from a switch replica, and the
        common-mode loop gain stays near 0.2 at tt with the switches'
-       mean conductance of about 150 uS.
-     - M1: cm_startup at every corner, with the imbalance of either sign
+       mean conductance of about 150 uS. With the gates at the TEST tap a
+       latched state remains: some parts rest in it from an operating point
+       with EN high, and TEST raised on a running ring steps the gates up
+       and stops it (design notes, section 28). The benches start from EN
+       with TEST already high, and the fault stands on the pending list
+       (test-tap-latch).
+     - M1: cm_startup at every corner, with the imbalance of either sign;
+       F3a and F3b for the latched state
    * - D2
      - A slow part trimmed half a step low needs about 7.5% of pull when hot.
      - blocks lock at ss_hot
@@ -131,15 +137,17 @@ and the run that covers it. The runs are named in section 2.
        the switches at the TEST tap the free-running frequency hardly follows
        the tail current, so the drift is set mostly by the tap (design notes,
        section 16). The drift is printed at every corner and sample.
-     - F2 prints drift_pct
+     - F3 prints drift_pct
    * - C2
      - At ss the trimmed code sits where the step is 3.4 to 3.6%, so the
        half-step trim error takes about 1.75% of the lock range.
      - blocks lock_mismatch
      - The lock range is measured between fixed-frequency runs (lock-range).
-       The bank now has a switch under every unit, so its steps are binary
-       and the step at the codes where the slow part trims is 2.5 to 2.9%
-       (design notes, section 27). The half-step runs lock all three inputs.
+       The bank's units now each see the same plate parasitic, one switch
+       under every unit of bits 0 to 2 and one under every group of four of
+       bits 3 and 4, so its steps are binary and the step at the codes where
+       the slow part trims is 2.5 to 2.9% (design notes, sections 27 and
+       29). The half-step runs lock all three inputs.
      - E2, H1
    * - C3
      - The switches' conductance is convex in the gate voltage, so a trim
@@ -149,7 +157,7 @@ and the run that covers it. The runs are named in section 2.
        replica of the tails, at which the free-running ring sits at the
        band's centre. The lock bench prints the offset from a centre fitted
        to the locked phases at every corner and sample.
-     - F2 prints offset_pct
+     - F3 prints offset_pct
    * - C4
      - With the buffer's loads and tail both off in TEST, the gates can
        step above 1.98 V when TEST falls.
@@ -179,7 +187,7 @@ and the run that covers it. The runs are named in section 2.
      - blocks lock at ss_hot
      - A temperature-rising tail share and a TEST tap whose reference does
        not rise with the tail mirror (design notes, section 16).
-     - F2 prints drift_pct
+     - F3 prints drift_pct
 
 2 Recorded runs
 ===============
@@ -196,26 +204,34 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - Run
      - Result
    * - R2, C1, L2
-     - F2
+     - F3, T1
      - The lock bench trims each part at 1.8 V and 27 C and tests it at the
-       corner. The trimmed ring drifts 0, -0.09, +3.33 and -3.97% at tt,
-       ss_hot, ss_cold and ff_cold, and -1.35 to +1.53% over the 20
-       samples, against the 1% design target.
+       corner. The trimmed ring drifts -0.02, -0.10, +3.31 and -3.97% at tt,
+       ss_hot, ss_cold and ff_cold, and -1.48 to +1.34% over the 20
+       samples, against the 1% design target (F3). A TEST tap shaped with
+       supply held the four corners within -0.49 to +0.60% (T1), but moved
+       code 31 at ff_cold above code_low's limit and was taken back.
    * - R3, R4
-     - F2 (startup, mode_change)
-     - t90 is 3.5, 4.6, 3.1 and 2.8 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 25.1, 25.8, 24.6 and 21.7 ns.
+     - F3 (startup, mode_change)
+     - t90 is 3.6, 4.8, 3.2 and 2.9 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 25.1, 25.9, 24.6 and 21.8 ns.
    * - R6
      - not rerun
      - The bound of 0.05 input cycles is unchanged, and its test case stays
        in tests/test_lock.py. lock_test_high was not rerun on the drawn core.
    * - C3
-     - F2
-     - The TEST-high frequency sits +0.74, +0.03, +3.04 and -4.66% from the
-       fitted lock centre at tt, ss_hot, ss_cold and ff_cold, and -1.10 to
-       +2.57% over the 19 samples that lock all three inputs.
+     - F3
+     - The TEST-high frequency sits +0.67, -0.08, +2.93 and -4.45% from the
+       fitted lock centre at tt, ss_hot, ss_cold and ff_cold, and -1.08 to
+       +2.82% over the 17 samples that lock all three inputs.
    * - C4, D1
-     - F2 (mode_change)
-     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.4 ns (ss_hot), with the tails of cells 1 and 2 within 2.64 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 4.3 mV.
+     - F3 (mode_change)
+     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.6 ns (ss_hot), with the tails of cells 1 and 2 within 1.96 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 4.2 mV.
+   * - D1
+     - F3a, F3b
+     - From an operating point with EN high, parts rest latched with the
+       gates at the TEST tap (sample 2 at the trim conditions with cells 1
+       and 3 off), and TEST raised on a running ring stops it (design
+       notes, section 28). The fault stands on the pending list.
    * - L1
      - G2
      - The switches conduct a mean 129 and 135 uS in lock at tt, with a 6f

@@ -493,3 +493,20 @@ so the trim range and the drift target have to be met together, with a
 larger bank range, before the tap can be shaped. Run F3a started its runs
 from the operating point and also met the latched state of note 28, which
 run F3b without the shaping met as well.
+
+31 CI time
+==========
+
+A whole CI run took 51.8 minutes with the bank of note 27. The grouped bank
+of note 29 cut one extracted tuning run from 9 min 46 s to 5 min 43 s of
+CPU. The trim search now reads codes 0, 16 and 31 in its first run and then
+two codes either side of the crossing interpolated in period, so a part is
+trimmed in two runs where it took two or three. The trim and tuning
+staircases step the code every 40 ns in place of 50 and 55 ns, with the
+same 12 ns of settling, and one measure with its own tests serves both. On
+the design of run F2 the shorter tuning steps read every code within 0.01%
+of the 55 ns sweep at tt and the largest step at 2.4840 against 2.4843%,
+and the lock bench at tt trimmed to the same code 10 and gave the same lock
+figures. Run F3, .ci/run on a clean clone, took 24.9 minutes on 8 cores.
+Runs that start from the rested bias (note 28) took 19.2 and 21.8 minutes,
+but they are not used.

@@ -36,36 +36,46 @@ in every run.
 
 | Row | Limit | Result | Worst at | Met | Source, run |
 |---|---|---|---|---|---|
-| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999993 (trimmed code 10) | tt | yes | extracted, F2 |
-| divide: the same at every corner | 5.9994 to 6.0006 | 5.999983 to 6.000003 | ss_hot | yes | extracted, F2 |
-| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F2 |
-| lock_mismatch: the same over 20 samples at ss_hot | 3 | 19 of 20 samples lock all three; sample 1 locks two (2.40 GHz unlocked) | ss_hot sample 1 | no | extracted, F2 |
-| code_low: lowest free-running frequency | at most 390 MHz | 384.9 MHz | ff_cold | yes | extracted, F2 |
-| code_high: highest free-running frequency | at least 425 MHz | 427.6 MHz | ss_hot | yes | extracted, F2 |
-| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F2 |
-| code_step: largest step between adjacent codes | at most 2% | 2.84% (the first step) | ss_cold | no | extracted, F2 |
-| startup: ring at 90% of its swing after EN | at most 50 ns | 4.6 ns (2.8 to 4.6) | ss_hot | yes | extracted, F2 |
-| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.35 to 52.64% | ff_cold, ss_cold | yes | extracted, F2 |
-| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.457 mA | tt | yes | extracted, F2 |
-| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.4 ns | ss_hot | yes | extracted, F2 |
-| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.3 mV | ff_cold | yes | extracted, F2 |
-| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F2 |
+| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999988 (trimmed code 10) | tt | yes | extracted, F3 |
+| divide: the same at every corner | 5.9994 to 6.0006 | 5.999980 to 6.000008 | ss_hot | yes | extracted, F3 |
+| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F3 |
+| lock_mismatch: the same over 20 samples at ss_hot | 3 | 17 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz, sample 11 misses 2.48 GHz | ss_hot sample 1 | no | extracted, F3 |
+| code_low: lowest free-running frequency | at most 390 MHz | 386.0 MHz | ff_cold | yes | extracted, F3 |
+| code_high: highest free-running frequency | at least 425 MHz | 427.0 MHz | ss_hot | yes | extracted, F3 |
+| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F3 |
+| code_step: largest step between adjacent codes | at most 2% | 2.81% (codes 1 to 2) | ss_cold | no | extracted, F3 |
+| startup: ring at 90% of its swing after EN | at most 50 ns | 4.8 ns (2.9 to 4.8) | ss_hot | yes | extracted, F3 |
+| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.35 to 52.65% | ff_cold, ss_cold | yes | extracted, F3 |
+| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.457 mA | tt | yes | extracted, F3 |
+| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.6 ns | ss_hot | yes | extracted, F3 |
+| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.2 mV | ff_cold | yes | extracted, F3 |
+| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F3 |
 | model_edges, lock_range (stretch) | 0.3%, 10% | not built | | no | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | no | |
 
-The lock bench prints more than the rows hold. From run F2, on the extracted
-core: the trimmed ring's drift from its trim value is -0.09% at ss_hot,
-+3.33% at ss_cold and -3.97% at ff_cold, and -1.35 to +1.53% over the 20
-samples, against a design target of 1%. The TEST-high frequency sits +0.74%
-(tt), +0.03% (ss_hot), +3.04% (ss_cold) and -4.66% (ff_cold) from the lock
-centre fitted to the locked phases. The ring's stages depart from 45 degrees
-by at most 1.9 degrees (ss_cold), and the slowest input locks 168 ns after EN
-(ss_cold). Run E2 brackets the lock range between fixed-frequency runs: at tt it
-locks from 2.3028 to 2.6688 GHz (unlocked at 2.2982 and 2.6733 GHz), 14.72%
-of its 2.486 GHz centre, against the 14% target, and the nominal part at
-ss_hot locks from 2.2387 to 2.5406 GHz, 12.64% of its 2.390 GHz centre,
-against the 12% target that applies to the worst of the 20 samples, which is
-not measured. Runs N1 and H1 were made on earlier states of the design, named
+The lock bench prints more than the rows hold. From run F3, on the extracted
+core: the trimmed ring's drift from its trim value is -0.10% at ss_hot,
++3.31% at ss_cold and -3.97% at ff_cold, and -1.48 to +1.34% over the 20
+samples, against a design target of 1%. The TEST-high frequency sits +0.67%
+(tt), -0.08% (ss_hot), +2.93% (ss_cold) and -4.45% (ff_cold) from the lock
+centre fitted to the locked phases, and -1.08 to +2.82% over the 17 samples
+that lock all three inputs. The ring's stages depart from 45 degrees by at
+most 1.84 degrees (ss_cold), and the slowest input locks 168 ns after EN
+(ss_cold). The duty cycle of the locked samples spans 47.4 to 55.5%; the
+duty rows hold at the four corners, where the specification sets them. Run
+T1 on the TEST tap shaping of design notes section 30 held the drift within
+-0.49 to +0.60% and the offset within -0.79 to +0.91% at the four corners,
+but the shaping moved code 31 at ff_cold to 403.6 MHz (run F3a), so it was
+taken back. Runs F3a and F3b, which started from an operating point with EN
+high, found parts that rest latched with the gates at the TEST tap, and a
+ring that stops when TEST rises while it runs (design notes, section 28;
+pending list, test-tap-latch). Run E2 brackets the lock range between
+fixed-frequency runs on the design before the grouped bank: at tt it locks
+from 2.3028 to 2.6688 GHz (unlocked at 2.2982 and 2.6733 GHz), 14.72% of its
+2.486 GHz centre, against the 14% target, and the nominal part at ss_hot
+locks from 2.2387 to 2.5406 GHz, 12.64% of its 2.390 GHz centre, against the
+12% target that applies to the worst of the 20 samples, which is not
+measured. Runs N1 and H1 were made on earlier states of the design, named
 in the table below. Run N1 repeats the bracket at tt with the switch channels
 removed and their capacitance kept: 3.96% (2.642 to 2.7486 GHz), against
 14.86% for the design of that time (run E1), so the lock comes from the
@@ -84,22 +94,25 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
 | Run | Command | Design | Core |
 |---|---|---|---|
-| F2 | `make check`, which runs `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (61 minutes on 8 cores). The core was SIGNOFF PASS. The prescaler failed only on rows that are now on the pending list and on three pending rows under which nothing failed any more, which were then removed | 7d57263, this design | extracted |
-| E2 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | efc7f2d, this design | extracted |
+| F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
+| F3a | the same, with every run of the trim, tuning and lock benches starting from an operating point with EN high (19.2 minutes), on the TEST tap shaping of design notes section 30, since taken back | 01691a5 | extracted |
+| F3b | the same as F3a without the shaping (21.8 minutes) | 006995b | extracted |
+| T1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the TEST tap shaping, starting from EN | c6c9b65, the shaping on the design before the grouped bank | extracted |
+| F2 | `make check` (61 minutes on 8 cores) | 7d57263, before the grouped bank | extracted |
+| E2 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | efc7f2d, before the grouped bank | extracted |
 | E1 | `make lock-range` at tt | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
 | N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
 | H1 | the two `signoff sim` commands of `make half-step`, run by hand (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
-| G2 | `signoff sim signoff/prescaler.toml conduction --corner tt --samples 0`, the command of `make conduction` (the conduction bench at tt, trimmed code) | efc7f2d, this design | extracted |
-| X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, this design | extracted |
+| G2 | `signoff sim signoff/prescaler.toml conduction --corner tt --samples 0`, the command of `make conduction` (the conduction bench at tt, trimmed code) | efc7f2d, before the grouped bank | extracted |
+| X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, before the grouped bank | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. A run of .ci/run on a clean clone of efc7f2d, with an empty HOME,
-exited 0 in 51.8 minutes on 8 cores, with SIGNOFF PASS for the core and
-SIGNOFF OPEN for the prescaler and the same table of rows as run F2. The
-design before the bank with a switch under every unit took 29.9 and 35.2
-minutes; the new bank roughly doubles the time of every extracted run, so CI
-misses its 30-minute aim (pending list, ci-time). Every row that is not met
-stands in signoff/pending with its reason.
+landing. Run F3, .ci/run on a clean clone of 653ad39 with an empty HOME,
+exited 0 in 24.9 minutes on 8 cores, within the 30-minute aim, with SIGNOFF
+PASS for the core and SIGNOFF OPEN for the prescaler. The bank's grouped
+upper bits (design notes, section 29), a trim search that reads fewer codes
+and a tuning sweep of 40 ns a code brought it down from 51.8 minutes. Every
+row that is not met stands in signoff/pending with its reason.
 
 ## Running it
 
