@@ -504,7 +504,7 @@ two codes either side of the crossing interpolated in period, so a part is
 trimmed in two runs where it took two or three. The trim and tuning
 staircases step the code every 40 ns in place of 50 and 55 ns, with the
 same 12 ns of settling, and one measure with its own tests serves both. On
-the design of run F2 the shorter tuning steps read every code within 0.01%
+the design of run F2 the shorter tuning steps read every code within 0.02%
 of the 55 ns sweep at tt and the largest step at 2.4840 against 2.4843%,
 and the lock bench at tt trimmed to the same code 10 and gave the same lock
 figures. Run F3, .ci/run on a clean clone, took 24.9 minutes on 8 cores.
