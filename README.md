@@ -131,8 +131,8 @@ pytest with pip):
 
 ![Lock at tt](doc/lock_tt.png)
 
-The lock plot was made by `make lock-tt` on 0854904, before the changes of
-design notes sections 21 to 27; the layout plot is of this design.
+The lock plot was made by `make lock-tt` on 224e1d6, this design, with the
+core extracted; the layout plot is of this design too.
 
 ![Core layout](doc/core_layout.png)
 
