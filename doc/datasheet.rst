@@ -166,10 +166,10 @@ README's table of runs. Minimum and maximum are over the four corners.
      - 4.8 ns (ss_hot)
      - F3
    * - Lock range between fixed-frequency runs, share of its centre
-     - 12.64% (ss_hot, 2.2387 to 2.5406 GHz), before the grouped bank
-     - 14.72% (2.3028 to 2.6688 GHz), before the grouped bank
+     - 12.66% (ss_hot, 2.2341 to 2.5361 GHz)
+     - 14.92% (2.2982 to 2.6688 GHz)
      -
-     - E2
+     - E3
    * - Lock range with the switch channels removed, share of its centre
      -
      - 3.96% (2.642 to 2.7486 GHz), on the design before notes 21 to 27

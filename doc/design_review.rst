@@ -75,7 +75,7 @@ and the run that covers it. The runs are named in section 2.
      - CI time
      - The edge search is a recorded make target (lock-range), two edges as
        two processes, and stays out of CI. The model bench is not built.
-     - E2; model_edges (pending)
+     - E3; model_edges (pending)
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
        draws about 3.3 mA in TEST mode.
@@ -148,7 +148,7 @@ and the run that covers it. The runs are named in section 2.
        bits 3 and 4, so its steps are binary and the step at the codes where
        the slow part trims is 2.5 to 2.9% (design notes, sections 27 and
        29). The half-step runs lock all three inputs.
-     - E2, H1
+     - E3, H1
    * - C3
      - The switches' conductance is convex in the gate voltage, so a trim
        with the gates at rest misses the locked band's centre.
@@ -243,10 +243,10 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        free-runs at 451.3 MHz and locks from 2.642 to 2.7486 GHz, 3.96% of
        its centre, against 14.86% for the design (E1).
    * - C2
-     - E2
-     - Between fixed-frequency runs the trimmed part locks from 2.3028 to
-       2.6688 GHz (14.72%) at tt and the nominal part from 2.2387 to
-       2.5406 GHz (12.64%) at ss_hot. The bracket over the 20 samples at
+     - E3
+     - Between fixed-frequency runs the trimmed part locks from 2.2982 to
+       2.6688 GHz (14.92%) at tt and the nominal part from 2.2341 to
+       2.5361 GHz (12.66%) at ss_hot. The bracket over the 20 samples at
        ss_hot is not made and stays on the pending list.
    * - D2, C2
      - H1

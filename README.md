@@ -69,13 +69,12 @@ but the shaping moved code 31 at ff_cold to 403.6 MHz (run F3a), so it was
 taken back. Runs F3a and F3b, which started from an operating point with EN
 high, found parts that rest latched with the gates at the TEST tap, and a
 ring that stops when TEST rises while it runs (design notes, section 28;
-pending list, test-tap-latch). Run E2 brackets the lock range between
-fixed-frequency runs on the design before the grouped bank: at tt it locks
-from 2.3028 to 2.6688 GHz (unlocked at 2.2982 and 2.6733 GHz), 14.72% of its
-2.486 GHz centre, against the 14% target, and the nominal part at ss_hot
-locks from 2.2387 to 2.5406 GHz, 12.64% of its 2.390 GHz centre, against the
-12% target that applies to the worst of the 20 samples, which is not
-measured. Runs N1 and H1 were made on earlier states of the design, named
+pending list, test-tap-latch). Run E3 brackets the lock range between
+fixed-frequency runs: at tt it locks from 2.2982 to 2.6688 GHz (unlocked at
+2.2936 and 2.6733 GHz), 14.92% of its 2.483 GHz centre, against the 14%
+target, and the nominal part at ss_hot locks from 2.2341 to 2.5361 GHz,
+12.66% of its 2.385 GHz centre, against the 12% target that applies to the
+worst of the 20 samples, which is not measured. Runs N1 and H1 were made on earlier states of the design, named
 in the table below. Run N1 repeats the bracket at tt with the switch channels
 removed and their capacitance kept: 3.96% (2.642 to 2.7486 GHz), against
 14.86% for the design of that time (run E1), so the lock comes from the
@@ -99,7 +98,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | F3b | the same as F3a without the shaping (21.8 minutes) | 006995b | extracted |
 | T1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the TEST tap shaping, starting from EN | c6c9b65, the shaping on the design before the grouped bank | extracted |
 | F2 | `make check` (61 minutes on 8 cores) | 7d57263, before the grouped bank | extracted |
-| E2 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | efc7f2d, before the grouped bank | extracted |
+| E3 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | 653ad39, this design | extracted |
 | E1 | `make lock-range` at tt | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
 | N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
 | H1 | the two `signoff sim` commands of `make half-step`, run by hand (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
