@@ -197,7 +197,7 @@ whether the block holds a feedback loop.
      - two CML stages (w=16 and w=12 pairs, 2.1 and 1.7 kohm loads), 0.3 pF
        coupling to the switch gates, a quarter-cell tail replica, a switch
        replica and the gate bias, all set from a 95 kohm res_high_po
-       reference. The run-mode gate offset is 30 uA in 5.85 kohm, sunk by a
+       reference. The run-mode gate offset is 22 uA (tt) in 5.85 kohm, sunk by a
        w=12 l=2 mirror for matching
      - none. The tap is a diode-connected device fed by a current, with no
        loop around it.
