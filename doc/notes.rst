@@ -341,8 +341,8 @@ heads no temperature coefficient, so one resistor was kept.
 26 Mismatch of the run-mode gate offset (lock_mismatch, attempt 3)
 =================================================================
 
-In run mode the switch gates sit 0.17 V under the TEST level, set by 30 uA
-from a PMOS copy of the tap reference into XROFFSET and out through an NMOS
+In run mode the switch gates sit 0.16 V under the TEST level, set by 22 uA
+at tt (the netlist's comments then said 30 uA) from a PMOS copy of the tap reference into XROFFSET and out through an NMOS
 mirror. Any error between source and sink flows through XMSWREP as well, so
 the gate level moves about 14 mV per uA of it. With that mirror at w=3
 l=0.5 the difference between the run-mode and TEST gate levels spread 21 mV
