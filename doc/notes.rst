@@ -507,6 +507,9 @@ same 12 ns of settling, and one measure with its own tests serves both. On
 the design of run F2 the shorter tuning steps read every code within 0.02%
 of the 55 ns sweep at tt and the largest step at 2.4840 against 2.4843%,
 and the lock bench at tt trimmed to the same code 10 and gave the same lock
-figures. Run F3, .ci/run on a clean clone, took 24.9 minutes on 8 cores.
+figures. Run F3, .ci/run on a clean clone, took 24.9 minutes on 8 cores, and
+run F4, the same design, decks and seeds with the same table of rows, took
+30.5 minutes, so the 30-minute aim holds only on the machine's faster runs.
 Runs that start from the rested bias (note 28) took 19.2 and 21.8 minutes,
-but they are not used.
+but they latch, and a shorter wait for the switch gates after EN, which
+takes about 200 ns of every run, is the next step.

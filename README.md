@@ -94,6 +94,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | Run | Command | Design | Core |
 |---|---|---|---|
 | F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
+| F4 | the same on f9c59a8, the same design with later documents (30.5 minutes), which gave the same table of rows | f9c59a8, this design | extracted |
 | F3a | the same, with every run of the trim, tuning and lock benches starting from an operating point with EN high (19.2 minutes), on the TEST tap shaping of design notes section 30, since taken back | 01691a5 | extracted |
 | F3b | the same as F3a without the shaping (21.8 minutes) | 006995b | extracted |
 | T1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the TEST tap shaping, starting from EN | c6c9b65, the shaping on the design before the grouped bank | extracted |
@@ -107,11 +108,14 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
 CI repeats every row of the specification on the final design at each
 landing. Run F3, .ci/run on a clean clone of 653ad39 with an empty HOME,
-exited 0 in 24.9 minutes on 8 cores, within the 30-minute aim, with SIGNOFF
-PASS for the core and SIGNOFF OPEN for the prescaler. The bank's grouped
-upper bits (design notes, section 29), a trim search that reads fewer codes
-and a tuning sweep of 40 ns a code brought it down from 51.8 minutes. Every
-row that is not met stands in signoff/pending with its reason.
+exited 0 in 24.9 minutes on 8 cores, with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the prescaler. Run F4, the same on f9c59a8 with the same
+design, decks and seeds, gave the same table of rows in 30.5 minutes, so the
+30-minute aim holds only on the machine's faster runs (pending list,
+ci-time). The bank's grouped upper bits (design notes, section 29), a trim
+search that reads fewer codes and a tuning sweep of 40 ns a code brought it
+down from 51.8 minutes. Every row that is not met stands in signoff/pending
+with its reason.
 
 ## Running it
 
