@@ -84,6 +84,11 @@ def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None, stopped=
     return frequency, draw(log)
 
 
+def staircase_codes(start, increment, count):
+    """The codes of a staircase run, in order, clipped at code 31."""
+    return [min(start + index * increment, CODES - 1) for index in range(count)]
+
+
 def staircase(sample, start, increment, count):
     """Free-running frequencies of count codes from start, increment apart
     (clipped at code 31), in one run at the tester's conditions."""
@@ -93,7 +98,7 @@ def staircase(sample, start, increment, count):
     control = f"tran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
     log = sample.run(name, sample.deck(name, TRIM_VDD, TRIM_TEMP, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
-    codes = [min(start + index * increment, CODES - 1) for index in range(count)]
+    codes = staircase_codes(start, increment, count)
     frequencies = measure.staircase(table["time"], table["v(clk)"], TRIM_VDD / 2, TRIM_WINDOW[0],
                                     TRIM_STEP, TRIM_SETTLE, count, TRIM_CYCLES)
     found = {}
@@ -107,7 +112,7 @@ def search(measured):
     as the code rises, and every frequency read. measured(start, increment,
     count) returns {code: Hz}. Ties go to the lower code."""
     def read(start, increment, count):
-        asked = {min(start + index * increment, CODES - 1) for index in range(count)}
+        asked = set(staircase_codes(start, increment, count))
         got = measured(start, increment, count)
         if set(got) != asked:
             raise SimulationError(f"the trim run read codes {sorted(got)}, not {sorted(asked)}")
