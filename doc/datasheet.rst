@@ -242,11 +242,12 @@ whether the block holds a feedback loop.
 The tester sets TEST high, holds the input quiet, and picks the code whose
 CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The count must be
 taken well after EN. The switch gates creep to the TEST tap for about 200 ns
-after EN, and the ring slows with them by up to 2.4% (ss at 0 C). When EN
+after EN, and the ring slows with them by up to 2.4% (ss at 0 C, extracted,
+design notes section 21). When EN
 rises, the ring outputs also fall to their common mode and every off bottom
 plate of the bank follows them below VSS. The plates leak back over some
 20 us, and for that time the ring runs up to 0.5% slow (ss at 0 C, 0.2% at
-tt). TEST must be high before EN rises. Raised on a running part, it steps
+tt, run P1, extracted). TEST must be high before EN rises. Raised on a running part, it steps
 the switch gates up by the buffer's swing, and the ring can stop and rest
 latched with the gates at the TEST tap (design notes, section 28).
 

@@ -395,7 +395,7 @@ An off unit's bottom plate has no DC path but its switch's leakage. When EN
 rises, the ring outputs fall from VDD to their common mode, and every off
 plate follows through its unit to about 0.23 V below VSS on average (ss_cold,
 code 2), with dips to -0.42 V. The plates leak back at about 12 mV per
-microsecond, so a ring started from EN ran at 419.04 MHz from 200 ns at
+microsecond (run P1), so a ring started from EN ran at 419.04 MHz from 200 ns at
 ss_cold with TEST high, 0.50% below the 421.16 MHz that it holds when it
 starts from its operating point with EN high, and it was still 0.44% below it
 3 us after EN. At tt the difference is 0.21%. The tester reads the part long
@@ -409,11 +409,11 @@ CI runs with that start (F3a on the TEST tap shaping of note 30 and F3b
 without it), though, some parts never started. The nominal ff part at the
 trim conditions (F3b), sample 14 at the trim conditions and sample 12 at
 ss_hot (F3b), and sample 2 at the trim conditions and samples 7, 9, 16 and 18
-at ss_hot (F3a) gave no TEST-high clock. In sample 2 (F3a) the operating
+at ss_hot (F3a) gave no TEST-high clock. In sample 2 (F3a, probed in run P2) the operating
 point had cells 1 and 3 off, tails 1 and 2 at 0.60 and 0.88 V and the gates
 at 1.37 V, a latched state of the common-mode loop of architecture section
 4.4 that holds with the gates at the TEST tap. Raising TEST 2 ns after an
-operating point with TEST low did not help: the buffer's outputs rise to VDD
+operating point with TEST low did not help (run P2): the buffer's outputs rise to VDD
 as its tail stops, the gates step up to 1.47 V (ff, trim conditions) and 1.61
 V (sample 14), and neither part started. Raised at 60 ns instead, with the
 rings running at 682.7 MHz (ff, code 0) and 469.2 MHz (sample 14), TEST

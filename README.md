@@ -99,6 +99,8 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | F3b | the same as F3a without the shaping (21.8 minutes) | 006995b | extracted |
 | T1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the TEST tap shaping, starting from EN | c6c9b65, the shaping on the design before the grouped bank | extracted |
 | F2 | `make check` (61 minutes on 8 cores) | 7d57263, before the grouped bank | extracted |
+| P1 | ngspice by hand on copies of the test_corner and lock decks of the clean-clone CI run of efc7f2d at ss_cold (code 2) and tt (code 10), run for 300 ns and 3 us from EN and from an operating point with EN high, with the bank's off plates probed, and lock runs at 2.305 to 2.67 GHz at tt from the operating point (design notes, section 28) | efc7f2d, the bank before the grouped bits | extracted |
+| P2 | ngspice by hand on copies of F3a's and F3b's trim decks (sample 2 with its ring and tail nodes probed; the nominal ff part and sample 14 with TEST raised at 2 and 60 ns), and of F3a's decks of samples 2, 7 and 9 with the buffer taken back (design notes, sections 28 and 30) | 01691a5 and 006995b | extracted |
 | E3 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | 653ad39, this design | extracted |
 | E1 | `make lock-range` at tt | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
 | N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
