@@ -89,17 +89,17 @@ def staircase_codes(start, increment, count):
     return [min(start + index * increment, CODES - 1) for index in range(count)]
 
 
-def staircase(sample, start, increment, count):
+def staircase(sample, start, increment, count, vdd=TRIM_VDD, temp=TRIM_TEMP):
     """Free-running frequencies of count codes from start, increment apart
-    (clipped at code 31), in one run at the tester's conditions."""
+    (clipped at code 31), in one run, by default at the tester's conditions."""
     name = f"trim_code{start}_by{increment}"
     params = run_params(start, 1, MAIN_INPUT, 0)
     params.update(codestep=TRIM_STEP, codeinc=increment, tsweep=TRIM_WINDOW[0])
     control = f"tran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
-    log = sample.run(name, sample.deck(name, TRIM_VDD, TRIM_TEMP, params, control))
+    log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     codes = staircase_codes(start, increment, count)
-    frequencies = measure.staircase(table["time"], table["v(clk)"], TRIM_VDD / 2, TRIM_WINDOW[0],
+    frequencies = measure.staircase(table["time"], table["v(clk)"], vdd / 2, TRIM_WINDOW[0],
                                     TRIM_STEP, TRIM_SETTLE, count, TRIM_CYCLES)
     found = {}
     for code, frequency in zip(codes, frequencies):
@@ -181,10 +181,10 @@ def half_step(sample, code, found, side):
     return high / low - 1, draws
 
 
-def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=()):
+def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE):
     """Inputs at the corner's own supply and temperature, in one ngspice run.
     alters are control lines applied before every input's run."""
-    params = run_params(code, test, inputs[0], AMPLITUDE)
+    params = run_params(code, test, inputs[0], amplitude)
     steps = []
     for index, frequency in enumerate(inputs):
         if index:

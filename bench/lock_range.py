@@ -30,8 +30,8 @@ CHANNEL_SCALE = 1e-6
 DRAWS = set()
 
 
-def locked_at(sample, code, frequency, name, alters=()):
-    tables, draws = lock.lock_runs(sample, code, 0, [frequency], name=name, alters=alters)
+def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE):
+    tables, draws = lock.lock_runs(sample, code, 0, [frequency], name=name, alters=alters, amplitude=amplitude)
     DRAWS.update(draws)
     table = tables[0]
     try:

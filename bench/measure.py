@@ -334,6 +334,62 @@ def adler_fit(frequencies, phases_deg):
     return AdlerFit(float(centre), half_range, float(np.degrees(np.arctan2(-b, a))))
 
 
+class AdlerBeatFit(NamedTuple):
+    centre:     float   # Hz, input frequency at the centre of the lock range
+    half_range: float   # Hz, input frequency from the centre to either edge
+    phase0_deg: float   # injection phase at the centre, degrees
+    delay:      float   # s, delay whose phase adds to the locked phase
+
+
+def adler_beat_fit(locked, phases_deg, unlocked, outputs, ratio=6):
+    """Lock range of Adler's equation from two unlocked runs, one either side
+    of the range, and its phase offset from three or more locked runs.
+
+    Outside the range the ring beats against the input, and the ratio-th
+    harmonic g of its mean output frequency obeys
+    (f - g)^2 = (f - fc)^2 - H^2, so the two beats give fc and H exactly.
+    Inside it, theta - asin((f - fc) / H) = theta0 + 360 (f - fc) delay,
+    which is fitted by least squares, because the output path adds a delay
+    to the locked phase.
+    """
+    f_locked = np.asarray(locked, dtype=float)
+    theta = np.asarray(phases_deg, dtype=float)
+    f_free = np.asarray(unlocked, dtype=float)
+    harmonic = ratio * np.asarray(outputs, dtype=float)
+    if f_locked.ndim != 1 or theta.shape != f_locked.shape or f_locked.size < 3:
+        raise MeasureError("need at least three locked frequencies with one phase each")
+    if f_free.shape != (2,) or harmonic.shape != (2,):
+        raise MeasureError("need two unlocked runs, one either side of the range")
+    if not all(np.all(np.isfinite(values)) for values in (f_locked, theta, f_free, harmonic)):
+        raise MeasureError("frequencies and phases must be finite")
+    if np.unique(f_locked).size != f_locked.size:
+        raise MeasureError("locked frequencies must differ")
+
+    # range from the beats
+    order = np.argsort(f_free)
+    below, above = f_free[order], harmonic[order]
+    if not below[0] < above[0] or not below[1] > above[1]:
+        raise MeasureError("an unlocked run is not pulled towards the range from its own side")
+    beats = (below - above) ** 2
+    centre = (below[1] ** 2 - below[0] ** 2 - beats[1] + beats[0]) / (2 * (below[1] - below[0]))
+    square = (below[0] - centre) ** 2 - beats[0]
+    if not square > 0:
+        raise MeasureError("the beats leave no lock range")
+    half_range = float(np.sqrt(square))
+    share = (f_locked - centre) / half_range
+    if np.any(np.abs(share) >= 1):
+        raise MeasureError("a locked run lies outside the range that the beats give")
+
+    # phase offset and delay from the locked runs
+    rest = theta - np.degrees(np.arcsin(share))
+    rest = rest - 360.0 * np.round((rest - rest[0]) / 360.0)
+    matrix = np.column_stack([np.ones_like(f_locked), 360.0 * (f_locked - centre)])
+    if np.linalg.matrix_rank(matrix / np.abs(matrix).max(axis=0), tol=1e-9) < 2:
+        raise MeasureError("the locked runs do not separate phase offset and delay")
+    (phase0, delay), *_ = np.linalg.lstsq(matrix, rest, rcond=None)
+    return AdlerBeatFit(float(centre), half_range, float(phase0 % 360.0), float(delay))
+
+
 # ------------------------------------------------------------------------------
 # Start-up and settling
 # ------------------------------------------------------------------------------

@@ -31,7 +31,8 @@ class SimulationError(RuntimeError):
 class Sample:
     """One corner and mismatch sample, as signoff hands it to a command."""
 
-    def __init__(self, environ=os.environ):
+    def __init__(self, environ=os.environ, levels=LEVELS):
+        self.levels = levels
         try:
             self.header = Path(environ["SIGNOFF_HEADER"])
             self.netlist = Path(environ["SIGNOFF_NETLIST"])
@@ -51,7 +52,7 @@ class Sample:
         return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
 
     def deck(self, name, vdd, temp, params, control):
-        levels = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS)
+        levels = "\n".join(f'.include "{ROOT / level}"' for level in self.levels)
         values = " ".join(f"{key}={value}" for key, value in params.items())
         return "\n".join([
             f"* {name}: {self.corner}, {vdd:g} V, {temp:g} C",

@@ -6,17 +6,21 @@
 // fc(A)          = f_free * (1 + centre(A))
 // H(A)           = f_free * half(A)
 // d              = f_in / 6 - fc(A)
-// locked         |d| <= H:  f_out = f_in / 6,  sin(phi - phi0(A)) = d / H
+// locked         |d| <= H:  f_out = f_in / 6,
+//                phi = phi0(A) + 360 * 6 * d * delay + asin(d / H)
 // unlocked       f_out = f_in / 6 - sign(d) * sqrt(d^2 - H^2), Adler's mean beat
 //
 // A is the differential input amplitude in volts peak to peak. centre, half
 // and phi0 are fitted at a few amplitudes and interpolated linearly, with
 // centre(0) = half(0) = 0, so the unlocked ring with no input runs at its
-// TEST-high frequency. TEST gates injection off, which is A = 0.
+// TEST-high frequency. TEST gates injection off, which is A = 0. phi is the
+// input's phase at the CLK_OUT edge, and delay is that of the path from the
+// input to CLK_OUT, which adds to it.
 //
 // Parameter file, one entry a line, '#' starts a comment:
-//   code   <0..31>  <Hz>
+//   code       <0..31>  <Hz>
 //   amplitude  <Vpp>  <centre>  <half>  <phi0 deg>
+//   delay      <s>
 
 `timescale 1ns / 1fs
 
@@ -48,10 +52,12 @@ module prescaler_model #(
   real half_at [AMPLITUDES];
   real phase0_at [AMPLITUDES];
   int  amplitudes;
+  real delay;
 
   function automatic void load(input string path);
     int    file, line_number, code, fields;
     bit    seen [CODES];
+    bit    delay_seen;
     string line, key;
     real   a, b, c, d;
 
@@ -84,6 +90,12 @@ module prescaler_model #(
         half_at[amplitudes]   = c;
         phase0_at[amplitudes] = d;
         amplitudes++;
+      end else if (key == "delay") begin
+        fields = $sscanf(line, "%s %f", key, a);
+        if (fields != 2 || delay_seen)
+          $fatal(1, "prescaler_model: %s line %0d: bad delay entry: %s", path, line_number, line);
+        delay = a;
+        delay_seen = 1'b1;
       end else begin
         $fatal(1, "prescaler_model: %s line %0d: unknown entry: %s", path, line_number, line);
       end
@@ -93,6 +105,7 @@ module prescaler_model #(
     for (int index = 0; index < CODES; index++)
       if (!seen[index]) $fatal(1, "prescaler_model: %s has no frequency for code %0d", path, index);
     if (amplitudes == 0) $fatal(1, "prescaler_model: %s has no amplitude entry", path);
+    if (!delay_seen) $fatal(1, "prescaler_model: %s has no delay entry", path);
   endfunction
 
   bit loaded;
@@ -146,7 +159,7 @@ module prescaler_model #(
     if (half > 0.0 && (detuning <= half && detuning >= -half)) begin
       locked    = 1'b1;
       f_out_hz  = f_in_hz / 6.0;
-      phase_deg = interpolate(amplitude, 2) + $asin(detuning / half) * 180.0 / PI;
+      phase_deg = interpolate(amplitude, 2) + 360.0 * 6.0 * detuning * delay + $asin(detuning / half) * 180.0 / PI;
     end else begin
       locked    = 1'b0;
       f_out_hz  = f_in_hz / 6.0 - (detuning < 0.0 ? -1.0 : 1.0) * $sqrt(detuning * detuning - half * half);

@@ -421,6 +421,68 @@ def test_adler_fit_refuses():
         measure.adler_fit([2.4e9, 2.4e9, 2.48e9], [10.0, 20.0, 30.0])
 
 
+def beat_run(frequency, centre, half_range, ratio=6):
+    detuning = frequency - centre
+    return (frequency - np.sign(detuning) * np.sqrt(detuning ** 2 - half_range ** 2)) / ratio
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_adler_beat_fit_of_known_range(flip):
+    centre, half_range, phase0, delay = 2.48e9, 0.19e9, 200.0, 0.9e-9
+    locked = np.array([2.40e9, 2.47e9, 2.55e9])
+    phases = adler_phases(locked, centre, half_range, phase0) + 360 * (locked - centre) * delay
+    unlocked = np.array([2.27e9, 2.69e9])
+    outputs = beat_run(unlocked, centre, half_range)
+    if flip:
+        unlocked, outputs = unlocked[::-1], outputs[::-1]
+
+    fit = measure.adler_beat_fit(locked, phases, unlocked, outputs)
+
+    assert fit.centre == pytest.approx(centre, rel=1e-9)
+    assert fit.half_range == pytest.approx(half_range, rel=1e-9)
+    assert fit.phase0_deg == pytest.approx(phase0, abs=1e-6)
+    assert fit.delay == pytest.approx(delay, rel=1e-6)
+
+
+def test_adler_beat_fit_of_an_offset_centre():
+    # The phase fit alone reads a range about half as wide when the output
+    # path adds 0.9 ns; the beats hold the width.
+    centre, half_range = 2.40e9, 0.18e9
+    locked = np.array([2.35e9, 2.42e9, 2.46e9])
+    phases = adler_phases(locked, centre, half_range, 30.0) + 360 * (locked - centre) * 0.9e-9
+    unlocked = np.array([2.20e9, 2.60e9])
+
+    fit = measure.adler_beat_fit(locked, phases, unlocked, beat_run(unlocked, centre, half_range))
+    naive = measure.adler_fit(locked, phases)
+
+    assert fit.centre - fit.half_range == pytest.approx(centre - half_range, rel=1e-9)
+    assert fit.centre + fit.half_range == pytest.approx(centre + half_range, rel=1e-9)
+    assert naive.half_range < 0.8 * half_range
+
+
+def test_adler_beat_fit_refuses():
+    locked = [2.40e9, 2.47e9, 2.55e9]
+    phases = [150.0, 200.0, 260.0]
+    unlocked = [2.27e9, 2.69e9]
+    outputs = list(beat_run(np.array(unlocked), 2.48e9, 0.19e9))
+
+    with pytest.raises(MeasureError):
+        measure.adler_beat_fit(locked[:2], phases[:2], unlocked, outputs)
+    with pytest.raises(MeasureError):
+        measure.adler_beat_fit(locked, phases, unlocked[:1], outputs[:1])
+    with pytest.raises(MeasureError):
+        measure.adler_beat_fit(locked, [150.0, float("nan"), 260.0], unlocked, outputs)
+    # both probes on one side, so one is pulled the wrong way
+    with pytest.raises(MeasureError):
+        measure.adler_beat_fit(locked, phases, [2.25e9, 2.27e9], list(beat_run(np.array([2.25e9, 2.27e9]), 2.48e9, 0.19e9)))
+    # a probe that locked, its output exactly a sixth of the input
+    with pytest.raises(MeasureError):
+        measure.adler_beat_fit(locked, phases, unlocked, [outputs[0], unlocked[1] / 6])
+    # a locked run outside the range of the beats
+    with pytest.raises(MeasureError):
+        measure.adler_beat_fit([2.40e9, 2.47e9, 2.68e9], phases, unlocked, outputs)
+
+
 # ------------------------------------------------------------------------------
 # Start-up and settling
 # ------------------------------------------------------------------------------

@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  model parameters from block runs, edges against transistors
+# ==============================================================================
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lock
+import lock_range
+import measure
+from prescaler_run import ROOT, Sample, SimulationError
+
+BLOCKS       = ["bench/blocks.spice"]
+MODEL        = ROOT / "model/prescaler_model.sv"
+EDGES_BENCH  = ROOT / "bench/model_edges.sv"
+
+# The model's lock range is fitted at three input amplitudes (V a side of the
+# differential EMF, so 0.1 is 400 mVpp). Locked runs at FIRST detunings from
+# six times the trimmed code's TEST-high frequency give the phase and a first
+# Adler fit, whose half range reads about half of the real one because the
+# output path's delay adds to the locked phase. Unlocked probes PROBE of those
+# half ranges either side then give the range from their beats, each probe
+# that still locks being moved PUSH further out, at most PROBES times.
+AMPLITUDES   = (0.075, 0.1, 0.125)
+FIRST        = (-0.02, 0.01, 0.04)
+PROBE        = 2.2
+PUSH         = 1.0
+PROBES       = 3
+
+# The model's edges are stepped at MODEL_STEP of the input. Each transistor
+# edge is first probed at the model's edge and START_STEP beyond or inside it,
+# widened by doubling, then bisected to RESOLUTION, every probe a full lock run.
+MODEL_STEP   = 1e-4
+START_STEP   = 0.003
+WIDENINGS    = 6
+RESOLUTION   = 0.0005
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def tuning(blocks):
+    """Free-running frequency of every code with TEST high at the corner."""
+    found, draws = lock.staircase(blocks, 0, 1, lock.CODES, blocks.vdd, blocks.temp)
+    return [found[code] for code in range(lock.CODES)], draws
+
+
+def label(amplitude):
+    return f"{amplitude * 4000:.0f}mvpp"
+
+
+def lock_points(blocks, code, amplitude, inputs, name):
+    """(input, locked, injection phase, mean output frequency) of each input,
+    each in an ngspice run of its own, and the mismatch draws seen."""
+    def one(index):
+        tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
+                                       amplitude=amplitude)
+        track, _, _, output = lock.judge(tables[0], blocks.vdd)
+        return (inputs[index], track.locked, lock.injection_phase(track), output), draws
+
+    with ThreadPoolExecutor(len(inputs)) as pool:
+        results = list(pool.map(one, range(len(inputs))))
+    return [point for point, _ in results], [value for _, draws in results for value in draws]
+
+
+def fit(points):
+    """First Adler fit from (input, phase) of locked runs."""
+    frequencies, phases = zip(*points)
+    return measure.adler_fit(frequencies, phases)
+
+
+def fit_lock_range(blocks, code, amplitude, start):
+    """Adler fit at one amplitude, the locked and unlocked runs it used, and
+    the mismatch draws seen."""
+    points, draws = lock_points(blocks, code, amplitude, [start * (1 + detuning) for detuning in FIRST],
+                                f"fit_{label(amplitude)}_")
+    locked = [(frequency, phase) for frequency, ok, phase, _ in points if ok]
+    if len(locked) < len(FIRST):
+        raise SimulationError(f"{len(locked)} of {len(FIRST)} first fit runs locked at {label(amplitude)}")
+    guess = fit(locked)
+
+    unlocked, reach = {}, {-1: PROBE, 1: PROBE}
+    for round_number in range(PROBES):
+        sides = [side for side in (-1, 1) if side not in unlocked]
+        if not sides:
+            break
+        inputs = [guess.centre + side * reach[side] * guess.half_range for side in sides]
+        probes, seen = lock_points(blocks, code, amplitude, inputs, f"probe_{label(amplitude)}_{round_number}_")
+        draws += seen
+        for side, (frequency, ok, phase, output) in zip(sides, probes):
+            if ok:
+                locked.append((frequency, phase))
+                reach[side] += PUSH
+            else:
+                unlocked[side] = (frequency, output)
+    if len(unlocked) != 2:
+        raise SimulationError(f"no unlocked probe on both sides at {label(amplitude)} after {PROBES} rounds")
+
+    result = measure.adler_beat_fit([f for f, _ in locked], [p for _, p in locked],
+                                    [unlocked[side][0] for side in (-1, 1)],
+                                    [unlocked[side][1] for side in (-1, 1)], lock.RATIO)
+    return result, locked, unlocked, draws
+
+
+def lock_ranges(blocks, code, free):
+    """Adler fit at every amplitude, one thread an amplitude."""
+    with ThreadPoolExecutor(len(AMPLITUDES)) as pool:
+        results = list(pool.map(lambda amplitude: fit_lock_range(blocks, code, amplitude, free * lock.RATIO),
+                                AMPLITUDES))
+    return dict(zip(AMPLITUDES, results))
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def parameters(sample, code, frequencies, fits):
+    """The model's parameter file, relative to the trimmed code's frequency.
+    The delay is the mean of the amplitudes' fits."""
+    free = frequencies[code]
+    lines = [f"# written by bench/model.py: {sample.corner}, {sample.vdd:g} V, {sample.temp:g} C, "
+             f"lock ranges fitted at code {code}"]
+    lines += [f"code {index:2d} {frequency:.6e}" for index, frequency in enumerate(frequencies)]
+    for amplitude, result in sorted(fits.items()):
+        lines.append(f"amplitude {amplitude * 4:.4f} {result.centre / lock.RATIO / free - 1:.6f} "
+                     f"{result.half_range / lock.RATIO / free:.6f} {result.phase0_deg:.3f}")
+    delays = [result.delay for result in fits.values()]
+    lines.append(f"delay {sum(delays) / len(delays):.4e}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Model edges in Icarus
+# ------------------------------------------------------------------------------
+
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+
+
+def run_checked(command, folder, what):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode:
+        raise SimulationError(f"{what} failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
+    return done.stdout
+
+
+def model_edges(folder, params, code, amplitude, start):
+    """Last locked and first unlocked input either side of start, from the model."""
+    binary = folder / "model_edges.vvp"
+    run_checked(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(EDGES_BENCH)], folder, "iverilog")
+    output = run_checked(["vvp", "-n", str(binary), f"+params={params}", f"+code={code}",
+                          f"+amp={amplitude * 4:.6f}", f"+start={start:.6e}", f"+step={MODEL_STEP:g}"],
+                         folder, "the model's edge bench")
+    figures = dict(FIGURE.findall(output))
+    names = ("model_low_locked_hz", "model_low_unlocked_hz", "model_high_locked_hz", "model_high_unlocked_hz")
+    try:
+        return [float(figures[name]) for name in names]
+    except (KeyError, ValueError):
+        raise SimulationError(f"the model's edge bench printed no edges: {output.strip()[-400:]}") from None
+
+
+# ------------------------------------------------------------------------------
+# Transistor edges
+# ------------------------------------------------------------------------------
+
+def edge(sample, code, side, start, amplitude):
+    """Last locked and first unlocked input of the prescaler nearest start, on
+    one side (-1 low, +1 high), and the number of runs it took."""
+    runs = 0
+
+    def locked(frequency):
+        nonlocal runs
+        runs += 1
+        return lock_range.locked_at(sample, code, frequency, f"edge{side:+d}_{runs}", amplitude=amplitude)
+
+    inside = outside = None
+    if locked(start):
+        inside = start
+    else:
+        outside = start
+    direction = side if inside is not None else -side
+    distance = START_STEP
+    for _ in range(WIDENINGS):
+        frequency = start * (1 + direction * distance)
+        if locked(frequency):
+            inside = frequency
+        else:
+            outside = frequency
+        if inside is not None and outside is not None:
+            break
+        distance *= 2
+    if inside is None or outside is None:
+        raise SimulationError(f"no edge within {distance * 100:.1f}% of {start / 1e9:.5f} GHz")
+
+    while abs(outside - inside) > RESOLUTION * start:
+        middle = (inside + outside) / 2
+        if locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside, outside, runs
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--amplitude", type=float, default=lock.AMPLITUDE,
+                        help="input amplitude of the edge search, V a side (0.1 is 400 mVpp)")
+    arguments = parser.parse_args()
+    blocks = Sample(levels=BLOCKS)
+    product = Sample()
+
+    # tuning and trim of the blocks
+    frequencies, draws = tuning(blocks)
+    code = measure.nearest_code(frequencies, lock.TARGET)
+    free = frequencies[code]
+    print(f"code = {code}")
+    print(f"f_code_mhz = {free / 1e6:.4f}")
+    print(f"f_code0_mhz = {frequencies[0] / 1e6:.4f}")
+    print(f"f_code31_mhz = {frequencies[-1] / 1e6:.4f}")
+
+    # lock range against amplitude
+    ranges = lock_ranges(blocks, code, free)
+    fits = {}
+    for amplitude, (result, locked, unlocked, more) in sorted(ranges.items()):
+        fits[amplitude] = result
+        draws += more
+        name = label(amplitude)
+        print(f"fit_locked_{name} = {len(locked)}")
+        print(f"fit_probe_low_{name}_ghz = {unlocked[-1][0] / 1e9:.5f}")
+        print(f"fit_probe_high_{name}_ghz = {unlocked[1][0] / 1e9:.5f}")
+        print(f"fit_centre_{name}_mhz = {result.centre / lock.RATIO / 1e6:.4f}")
+        print(f"fit_half_{name}_pct = {result.half_range / result.centre * 100:.4f}")
+        print(f"fit_low_{name}_ghz = {(result.centre - result.half_range) / 1e9:.5f}")
+        print(f"fit_high_{name}_ghz = {(result.centre + result.half_range) / 1e9:.5f}")
+        print(f"fit_phase0_{name}_deg = {result.phase0_deg:.2f}")
+        print(f"fit_delay_{name}_ns = {result.delay * 1e9:.4f}")
+
+    params = blocks.folder / "model_params.txt"
+    params.write_text(parameters(blocks, code, frequencies, fits))
+
+    # model edges
+    amplitude = arguments.amplitude
+    if amplitude in fits:
+        start = fits[amplitude].centre
+    else:
+        start = free * lock.RATIO
+    low_in, low_out, high_in, high_out = model_edges(blocks.folder, params, code, amplitude, start)
+    model_low, model_high = (low_in + low_out) / 2, (high_in + high_out) / 2
+    print(f"model_low_ghz = {model_low / 1e9:.5f}")
+    print(f"model_high_ghz = {model_high / 1e9:.5f}")
+
+    # transistor edges, one process a side
+    with ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda side, start: edge(product, code, side, start, amplitude),
+                             (-1, 1), (model_low, model_high))
+    draws += list(lock_range.DRAWS)
+    if len(set(draws)) != 1:
+        raise SimulationError(f"the runs saw different mismatch draws: {sorted(set(draws))}")
+
+    transistor_low, transistor_high = (low[0] + low[1]) / 2, (high[0] + high[1]) / 2
+    error_low = abs(transistor_low - model_low) / transistor_low * 100
+    error_high = abs(transistor_high - model_high) / transistor_high * 100
+    centre = (low[0] + high[0]) / 2
+    print(f"low_locked_ghz = {low[0] / 1e9:.5f}")
+    print(f"low_unlocked_ghz = {low[1] / 1e9:.5f}")
+    print(f"high_locked_ghz = {high[0] / 1e9:.5f}")
+    print(f"high_unlocked_ghz = {high[1] / 1e9:.5f}")
+    print(f"edge_runs = {low[2] + high[2]}")
+    print(f"edge_error_low_pct = {error_low:.4f}")
+    print(f"edge_error_high_pct = {error_high:.4f}")
+    print(f"edge_error_pct = {max(error_low, error_high):.4f}")
+    print(f"locking_range_pct = {(high[0] - low[0]) / centre * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

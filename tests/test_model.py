@@ -1,0 +1,216 @@
+# ==============================================================================
+# test_model.py  real-number model and its parameter fit
+# ==============================================================================
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lock
+import lock_range
+import measure
+import model
+from prescaler_run import SimulationError
+
+CASES = ROOT / "tests/cases/model"
+KNOWN = CASES / "known.txt"
+
+# known.txt: code c runs at 420 - c MHz; at 0.4 Vpp the centre is 1% above
+# the code's frequency and the half range 5% of it
+FREE_CODE10 = 410e6
+CENTRE      = FREE_CODE10 * 1.01
+HALF        = FREE_CODE10 * 0.05
+
+
+# ------------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def frequency_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    binary = folder / "frequency.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model.MODEL), str(CASES / "frequency_tb.sv")],
+                   check=True)
+    return binary
+
+
+def output(binary, params, code=10, amp=0.4, fin=2.44e9, test=0):
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+code={code}", f"+amp={amp}",
+                           f"+fin={fin:.9e}", f"+test={test}"], capture_output=True, text=True)
+    if done.returncode:
+        raise SimulationError(done.stdout + done.stderr)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return float(figures["f_out_hz"]), int(figures["locked"]), float(figures["phase_deg"])
+
+
+def test_test_high_runs_at_the_code_frequency(frequency_bench):
+    for code in (0, 10, 31):
+        frequency, locked, _ = output(frequency_bench, KNOWN, code=code, test=1)
+        assert frequency == pytest.approx(420e6 - code * 1e6, rel=1e-6)
+        assert not locked
+
+
+def test_no_input_runs_at_the_centre_of_zero_amplitude(frequency_bench):
+    frequency, locked, _ = output(frequency_bench, KNOWN, amp=0.0)
+    assert frequency == pytest.approx(FREE_CODE10, rel=1e-6)
+    assert not locked
+
+
+@pytest.mark.parametrize("share", [-0.9, -0.3, 0.0, 0.5, 0.95])
+def test_locked_inside_the_range(frequency_bench, share):
+    fin = 6 * (CENTRE + share * HALF)
+    frequency, locked, phase = output(frequency_bench, KNOWN, fin=fin)
+    assert locked
+    assert frequency == pytest.approx(fin / 6, rel=1e-6)
+    assert phase == pytest.approx(20.0 + math.degrees(math.asin(share)), abs=1e-3)
+
+
+def test_locked_phase_carries_the_delay(frequency_bench, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(KNOWN.read_text().replace("delay 0", "delay 1e-9"))
+    fin = 6 * (CENTRE + 0.5 * HALF)
+    _, locked, phase = output(frequency_bench, params, fin=fin)
+    assert locked
+    assert phase == pytest.approx(20.0 + 360 * 3 * HALF * 1e-9 + 30.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("share", [-2.0, -1.1, 1.1, 2.0])
+def test_beat_outside_the_range(frequency_bench, share):
+    fin = 6 * (CENTRE + share * HALF)
+    frequency, locked, _ = output(frequency_bench, KNOWN, fin=fin)
+    expected = fin / 6 - math.copysign(HALF * math.sqrt(share ** 2 - 1), share)
+    assert not locked
+    assert frequency == pytest.approx(expected, rel=1e-6)
+    assert abs(frequency - fin / 6) < abs(share) * HALF
+
+
+def test_range_between_fitted_amplitudes(frequency_bench):
+    # halfway from 0.2 to 0.4 Vpp: centre 1.5%, half range 4%
+    fin = 6 * FREE_CODE10 * (1.015 + 0.039)
+    assert output(frequency_bench, KNOWN, amp=0.3, fin=fin)[1] == 1
+    fin = 6 * FREE_CODE10 * (1.015 + 0.041)
+    assert output(frequency_bench, KNOWN, amp=0.3, fin=fin)[1] == 0
+
+
+def test_edges_of_the_known_case(tmp_path):
+    low_in, low_out, high_in, high_out = model.model_edges(tmp_path, KNOWN, 10, 0.1, 6 * CENTRE)
+    assert low_out < 6 * (CENTRE - HALF) <= low_in
+    assert high_in <= 6 * (CENTRE + HALF) < high_out
+    assert (low_in - low_out) / low_in < 2 * model.MODEL_STEP
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "code 0 4.2e8\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(32)),
+    "".join(f"code {c} 4.2e8\n" for c in range(32)) + "amplitude 0.4 0.01\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(32)) + "amplitude 0.4 0.01 zero 20\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(32)) + "amplitude 0.4 0.01 0.05 20\namplitude 0.2 0.01 0.05 20\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(31)) + "code 40 4.2e8\namplitude 0.4 0.01 0.05 20\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(32)) + "amplitude 0.4 0.01 0.05 20\ndelay 0\ngain 3\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(32)) + "amplitude 0.4 0.01 0.05 20\n",
+    "".join(f"code {c} 4.2e8\n" for c in range(32)) + "amplitude 0.4 0.01 0.05 20\ndelay 0\ndelay 1e-9\n",
+])
+def test_garbled_parameters_fail(tmp_path, text):
+    params = tmp_path / "params.txt"
+    params.write_text(text)
+    with pytest.raises(SimulationError):
+        model.model_edges(tmp_path, params, 10, 0.1, 6 * CENTRE)
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(SimulationError):
+        model.model_edges(tmp_path, tmp_path / "absent.txt", 10, 0.1, 6 * CENTRE)
+
+
+def test_start_outside_the_range_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        model.model_edges(tmp_path, KNOWN, 10, 0.1, 6 * CENTRE * 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Fit and parameter file
+# ------------------------------------------------------------------------------
+
+def adler_points(inputs, centre, half, phase0):
+    return [(f, phase0 + math.degrees(math.asin((f - centre) / half))) for f in inputs]
+
+
+def test_fit_separates_an_offset_centre():
+    # The lock centre sits 1% above six times the TEST-high frequency. Three
+    # detunings give it back; one detuning, with the centre taken at the
+    # TEST-high frequency, puts the edges well past the 0.3% allowed.
+    test_high = 6 * 409e6
+    centre, half, phase0 = test_high * 1.01, test_high * 0.07, 30.0
+    inputs = [test_high * (1 + d) for d in (-0.02, 0.01, 0.04)]
+    result = model.fit(adler_points(inputs, centre, half, phase0))
+    assert result.centre == pytest.approx(centre, rel=1e-9)
+    assert result.half_range == pytest.approx(half, rel=1e-9)
+    assert result.phase0_deg == pytest.approx(phase0, abs=1e-6)
+
+    frequency, phase = adler_points(inputs[2:], centre, half, phase0)[0]
+    naive_half = (frequency - test_high) / math.sin(math.radians(phase - phase0))
+    assert abs(test_high + naive_half - (centre + half)) / (centre + half) > 0.003
+
+
+def test_parameter_file_round_trip(tmp_path):
+    class Corner:
+        corner, vdd, temp = "tt", 1.8, 27
+
+    frequencies = [420e6 - code * 1e6 for code in range(32)]
+    fits = {0.1: measure.AdlerBeatFit(6 * CENTRE, 6 * HALF, 20.0, 1e-9),
+            0.05: measure.AdlerBeatFit(6 * FREE_CODE10 * 1.02, 6 * FREE_CODE10 * 0.03, 10.0, 0.5e-9)}
+    params = tmp_path / "params.txt"
+    params.write_text(model.parameters(Corner, 10, frequencies, fits))
+    text = params.read_text()
+    assert text.index("amplitude 0.2000") < text.index("amplitude 0.4000")
+    assert "delay 7.5000e-10" in text
+    low_in, low_out, high_in, high_out = model.model_edges(tmp_path, params, 10, 0.1, 6 * CENTRE)
+    assert low_out < 6 * (CENTRE - HALF) <= low_in
+    assert high_in <= 6 * (CENTRE + HALF) < high_out
+
+
+# ------------------------------------------------------------------------------
+# Transistor edge search
+# ------------------------------------------------------------------------------
+
+LOW, HIGH = 2.30e9, 2.67e9
+
+
+@pytest.fixture
+def known_range(monkeypatch):
+    calls = []
+
+    def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE):
+        calls.append(frequency)
+        return LOW <= frequency <= HIGH
+
+    monkeypatch.setattr(lock_range, "locked_at", locked_at)
+    return calls
+
+
+@pytest.mark.parametrize("side, edge, start", [
+    (-1, LOW, LOW * 1.002), (-1, LOW, LOW * 0.998), (-1, LOW, LOW * 1.04),
+    (+1, HIGH, HIGH * 0.999), (+1, HIGH, HIGH * 1.002), (+1, HIGH, HIGH * 0.95),
+])
+def test_edge_brackets_the_known_edge(known_range, side, edge, start):
+    inside, outside, runs = model.edge(None, 10, side, start, lock.AMPLITUDE)
+    assert LOW <= inside <= HIGH
+    assert not LOW <= outside <= HIGH
+    assert min(inside, outside) <= edge <= max(inside, outside)
+    assert abs(outside - inside) <= model.RESOLUTION * start
+    assert runs == len(known_range)
+
+
+def test_edge_not_found_fails(known_range):
+    with pytest.raises(SimulationError):
+        model.edge(None, 10, +1, 2.0e9, lock.AMPLITUDE)
