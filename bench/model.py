@@ -27,12 +27,17 @@ EDGES_BENCH  = ROOT / "bench/model_edges.sv"
 # Adler fit, whose half range reads about half of the real one because the
 # output path's delay adds to the locked phase. Unlocked probes PROBE of those
 # half ranges either side then give the range from their beats, each probe
-# that still locks being moved PUSH further out, at most PROBES times.
+# that still locks being moved PUSH further out, at most PROBES times. Adler's
+# beat reads the range wider the further out its probe lies (0.7% at 1.5%
+# beyond an edge at tt, 0.1% at 0.5%), so a last pair of probes is placed
+# NEAR of the range just outside the edges of that fit, and replaces the first
+# pair on each side where it does not lock.
 AMPLITUDES   = (0.075, 0.1, 0.125)
 FIRST        = (-0.02, 0.01, 0.04)
 PROBE        = 2.2
 PUSH         = 1.0
 PROBES       = 3
+NEAR         = 1.04
 
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
 # edge is first probed at the model's edge and START_STEP beyond or inside it,
@@ -104,10 +109,22 @@ def fit_lock_range(blocks, code, amplitude, start):
     if len(unlocked) != 2:
         raise SimulationError(f"no unlocked probe on both sides at {label(amplitude)} after {PROBES} rounds")
 
-    result = measure.adler_beat_fit([f for f, _ in locked], [p for _, p in locked],
-                                    [unlocked[side][0] for side in (-1, 1)],
-                                    [unlocked[side][1] for side in (-1, 1)], lock.RATIO)
-    return result, locked, unlocked, draws
+    def beat_fit():
+        return measure.adler_beat_fit([f for f, _ in locked], [p for _, p in locked],
+                                      [unlocked[side][0] for side in (-1, 1)],
+                                      [unlocked[side][1] for side in (-1, 1)], lock.RATIO)
+
+    # probes near the edges
+    first = beat_fit()
+    inputs = [first.centre + side * NEAR * first.half_range for side in (-1, 1)]
+    probes, seen = lock_points(blocks, code, amplitude, inputs, f"near_{label(amplitude)}_")
+    draws += seen
+    for side, (frequency, ok, phase, output) in zip((-1, 1), probes):
+        if ok:
+            locked.append((frequency, phase))
+        else:
+            unlocked[side] = (frequency, output)
+    return beat_fit(), locked, unlocked, draws
 
 
 def lock_ranges(blocks, code, free):
