@@ -126,15 +126,23 @@ module self_test (
     if (!reset_n) {enable, enable_meta} <= '0;
     else          {enable, enable_meta} <= {enable_meta, window};
 
-  // 2-bit synchronous stage
+  // The 2-bit stage runs on CLK_OUT gated by enable and counts in Johnson
+  // code (00, 01, 11, 10), so its loop holds one inverter and no enable
+  // logic. At 750 MHz and the slow corner, a reset flop followed by an
+  // exclusive-or or a multiplexer misses setup.
+  logic stage_clock;
+
+  sky130_fd_sc_hd__dlclkp_1 stage_gate (.CLK(CLK_OUT), .GATE(enable), .GCLK(stage_clock));
+
   logic [1:0] fine;
 
-  always_ff @(posedge CLK_OUT or negedge count_clear_n)
+  always_ff @(posedge stage_clock or negedge count_clear_n)
     if (!count_clear_n) fine <= '0;
-    else if (enable)    fine <= fine + 1'b1;
+    else                fine <= {fine[0], ~fine[1]};
 
   // The upper count runs on the falling edge of fine[1], taken through a kit
-  // clock inverter so that the generated clock has a cell of its own.
+  // clock inverter so that the generated clock has a cell of its own. fine[1]
+  // is the binary count's upper bit, and falls as the stage wraps from 3 to 0.
   logic divided;
 
   sky130_fd_sc_hd__clkinv_1 divider_inverter (.A(fine[1]), .Y(divided));
@@ -145,6 +153,7 @@ module self_test (
     if (!count_clear_n) coarse <= '0;
     else                coarse <= coarse + 1'b1;
 
-  assign count = {coarse, fine};
+  // binary count
+  assign count = {coarse, fine[1], fine[1] ^ fine[0]};
 
 endmodule
