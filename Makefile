@@ -123,3 +123,16 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/core.gds doc/core_layout.png
+
+# ------------------------------------------------------------------------------
+# Self-test logic
+# ------------------------------------------------------------------------------
+
+.PHONY: flow flow-plot
+
+# The logic through the stock OpenROAD flow, with its slack and routing figures.
+flow: | $(RUNS)
+	$(PYTHON) flow/run.py > $(RUNS)/flow.log; status=$$?; cat $(RUNS)/flow.log; exit $$status
+
+flow-plot: flow
+	$(KLAYOUT_PYTHON) flow/plot_layout.py build/flow/results/sky130hd/self_test/base/6_final.gds doc/self_test_layout.png

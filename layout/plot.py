@@ -31,15 +31,14 @@ STIPPLES = {
 }
 
 
-def main():
-    source, target = sys.argv[1], sys.argv[2]
+def save_picture(source, target, layers, width=WIDTH):
     view = lay.LayoutView()
     view.load_layout(source, True)
     view.clear_layers()
     view.max_hier()
     patterns = {name: view.add_stipple(name, rows) for name, rows in STIPPLES.items()}
     patterns["solid"] = 0
-    for (layer, datatype), colour, fill in LAYERS:
+    for (layer, datatype), colour, fill in layers:
         properties = lay.LayerProperties()
         properties.source = f"{layer}/{datatype}@1"
         properties.fill_color = colour
@@ -50,8 +49,12 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(target, WIDTH, height, 0, OVERSAMPLING, 0, box, False)
+    height = round(width * box.height() / box.width())
+    view.save_image_with_options(target, width, height, 0, OVERSAMPLING, 0, box, False)
+
+
+def main():
+    save_picture(sys.argv[1], sys.argv[2], LAYERS)
 
 
 if __name__ == "__main__":
