@@ -167,12 +167,14 @@ def main():
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
 
+    figures = {}
     for name, (corner_setup, corner_hold) in corners.items():
-        print(f"setup_slack_{name}_ns = {corner_setup:.4f}")
-        print(f"hold_slack_{name}_ns = {corner_hold:.4f}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {violations}")
+        figures[f"setup_slack_{name}_ns"] = f"{corner_setup:.4f}"
+        figures[f"hold_slack_{name}_ns"] = f"{corner_hold:.4f}"
+    figures["setup_slack_ns"] = f"{setup:.4f}"
+    figures["hold_slack_ns"] = f"{hold:.4f}"
+    figures["violations"] = str(violations)
+    print("\n".join(f"{name} = {value}" for name, value in figures.items()))
     return 0
 
 
