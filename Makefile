@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings
+.PHONY: all check test signoff lock-tt model-plot clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings
 
 all: check
 
@@ -61,6 +61,12 @@ python-plot:
 lock-tt: python-plot layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock --corner tt --samples 0 | tee $(RUNS)/lock-tt.log
 	$(PYTHON) doc/plot_lock.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/lock_tt.png
+
+# The model bench at tt (model parameters from the blocks, the model's edges
+# and the prescaler's), with the plot of lock range against amplitude.
+model-plot: python-plot layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml model --corner tt --samples 0 | tee $(RUNS)/model-tt.log
+	$(PYTHON) doc/plot_amplitude.py build/signoff/prescaler.sim.model/spec/model/tt doc/lock_amplitude.png
 
 # Lock edges between fixed-frequency runs at one corner (CORNER, SAMPLES).
 CORNER  ?= tt

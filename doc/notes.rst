@@ -513,3 +513,62 @@ run F4, the same design, decks and seeds with the same table of rows, took
 Runs that start from the rested bias (note 28) took 19.2 and 21.8 minutes,
 but they latch, and a shorter wait for the switch gates after EN, which
 takes about 200 ns of every run, is the next step.
+
+32 Self-test stage at 750 MHz (flow_setup)
+==========================================
+
+The first RTL counted CLK_OUT in a plain binary 2-bit stage of flops with
+asynchronous clear and an enable. After routing it missed setup by 0.13 ns
+at the slow corner (ss, 1.60 V, 100 C, with the 5% derate), because a reset
+flop and an exclusive-or take about 1.46 ns against the 1.333 ns period, and
+the resizer could not close it. Compared alone with an ideal clock and no
+derate, a reset flop with an exclusive-or had 0.025 ns of slack left. The
+stage now runs on CLK_OUT through a kit clock gate (sky130_fd_sc_hd__dlclkp_1)
+enabled by the synchronized window, and counts in Johnson code (00, 01, 11,
+10), so its loop holds one inverter. Its upper bit is still the binary upper
+bit, so the 10-bit count still steps as the stage wraps from 3 to 0, and the
+count is read as coarse, fine[1] and fine[1] xor fine[0].
+
+Two traps of the stock flow were met on the way. The tree builder's inverter
+repair cloned divider_inverter and removed the pin that carries the
+generated clock, after which the tree builder crashed, so the cell is marked
+dont-touch before the tree is built. The tree builder also counted the tree
+behind the clock gate as a macro's insertion delay and delayed the
+synchronizer's flops to match it, which left the gate's enable 0.7 ns late,
+so the tree is built with -no_insertion_delay. The routed logic has
+0.188 ns of setup slack (slow corner, window into the synchronizer) and
+0.127 ns of hold slack (fast corner), with no routing violation (run W1).
+
+33 Lock range of the model from locked phases (model_edges, attempt 1)
+======================================================================
+
+The model's first fit took the locked phase of CLK_OUT against every sixth
+input edge at three detunings and solved sin(phi - phi0) = (f - fc) / H for
+fc, H and phi0 together. At tt and 400 mVpp it read a half range of 3.8 to
+4.1% of the input, against 7.5% between the fixed-frequency brackets of run
+E3 (2.2982 to 2.6688 GHz), so its edges fell about 3% inside the
+transistors'. Eleven lock runs from 2.31 to 2.66 GHz (run M0) show why. The
+locked phase moves 22 degrees for 35 MHz near the centre and up to 35
+degrees near the edges, and 256 degrees across the range where Adler's
+equation allows 180. The path from the input through the buffer, the ring and
+the converter to CLK_OUT adds a delay of about 0.9 ns, whose phase,
+360 f tau, grows with the input frequency and steepens the curve. A fit
+with that delay as a fourth unknown followed the eleven phases within a
+degree but still put the lower edge at 2.273 GHz, 1.1% below the bracket.
+Runs of 1.3 us at 2.285 and 2.292 GHz showed that the ring there is not
+slow to pull in. It beats against the input at 6 to 10 MHz from 250 ns to
+1.3 us, so the lower edge is a real edge and the phase curve bends away
+from Adler's near it.
+
+The unlocked runs near the edges follow Adler's equation closely. A ring
+outside the range runs at f/6 - sign(d) sqrt(d^2 - H^2), so two unlocked
+runs, one either side, give fc and H exactly, and the locked phases then
+give phi0 and the delay. From probes 0.3 to 0.6% outside the edges of run
+E3 the beats put the edges at 2.2954 and 2.6703 GHz, within 0.1% of the
+brackets. Probes further out read the range wider, by 0.35 and 0.2% from
+probes 1.5 and 1.1% outside and by 0.7 and 0.6% from probes 3.3 and 2.4%
+outside (run M0). The model bench therefore fits each amplitude in three
+steps. Three locked runs give a first Adler fit, unlocked probes at 2.2 of
+its half ranges either side give a first range from their beats, and a last
+pair of probes 4% of that range outside its edges gives the range that the
+model keeps.
