@@ -8,7 +8,7 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings
+.PHONY: all check test signoff lock-tt clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings cosim
 
 all: check
 
@@ -96,6 +96,12 @@ crossings: python-bench layout | $(RUNS)
 	    > $(RUNS)/crossings-$$bench.log || exit 1; \
 	  cat $(RUNS)/crossings-$$bench.log; \
 	done
+
+# The transistor prescaler's CLK_OUT at tt, TEST high at the trimmed code,
+# counted by the self-test RTL inside ngspice.
+cosim: python-bench layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml cosim --corner tt --samples 0 > $(RUNS)/cosim.log 2>&1; \
+	status=$$?; cat $(RUNS)/cosim.log; exit $$status
 
 clean:
 	rm -rf build

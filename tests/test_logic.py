@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "logic"))
 
+import cosim                                        # noqa: E402
 import icarus                                       # noqa: E402
 import make_params                                  # noqa: E402
 from icarus import BenchError                       # noqa: E402
@@ -144,3 +145,32 @@ def test_written_files(tmp_path):
 def test_missing_or_garbled_tuning_fails(text):
     with pytest.raises(ParamsError):
         make_params.read_codes(text)
+
+
+# ------------------------------------------------------------------------------
+# Co-simulation log
+# ------------------------------------------------------------------------------
+
+COSIM_LOG = (CASES / "cosim_ideal_clock.log").read_text()
+
+
+def test_cosim_figures_of_an_ideal_clock():
+    # 406.67 MHz for 3.2 us is 1301.3 counts.
+    found = cosim.figures_of(COSIM_LOG)
+    assert found["cosim_count"] == 1302
+    assert found["cosim_window_open_ns"] == 750.0
+    assert found["cosim_window_close_ns"] == 3950.0
+
+
+@pytest.mark.parametrize("text", [
+    COSIM_LOG.replace("cosim_count = 1302", ""),
+    COSIM_LOG.replace("cosim_window_open_ns = 750.000", ""),
+    COSIM_LOG + "\ncosim_count = 1302\n",
+    COSIM_LOG.replace("cosim_count = 1302", "cosim_count = 13x2"),
+    COSIM_LOG.replace("cosim_count = 1302", "cosim_count = -1302"),
+    COSIM_LOG.replace("cosim_window_close_ns = 3950.000", "cosim_window_close_ns = 700.000"),
+    "",
+])
+def test_cosim_missing_or_garbled_log_fails(text):
+    with pytest.raises(BenchError):
+        cosim.figures_of(text)
