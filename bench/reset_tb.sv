@@ -47,10 +47,10 @@ module reset_tb;
   // ----------------------------------------------------------------------------
   // Watch
   // ----------------------------------------------------------------------------
-  // From the first check on, any unknown on an output marks that output once.
+  // Once the watch starts, any unknown on an output marks that output.
 
-  bit watching = 0;
-  bit [3:0] unknown = '0;
+  bit       watching = 0;
+  bit [3:0] unknown  = '0;
 
   always @(sdo, done, watching)
     if (watching) unknown |= {$isunknown(done[1]), $isunknown(sdo[1]), $isunknown(done[0]), $isunknown(sdo[0])};
@@ -62,8 +62,8 @@ module reset_tb;
     st_sclk           = 1'b0;
 
     #1;
-    if (!$isunknown(sdo) || !$isunknown(done))
-      $fatal(1, "reset_tb: outputs known before any reset (ST_SDO %b, ST_DONE %b)", sdo, done);
+    if ({sdo, done} !== 4'bxxxx)
+      $fatal(1, "reset_tb: an output is known before any reset (ST_SDO %b, ST_DONE %b)", sdo, done);
 
     // Reset, clocks stopped in one copy and running in the other. The watch
     // starts after two REF_CLK cycles, which a synchronous reset would need.
