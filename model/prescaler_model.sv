@@ -81,7 +81,7 @@ module prescaler_model #(
         seen[code] = 1'b1;
       end else if (key == "amplitude") begin
         fields = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
-        if (fields != 5 || !(a > 0.0) || !(c > 0.0) || amplitudes == AMPLITUDES)
+        if (fields != 5 || !(a > 0.0) || !(c >= 0.0) || amplitudes == AMPLITUDES)
           $fatal(1, "prescaler_model: %s line %0d: bad amplitude entry: %s", path, line_number, line);
         if (amplitudes > 0 && !(a > amp_at[amplitudes - 1]))
           $fatal(1, "prescaler_model: %s line %0d: amplitudes must rise", path, line_number);
@@ -171,13 +171,16 @@ module prescaler_model #(
   // CLK_OUT
   // ----------------------------------------------------------------------------
   // Each half period is taken from the frequency at its start. Start-up after
-  // EN (under 5 ns on the transistors) is not modelled.
+  // EN (under 5 ns on the transistors) is not modelled. An unknown TRIM gives
+  // no frequency, and the model stops rather than waiting for ever.
 
   initial CLK_OUT = 1'b0;
 
   always begin
     wait (EN === 1'b1);
     while (EN === 1'b1) begin
+      if (!(f_out_hz > 0.0))
+        $fatal(1, "prescaler_model: no output frequency with TRIM = %b at %g Hz", TRIM, f_in_hz);
       #(0.5e9 / f_out_hz) CLK_OUT = EN === 1'b1 ? ~CLK_OUT : 1'b0;
     end
     CLK_OUT = 1'b0;

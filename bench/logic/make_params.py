@@ -28,10 +28,6 @@ LOCK_LOW  = 2.2982e9            # Hz input
 LOCK_HIGH = 2.6688e9
 RATIO     = 6
 
-# The model refuses a half range of zero, so the dead part gets one that no
-# input of the bench can meet.
-DEAD_HALF = 1e-12
-
 FIGURE = re.compile(r"^\s*f_code(\d+)_mhz\s*=\s*(\S+)\s*$")
 
 
@@ -94,6 +90,7 @@ def lines_of(frequencies: list[float], amplitude: tuple[float, float, float], co
     lines += [f"code {code:2d} {frequency:14.1f}" for code, frequency in enumerate(frequencies)]
     centre, half, phase = amplitude
     lines.append(f"amplitude {AMPLITUDE} {centre:.6f} {half:.6g} {phase:.1f}")
+    lines.append("delay 0")
     return "\n".join(lines) + "\n"
 
 
@@ -103,7 +100,7 @@ def write_all(tables: dict[str, list[float]], folder: Path) -> dict[str, Path]:
     lock_note = [
         f"# Amplitude entry from run E3 at tt: locked from {LOCK_LOW / 1e9:.4f} to {LOCK_HIGH / 1e9:.4f} GHz",
         f"# at code {code} ({tables['tt'][code] / 1e6:.4f} MHz). The other corners keep it, because the",
-        "# bench judges counting, not the lock range. Phase offset not fitted.",
+        "# bench judges counting, not the lock range. Phase offset and delay not fitted.",
     ]
 
     written = {}
@@ -116,10 +113,9 @@ def write_all(tables: dict[str, list[float]], folder: Path) -> dict[str, Path]:
     scale = DEAD_TRIM / tables["tt"][code]
     dead_note = [
         f"# The tt table scaled by {scale:.6f}, so that code {code} reads {DEAD_TRIM / 1e6:.1f} MHz.",
-        "# No injection: no centre shift, and a half range of 1e-12 because the model",
-        "# refuses zero.",
+        "# No injection: no centre shift and no half range.",
     ]
-    text = lines_of([frequency * scale for frequency in tables["tt"]], (0.0, DEAD_HALF, 0.0),
+    text = lines_of([frequency * scale for frequency in tables["tt"]], (0.0, 0.0, 0.0),
                     header("dead_injection", "tt") + dead_note)
     written["dead_injection"] = folder / "dead_injection.params"
     written["dead_injection"].write_text(text)
