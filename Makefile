@@ -8,7 +8,8 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
-.PHONY: all check test signoff lock-tt clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings
+.PHONY: all check test signoff lock-tt clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings \
+        tuning-plot drift
 
 all: check
 
@@ -61,6 +62,7 @@ python-plot:
 lock-tt: python-plot layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock --corner tt --samples 0 | tee $(RUNS)/lock-tt.log
 	$(PYTHON) doc/plot_lock.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/lock_tt.png
+	$(PYTHON) doc/plot_waveform.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/locked_waveform.png
 
 # Lock edges between fixed-frequency runs at one corner (CORNER, SAMPLES).
 CORNER  ?= tt
@@ -96,6 +98,19 @@ crossings: python-bench layout | $(RUNS)
 	    > $(RUNS)/crossings-$$bench.log || exit 1; \
 	  cat $(RUNS)/crossings-$$bench.log; \
 	done
+
+# Free-running frequency against code at the four corners, with its plot.
+# Three corners run at a time, one ngspice run each.
+tuning-plot: python-plot layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 \
+	  > $(RUNS)/tuning.log; status=$$?; cat $(RUNS)/tuning.log; exit $$status
+	$(PYTHON) doc/plot_tuning.py build/signoff/prescaler.sim.tuning/spec/tuning doc/tuning.png
+
+# Drift of the trimmed ring from 0 to 85 C at three processes, with its plot.
+drift: python-plot layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml drift --corner tt,ss_hot,ff_cold --samples 0 -j 3 \
+	  > $(RUNS)/drift.log; status=$$?; cat $(RUNS)/drift.log; exit $$status
+	$(PYTHON) doc/plot_drift.py build/signoff/prescaler.sim.drift/spec/drift doc/drift.png
 
 clean:
 	rm -rf build
