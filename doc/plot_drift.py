@@ -59,10 +59,11 @@ def main():
     axis.axhline(0, color="grey", linewidth=0.6)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("drift from the trimmed frequency (%)")
-    axis.set_title(f"Trimmed TEST-high frequency, trimmed at {lock.TRIM_VDD:g} V and {lock.TRIM_TEMP} C; "
-                   f"{lock.TRIM_VDD:g} V unless marked (core {netlists.pop()})", fontsize=9)
+    axis.set_title(f"TEST-high frequency of the trimmed code (core {netlists.pop()})\n"
+                   f"trimmed at {lock.TRIM_VDD:g} V and {lock.TRIM_TEMP} C, run at {lock.TRIM_VDD:g} V "
+                   f"unless marked", fontsize=9)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, loc="lower center")
     figure.tight_layout()
     figure.savefig(target, metadata={"Source": f"drawn by doc/plot_drift.py from {folder}"})
 
