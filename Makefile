@@ -100,11 +100,15 @@ crossings: python-bench layout | $(RUNS)
 	done
 
 # Free-running frequency against code at the four corners, with its plot.
-# Three corners run at a time, one ngspice run each.
+# Three corners run at a time, one ngspice run each. signoff sim exits
+# non-zero on a missed row (code_step misses at every corner) as well as on a
+# failed run, so the plot is drawn first and the target then keeps signoff's
+# status. The plot needs every code's figure at every corner.
 tuning-plot: python-plot layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 \
-	  > $(RUNS)/tuning.log; status=$$?; cat $(RUNS)/tuning.log; exit $$status
-	$(PYTHON) doc/plot_tuning.py build/signoff/prescaler.sim.tuning/spec/tuning doc/tuning.png
+	  > $(RUNS)/tuning.log; status=$$?; cat $(RUNS)/tuning.log; \
+	$(PYTHON) doc/plot_tuning.py build/signoff/prescaler.sim.tuning/spec/tuning doc/tuning.png || exit 1; \
+	exit $$status
 
 # Drift of the trimmed ring from 0 to 85 C at three processes, with its plot.
 drift: python-plot layout | $(RUNS)
