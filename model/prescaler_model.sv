@@ -71,33 +71,33 @@ module prescaler_model #(
       line_number++;
       key = "";
       fields = $sscanf(line, "%s", key);
-      if (fields <= 0 || key.len() == 0 || key.substr(0, 0) == "#") continue;
-
-      if (key == "code") begin
-        fields = $sscanf(line, "%s %d %f", key, code, a);
-        if (fields != 3 || code < 0 || code >= CODES || !(a > 0.0))
-          $fatal(1, "prescaler_model: %s line %0d: bad code entry: %s", path, line_number, line);
-        f_code[code] = a;
-        seen[code] = 1'b1;
-      end else if (key == "amplitude") begin
-        fields = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
-        if (fields != 5 || !(a > 0.0) || !(c >= 0.0) || amplitudes == AMPLITUDES)
-          $fatal(1, "prescaler_model: %s line %0d: bad amplitude entry: %s", path, line_number, line);
-        if (amplitudes > 0 && !(a > amp_at[amplitudes - 1]))
-          $fatal(1, "prescaler_model: %s line %0d: amplitudes must rise", path, line_number);
-        amp_at[amplitudes]    = a;
-        centre_at[amplitudes] = b;
-        half_at[amplitudes]   = c;
-        phase0_at[amplitudes] = d;
-        amplitudes++;
-      end else if (key == "delay") begin
-        fields = $sscanf(line, "%s %f", key, a);
-        if (fields != 2 || delay_seen)
-          $fatal(1, "prescaler_model: %s line %0d: bad delay entry: %s", path, line_number, line);
-        delay = a;
-        delay_seen = 1'b1;
-      end else begin
-        $fatal(1, "prescaler_model: %s line %0d: unknown entry: %s", path, line_number, line);
+      if (fields > 0 && key.len() > 0 && key.substr(0, 0) != "#") begin
+        if (key == "code") begin
+          fields = $sscanf(line, "%s %d %f", key, code, a);
+          if (fields != 3 || code < 0 || code >= CODES || !(a > 0.0))
+            $fatal(1, "prescaler_model: %s line %0d: bad code entry: %s", path, line_number, line);
+          f_code[code] = a;
+          seen[code] = 1'b1;
+        end else if (key == "amplitude") begin
+          fields = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
+          if (fields != 5 || !(a > 0.0) || !(c >= 0.0) || amplitudes == AMPLITUDES)
+            $fatal(1, "prescaler_model: %s line %0d: bad amplitude entry: %s", path, line_number, line);
+          if (amplitudes > 0 && !(a > amp_at[amplitudes - 1]))
+            $fatal(1, "prescaler_model: %s line %0d: amplitudes must rise", path, line_number);
+          amp_at[amplitudes]    = a;
+          centre_at[amplitudes] = b;
+          half_at[amplitudes]   = c;
+          phase0_at[amplitudes] = d;
+          amplitudes++;
+        end else if (key == "delay") begin
+          fields = $sscanf(line, "%s %f", key, a);
+          if (fields != 2 || delay_seen)
+            $fatal(1, "prescaler_model: %s line %0d: bad delay entry: %s", path, line_number, line);
+          delay = a;
+          delay_seen = 1'b1;
+        end else begin
+          $fatal(1, "prescaler_model: %s line %0d: unknown entry: %s", path, line_number, line);
+        end
       end
     end
     $fclose(file);
