@@ -26,6 +26,14 @@ differentially while dummies load stages 1 to 3 alike. The tail current is the
 bench reference IREF plus a share from a res_high_po beta multiplier that rises
 with temperature.
 
+The self-test logic (rtl/self_test.sv, sky130_fd_sc_hd) counts CLK_OUT over
+32 cycles of a 10 MHz bench reference and shifts the 12-bit count out
+serially, so the production tester trims the part and checks its lock from
+counts alone. A real-number SystemVerilog model (model/prescaler_model.sv)
+gives the free-running frequency against code and an Adler lock range
+against input amplitude, with its parameters fitted from the blocks'
+simulations (section 7).
+
 2 Pins
 ======
 
@@ -58,7 +66,37 @@ The macro has the pins below. Every digital input is a 1.8 V CMOS level.
      - bank code, binary, 0 is the highest frequency
    * - CLK_OUT
      - output
-     - CMOS clock at f_in/6
+     - CMOS clock at f_in/6, loaded by the self-test clock input and 20 fF
+
+The self-test logic has the pins below, all 1.8 V CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK_OUT
+     - input
+     - the prescaler's output, counted
+   * - REF_CLK
+     - input
+     - 10 MHz bench reference, sets the count window
+   * - ST_RST_N
+     - input
+     - low resets the logic asynchronously, released on REF_CLK
+   * - ST_START
+     - input
+     - a rising edge starts one count window, ignored while one runs
+   * - ST_SCLK
+     - input
+     - each rising edge shifts the count by one bit
+   * - ST_SDO
+     - output
+     - count, MSB first
+   * - ST_DONE
+     - output
+     - high when a count is ready to read
 
 3 Operating conditions
 ======================
@@ -180,6 +218,35 @@ README's table of runs. Minimum and maximum are over the four corners.
      - 129 to 135 uS, 227 to 237 uS, before the grouped bank
      -
      - G2
+   * - Trimmed ring at 1.8 V, 0 to 85 C, from its trim value (tt, ss and ff
+       processes)
+     - -1.10% (ss, 85 C)
+     - +0.27% (0 C) to -0.97% (85 C)
+     - +0.37% (ss, 0 C)
+     - C2
+   * - Model lock edges against the prescaler's, share of the input, 400 mVpp
+     -
+     - 0.206% (lower), 0.094% (upper)
+     -
+     - M1
+   * - Self-test logic slack, routed, slow and fast corners with 5% derate
+     - setup 0.188 ns (slow), hold 0.127 ns (fast)
+     -
+     -
+     - W1
+
+The free-running frequency against code at the four corners (run C1), the
+drift of the trimmed ring with temperature at three processes (run C2) and
+a locked waveform at 2.44 GHz and tt with its duty cycle (run C3) are
+plotted below, all on the extracted core. In run C2 the points at the
+corners' own supply show that the drift at ss_cold and ff_cold comes from the
+supply, not from temperature.
+
+.. image:: tuning.png
+
+.. image:: drift.png
+
+.. image:: locked_waveform.png
 
 5 Blocks
 ========
@@ -235,9 +302,14 @@ whether the block holds a feedback loop.
        shows its start-up from EN and from a supply ramp at every corner,
        a monotonic response to a current step and no peak in the impedance
        at its gate node.
+   * - self_test
+     - sky130_fd_sc_hd cells: a clock gate and a 2-bit Johnson stage on
+       CLK_OUT, a 10-bit counter on the stage's upper bit, synchronizers,
+       the window sequence and a 12-bit shift register on REF_CLK
+     - none
 
-6 Trim and test
-===============
+6 Trim and self-test
+====================
 
 The tester sets TEST high, holds the input quiet, and picks the code whose
 CLK_OUT frequency is nearest 406.7 MHz at 1.8 V and 27 C. The count must be
@@ -264,8 +336,128 @@ TEST-high frequency from a lock centre fitted to the locked phases of the
 three inputs (an Adler fit, which reads the half range about half of what
 fixed-frequency runs give, so only its centre is used).
 
-7 Layout
-========
+6.1 Self-test logic
+-------------------
+
+A rising edge of ST_START is synchronized to REF_CLK and starts one window.
+ST_DONE falls, the counters are cleared, and a window of exactly 32 REF_CLK
+cycles (3.2 us) enables the count. Only a 2-bit stage, clocked by CLK_OUT
+through a clock gate, and the two-flop synchronizer of the window run on
+CLK_OUT, and they are timed for 750 MHz. The stage counts in Johnson code,
+and its upper bit clocks a 10-bit counter. Three REF_CLK cycles after the
+window closes the count is loaded into the shift register and ST_DONE
+rises, 40 to 41 REF_CLK cycles after ST_START. A count N gives the mean
+CLK_OUT frequency as N x 312.5 kHz, 1301 counts at 406.7 MHz, which
+resolves 0.077%. The count can be off by one, because the window starts and
+ends at any phase of CLK_OUT.
+
+The shift register holds the count, MSB first, as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Content
+   * - 11 to 2
+     - upper count, CLK_OUT cycles divided by four
+   * - 1 to 0
+     - the 2-bit stage, read as binary
+
+ST_SDO shows bit 11 as soon as ST_DONE rises. Each rising edge of ST_SCLK
+is synchronized to REF_CLK and shifts the register by one bit, so ST_SDO
+changes two to three REF_CLK cycles after the edge, and zeros fill from
+below. The read-out timing is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - ST_SCLK high and low time, each
+     - at least 300 ns (3 REF_CLK cycles)
+   * - ST_SDO valid after a rising edge of ST_SCLK
+     - within 3 REF_CLK cycles (300 ns)
+   * - ST_DONE after the rising edge of ST_START
+     - at most 41 REF_CLK cycles (4.1 us)
+   * - ST_START low time before a new window
+     - at least 300 ns
+
+Edges of ST_SCLK are ignored while ST_DONE is low, and an ST_START edge is
+ignored while a window runs. ST_RST_N must be low for at least one REF_CLK
+cycle with ST_START low, and resets ST_SDO and ST_DONE to 0 at once, with
+the clocks running or stopped.
+
+6.2 Trim and lock check at the tester
+-------------------------------------
+
+The tester sets TEST high, holds the input quiet, and reads one count at
+each code, at 1.8 V and 27 C. It picks the code whose count is nearest
+1301 (406.7 MHz). The logic does no search. With TEST low and the trimmed
+code the tester then reads the counts at 2.40, 2.44 and 2.48 GHz. A locked
+part gives 1280, 1301 and 1323, each within one, while a free-running ring
+gives one count at all three. Lock is flagged only from the three counts
+together, because a part with a dead injection path trimmed to 406.8 MHz
+counts 1302 at 2.44 GHz, within one of a locked part. The logic bench (run
+L2) checks both cases on the model.
+
+7 Real-number model
+===================
+
+The model (model/prescaler_model.sv) is a real-number SystemVerilog module
+with the pins of the prescaler, the input given as its frequency and its
+differential amplitude. Its equations are below, with f_free(code) the
+TEST-high frequency of each code, and centre(A), half(A) and phi0(A) fitted
+at 300, 400 and 500 mVpp and interpolated linearly, from zero at A = 0.
+
+.. code-block:: text
+
+   fc = f_free(code) (1 + centre(A))        H = f_free(code) half(A)
+   d  = f_in / 6 - fc
+   locked   |d| <= H    f_out = f_in / 6
+                        phi   = phi0(A) + 360 x 6 d x delay + asin(d / H)
+   unlocked             f_out = f_in / 6 - sign(d) sqrt(d^2 - H^2)
+
+TEST high is A = 0, so the model then runs at f_free(code). The model bench
+takes the parameters from the blocks at the same corner: a tuning run over
+the 32 codes, and at each amplitude three locked runs, a pair of unlocked
+probes either side and a last pair just outside the edges of the first fit.
+The beats of the unlocked probes give fc and H, and the locked phases give
+phi0 and the delay of the path to CLK_OUT (design notes, section 33). The
+fitted ranges of run M1 are given below, at the trimmed code 10
+(409.29 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude
+     - Centre
+     - Half range
+     - Edges
+   * - 300 mVpp
+     - 423.24 MHz
+     - 6.05%
+     - 2.3857 to 2.6931 GHz
+   * - 400 mVpp
+     - 413.78 MHz
+     - 7.65%
+     - 2.2929 to 2.6725 GHz
+   * - 500 mVpp
+     - 408.93 MHz
+     - 8.50%
+     - 2.2449 to 2.6622 GHz
+
+The bench then searches the prescaler's own edges at 400 mVpp, starting at
+the model's edges, by fixed-frequency lock runs. In run M1 they lie between
+2.29717 and 2.29803 GHz and between 2.66947 and 2.67047 GHz, so the model's
+edges are within 0.206% (lower) and 0.094% (upper) of the input, and the
+locking range is 14.96% of the output frequency. Below 300 mVpp the model
+interpolates to zero and was not fitted. The band moves up as the amplitude
+falls, and at 300 mVpp it no longer holds 2.40 GHz at the nominal trim.
+
+.. image:: lock_amplitude.png
+
+8 Layout
+=========
 
 The core (ring with its switches, the eight banks, the converter and its
 dummy loads) is drawn by layout/core.py from the SPICE files, with the devices
@@ -284,7 +476,12 @@ is 140 x 146 um.
 
 .. image:: core_layout.png
 
-8 Rows not met
+The self-test logic is placed and routed by the kit's stock OpenROAD flow
+(flow/run.py) on sky130_fd_sc_hd, with no routing violation (run W1).
+
+.. image:: self_test_layout.png
+
+9 Rows not met
 ==============
 
 The rows below are not met. Each stands in signoff/pending with its best
@@ -308,6 +505,3 @@ figure and its reason, and the design notes record the attempts.
        1.4 times for the rest of the node, so the steps near code 0 cannot
        fall below about 2.7% while code_high and code_low hold (design
        notes, section 27)
-   * - model_edges, logic and flow rows
-     - not built
-     - the model, the self-test logic and its flow are later parts

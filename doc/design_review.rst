@@ -59,23 +59,29 @@ and the run that covers it. The runs are named in section 2.
      - A model with a symmetric Adler range around the TEST-high frequency
        misses both edges.
      - blocks model_edges
-     - Not built yet. The model is a later part and stands on the pending
-       list. The lock bench already prints the TEST-high frequency beside the
-       locked output, which measures the offset.
-     - model_edges (pending)
+     - The model has its own centre fc(A) and half range H(A), fitted at
+       three amplitudes, and runs at the TEST-high frequency with TEST high
+       (A = 0). Its edges are within 0.206% of the prescaler's at tt.
+     - M1 (model_edges); tests/test_model.py checks that the model runs at
+       the TEST-high frequency with TEST high and with no input
    * - R6
      - A dead injection path trimmed near 406.7 MHz counts within one of a
        locked part at 2.44 GHz.
      - test escape
      - The lock bench judges lock by a bounded phase to every sixth input
-       edge over 300 ns, never by frequency.
-     - lock bench with TEST held high (section 2)
+       edge over 300 ns, never by frequency. The tester flags lock from the
+       counts at all three inputs, and the logic bench reports the dead part
+       trimmed to 406.8 MHz unlocked (counts 1302, 1301 and 1302).
+     - L2 (logic_bench); lock bench with TEST held high (section 2)
    * - R7
      - A bisection lock-edge search costs about 30 CPU minutes.
      - CI time
-     - The edge search is a recorded make target (lock-range), two edges as
-       two processes, and stays out of CI. The model bench is not built.
-     - E3; model_edges (pending)
+     - The model bench starts each transistor edge at the model's edge, the
+       two edges as two processes, five lock runs each at tt. The wide search
+       stays a recorded make target (lock-range). The model bench still takes
+       about 33 lock runs in all, most of them for the fit (pending list,
+       ci-time).
+     - M1, E3
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
        draws about 3.3 mA in TEST mode.
@@ -88,9 +94,10 @@ and the run that covers it. The runs are named in section 2.
      - The planned fault with both switches on the true output stops lock
        outright.
      - fault tests nothing
-     - The model fault is a top level feeding the buffer tails from VBN. It
-       comes with the model and stands on the pending list.
-     - the fault's own run (pending)
+     - The model fault is a top level feeding the buffer tails from VBN, so
+       the buffer runs at half current while the model, fitted from the
+       blocks wired as their interfaces define them, keeps its parameters.
+     - Q1, and the fault's run in CI (model_edges)
    * - D1
      - With the switch gates at the buffer's common mode, closed switches can
        latch the tails in a common-mode state.
@@ -169,9 +176,13 @@ and the run that covers it. The runs are named in section 2.
      - A one-detuning fit of the model's lock range cannot separate the
        centre from the width.
      - blocks model_edges
-     - The lock bench fits centre, half range and phase together from the
-       three locked inputs. The model itself is not built yet.
-     - model_edges (pending)
+     - At each amplitude the model bench fits centre and half range from the
+       beats of unlocked probes either side, and phase offset and delay from
+       three or more locked runs. A fit from the locked phases alone read
+       half the range, because the path to CLK_OUT adds about 0.9 ns (design
+       notes, section 33).
+     - M0, M1; tests/test_model.py and tests/test_measure.py with a known
+       centre offset
    * - L1
      - The first cut's lock came from the switch capacitance: its switches
        conducted a mean 7 uS in lock, and a copy whose switches never
@@ -218,6 +229,20 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - not rerun
      - The bound of 0.05 input cycles is unchanged, and its test case stays
        in tests/test_lock.py. lock_test_high was not rerun on the drawn core.
+   * - R6
+     - L2
+     - The logic bench counts a model part with no injection trimmed to
+       406.8 MHz at 1302, 1301 and 1302 and the tester's flag reads it
+       unlocked, while a locked part counts 1280, 1302 and 1323.
+   * - R5, R7, C5
+     - M0, M1
+     - The model's lock range comes from the blocks at three amplitudes
+       (locked phases and unlocked beats), and the prescaler's edges,
+       searched from the model's in five lock runs each, lie within 0.206%
+       (lower) and 0.094% (upper) of the input at tt.
+   * - R9
+     - Q1
+     - The model bench on a copy with the buffer's tails on VBN.
    * - C3
      - F3
      - The TEST-high frequency sits +0.67, -0.08, +2.93 and -4.45% from the

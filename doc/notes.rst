@@ -572,3 +572,11 @@ steps. Three locked runs give a first Adler fit, unlocked probes at 2.2 of
 its half ranges either side give a first range from their beats, and a last
 pair of probes 4% of that range outside its edges gives the range that the
 model keeps.
+
+On the blocks at tt (run M1) the beats put the range at 400 mVpp at 2.2929
+to 2.6725 GHz, and the prescaler's own edges, searched from those, lie
+between 2.29717 and 2.29803 GHz and between 2.66947 and 2.67047 GHz. The
+larger edge error is 0.206% of the input, at the lower edge, against the
+0.3% allowed. The fitted delay is 0.93 to 1.10 ns at the three amplitudes.
+The bench costs about 33 lock runs, which is most of the growth of the CI
+time (pending list, ci-time).

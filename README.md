@@ -25,8 +25,13 @@ the production tester's trim.
 ```
 
 The core is drawn by one klayout.db script and simulated extracted. The
-buffer and the bias are simulated from their schematics. The self-test logic,
-its flow and the model are not built yet.
+buffer and the bias are simulated from their schematics. The self-test logic
+(rtl/self_test.sv) counts CLK_OUT over 32 cycles of a 10 MHz reference for
+the production tester and goes through the kit's stock OpenROAD flow
+(flow/). A real-number SystemVerilog model (model/prescaler_model.sv) gives
+the free-running frequency against code and an Adler lock range against
+input amplitude, with parameters that the model bench fits from the blocks'
+own simulations.
 
 ## Results
 
@@ -50,8 +55,13 @@ in every run.
 | cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.6 ns | ss_hot | yes | extracted, F3 |
 | test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.2 mV | ff_cold | yes | extracted, F3 |
 | bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F3 |
-| model_edges, lock_range (stretch) | 0.3%, 10% | not built | | no | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | no | |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | 0.206% (lower edge; upper 0.094%) | tt | yes | model against extracted, M1 |
+| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.96% (2.2976 to 2.6700 GHz) | tt | yes | extracted, M1 |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 |
+| logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 |
+| flow_hold: worst hold slack, slow and fast corners | at least 0 ns | 0.127 ns | fast (ff, 1.95 V, -40 C) | yes | routed logic, W1 |
+| flow_route: routing and design-rule violations | 0 | 0 | | yes | routed logic, W1 |
 
 The lock bench prints more than the rows hold. From run F3, on the extracted
 core: the trimmed ring's drift from its trim value is -0.10% at ss_hot,
@@ -93,6 +103,16 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
 | Run | Command | Design | Core |
 |---|---|---|---|
+| M1 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0`, the model bench, whose plot `make model-plot` draws (49 minutes beside other runs) | 2c6b43c, this design | extracted |
+| M0 | ngspice by hand on copies of the 2.44 GHz deck of the lock bench at tt, code 10, 400 mVpp: fixed inputs from 2.22 to 2.736 GHz for 560 ns, and 2.285, 2.292 and 2.675 GHz for 1.3 us (design notes, section 33) | 99255de, this design | extracted |
+| Q1 | the model bench as M1 on a copy with the planted fault tests/faults/buffer_half_current.patch applied | 3052a8e, this design | extracted |
+| L1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ff_cold --samples 0`, whose codes bench/logic/make_params.py writes into the logic bench's parameter files | 99255de, this design | extracted |
+| L2 | `signoff sim signoff/prescaler.toml logic --corner tt` and `... reset --corner tt` (Icarus, RTL and model; reset also on a Yosys netlist) | 981f68a, with the flow's Johnson stage | model, RTL |
+| W1 | `signoff sim signoff/prescaler.toml flow --corner tt --samples 0`, the stock OpenROAD flow of the self-test logic (`make flow`, 3.5 minutes) | d998977 | routed logic |
+| K1 | `make cosim`: the prescaler's CLK_OUT at tt, code 10, TEST high, counted by the RTL inside ngspice through d_cosim: 1311 counts against 1310.83 from CLK_OUT's own frequency (409.634 MHz) over the window, on the binary 2-bit stage that the flow replaced by the Johnson stage | 523cc7d | extracted core, RTL |
+| C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, this design | extracted |
+| C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, this design | extracted |
+| C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, this design | extracted |
 | F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
 | F4 | the same on f9c59a8, the same design with later documents (30.5 minutes), which gave the same table of rows | f9c59a8, this design | extracted |
 | F3a | the same, with every run of the trim, tuning and lock benches starting from an operating point with EN high (19.2 minutes), on the TEST tap shaping of design notes section 30, since taken back | 01691a5 | extracted |
@@ -122,9 +142,11 @@ with its reason.
 ## Running it
 
 On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, ngspice,
-Magic, KLayout's Python module in `$PYTHON_EXE`, and `signoff` on the path),
-the main job draws the core, locks the prescaler at 2.44 GHz at the typical
-corner and redraws doc/lock_tt.png (it installs numpy and matplotlib with pip):
+Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog 13,
+Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff` on the
+path), the main job draws the core, locks the prescaler at 2.44 GHz at the
+typical corner and redraws doc/lock_tt.png and doc/locked_waveform.png (it
+installs numpy and matplotlib with pip):
 
     make lock-tt
 
@@ -137,7 +159,8 @@ pytest with pip):
 ![Lock at tt](doc/lock_tt.png)
 
 The lock plot was made by `make lock-tt` on 224e1d6, this design, with the
-core extracted; the layout plot is of this design too.
+core extracted, and run C3 drew it again unchanged; the layout plot is of
+this design too.
 
 ![Core layout](doc/core_layout.png)
 
@@ -145,9 +168,14 @@ Recorded runs that CI does not repeat are make targets: `lock-range` (lock
 edges between fixed-frequency runs, CORNER and SAMPLES), `channel-removed`
 (the same edges with the switch channels removed and their capacitance kept,
 CORNER), `half-step` (lock at ss_hot and ss_cold with a trim error of half a
-step of either sign), `conduction` (switch conductance in lock) and
+step of either sign), `conduction` (switch conductance in lock),
 `crossings` (each block's shortest bench at the crossings of the corner
-ranges).
+ranges), `model-plot` (the model bench at tt and the plot of lock range
+against amplitude), `tuning-plot` (frequency against code at the four
+corners), `drift` (the trimmed ring from 0 to 85 C), `flow` and `flow-plot`
+(the self-test logic through the stock OpenROAD flow, and its layout plot)
+and `cosim` (the transistor CLK_OUT counted by the RTL inside ngspice). The
+datasheet (doc/datasheet.rst) gives the figures and plots of these runs.
 
 ## Sign-off
 
