@@ -44,7 +44,7 @@ NEAR         = 1.04
 # widened by doubling, then bisected to RESOLUTION, every probe a full lock run.
 MODEL_STEP   = 1e-4
 START_STEP   = 0.003
-WIDENINGS    = 6
+WIDENINGS    = 7
 RESOLUTION   = 0.0005
 
 

@@ -213,4 +213,4 @@ def test_edge_brackets_the_known_edge(known_range, side, edge, start):
 
 def test_edge_not_found_fails(known_range):
     with pytest.raises(SimulationError):
-        model.edge(None, 10, +1, 2.0e9, lock.AMPLITUDE)
+        model.edge(None, 10, +1, 1.5e9, lock.AMPLITUDE)
