@@ -2,6 +2,10 @@
 # Makefile  builds, tests and signs off the prescaler
 # ==============================================================================
 
+# A run piped through tee keeps the status of signoff, not of tee.
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
