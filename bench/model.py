@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -40,12 +41,13 @@ PROBES       = 3
 NEAR         = 1.04
 
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
-# edge is first probed at the model's edge and START_STEP beyond or inside it,
-# widened by doubling, then bisected to RESOLUTION, every probe a full lock run.
-MODEL_STEP   = 1e-4
-START_STEP   = 0.003
-WIDENINGS    = 7
-RESOLUTION   = 0.0005
+# edge is searched in stages of up to PROBES_AT_ONCE full lock runs side by
+# side (edge), to RESOLUTION of the input.
+MODEL_STEP     = 1e-4
+START_STEP     = 0.003
+WIDENINGS      = 6
+RESOLUTION     = 0.0005
+PROBES_AT_ONCE = 3
 
 
 # ------------------------------------------------------------------------------
@@ -189,40 +191,54 @@ def model_edges(folder, params, code, amplitude, start):
 
 def edge(sample, code, side, start, amplitude):
     """Last locked and first unlocked input of the prescaler nearest start, on
-    one side (-1 low, +1 high), and the number of runs it took."""
+    one side (-1 low, +1 high), and the number of runs it took.
+
+    Each stage runs its probes side by side, each a lock run of its own. The
+    first probes the model's edge and START_STEP either side of it. While
+    every probe locks (or none does) the next stage looks further out (or
+    in) at doubling distances, up to START_STEP * 2^WIDENINGS. The bracket
+    is then cut into equal parts by up to PROBES_AT_ONCE probes a stage until
+    it is no wider than RESOLUTION of start.
+    """
     runs = 0
 
-    def locked(frequency):
+    def stage(offsets):
         nonlocal runs
-        runs += 1
-        return lock_range.locked_at(sample, code, frequency, f"edge{side:+d}_{runs}", amplitude=amplitude)
+        frequencies = [start * (1 + side * offset) for offset in offsets]
+        names = [f"edge{side:+d}_{runs + index + 1}" for index in range(len(offsets))]
+        runs += len(offsets)
+        with ThreadPoolExecutor(len(offsets)) as pool:
+            found = list(pool.map(lambda frequency, name: lock_range.locked_at(sample, code, frequency, name,
+                                                                                amplitude=amplitude),
+                                  frequencies, names))
+        return dict(zip(offsets, found))
 
-    inside = outside = None
-    if locked(start):
-        inside = start
-    else:
-        outside = start
-    direction = side if inside is not None else -side
+    # offsets count outwards from start, a locked run lying inside the edge
+    seen = stage([-START_STEP, 0.0, START_STEP])
     distance = START_STEP
-    for _ in range(WIDENINGS):
-        frequency = start * (1 + direction * distance)
-        if locked(frequency):
-            inside = frequency
-        else:
-            outside = frequency
-        if inside is not None and outside is not None:
-            break
-        distance *= 2
-    if inside is None or outside is None:
-        raise SimulationError(f"no edge within {distance * 100:.1f}% of {start / 1e9:.5f} GHz")
+    while all(seen.values()) or not any(seen.values()):
+        if distance >= START_STEP * 2 ** WIDENINGS:
+            raise SimulationError(f"no edge within {distance * 100:.1f}% of {start / 1e9:.5f} GHz")
+        direction = 1 if all(seen.values()) else -1
+        steps = [distance * 2 ** power for power in (1, 2, 3)]
+        distance = steps[-1]
+        seen.update(stage([direction * step for step in steps]))
 
-    while abs(outside - inside) > RESOLUTION * start:
-        middle = (inside + outside) / 2
-        if locked(middle):
-            inside = middle
-        else:
-            outside = middle
-    return inside, outside, runs
+    outside = min(offset for offset, locked in seen.items() if not locked)
+    within = [offset for offset, locked in seen.items() if locked and offset < outside]
+    if not within:
+        raise SimulationError(f"no locked run inside the first unlocked one near {start / 1e9:.5f} GHz")
+    inside = max(within)
+    while outside - inside > RESOLUTION:
+        parts = min(PROBES_AT_ONCE, math.ceil((outside - inside) / RESOLUTION) - 1)
+        found = stage([inside + (outside - inside) * index / (parts + 1) for index in range(1, parts + 1)])
+        for offset in sorted(found):
+            if found[offset]:
+                inside = offset
+            else:
+                outside = offset
+                break
+    return start * (1 + side * inside), start * (1 + side * outside), runs
 
 
 # ------------------------------------------------------------------------------

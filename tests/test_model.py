@@ -214,3 +214,17 @@ def test_edge_brackets_the_known_edge(known_range, side, edge, start):
 def test_edge_not_found_fails(known_range):
     with pytest.raises(SimulationError):
         model.edge(None, 10, +1, 1.5e9, lock.AMPLITUDE)
+
+
+def test_edge_probes_in_stages(known_range):
+    # three probes, then three and one to reach the resolution from 0.3%
+    model.edge(None, 10, +1, HIGH * 1.001, lock.AMPLITUDE)
+    assert len(known_range) == 7
+
+
+def test_edge_with_the_band_beyond_the_start_fails(monkeypatch):
+    # locked only outside the start, on the far side of an unlocked run
+    monkeypatch.setattr(lock_range, "locked_at",
+                        lambda sample, code, frequency, name, alters=(), amplitude=0: frequency > 2.6701e9)
+    with pytest.raises(SimulationError):
+        model.edge(None, 10, +1, 2.67e9, lock.AMPLITUDE)
