@@ -113,6 +113,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, this design | extracted |
 | C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, this design | extracted |
 | C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, this design | extracted |
+| F5 | .ci/run on a clean clone of 3eb1da4 with an empty HOME, stopped after 55 minutes because its end would have passed the time left: 186 tests passed and the core was SIGNOFF PASS, and the prescaler's sign-off had finished 12 of the lock bench's 24 jobs (about 22 minutes each, eight side by side) | 3eb1da4 | extracted |
 | F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
 | F4 | the same on f9c59a8, the same design with later documents (30.5 minutes), which gave the same table of rows | f9c59a8, this design | extracted |
 | F3a | the same, with every run of the trim, tuning and lock benches starting from an operating point with EN high (19.2 minutes), on the TEST tap shaping of design notes section 30, since taken back | 01691a5 | extracted |
@@ -136,8 +137,12 @@ design, decks and seeds, gave the same table of rows in 30.5 minutes, so the
 30-minute aim holds only on the machine's faster runs (pending list,
 ci-time). The bank's grouped upper bits (design notes, section 29), a trim
 search that reads fewer codes and a tuning sweep of 40 ns a code brought it
-down from 51.8 minutes. Every row that is not met stands in signoff/pending
-with its reason.
+down from 51.8 minutes. The model bench and its planted fault add two runs of
+about 33 lock runs each, and on this machine the lock bench's 24 jobs alone
+took about 22 minutes a wave of eight in run F5, so CI now takes over an hour
+and a half. Run F5 was stopped before its end, and no whole CI run of the
+model, logic and flow exists yet. Every row that is not met stands in
+signoff/pending with its reason.
 
 ## Running it
 
