@@ -228,7 +228,7 @@ README's table of runs. Minimum and maximum are over the four corners.
      -
      - 0.206% (lower), 0.094% (upper)
      -
-     - M1
+     - M1, M2
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
@@ -447,7 +447,8 @@ fitted ranges of run M1 are given below, at the trimmed code 10
      - 2.2449 to 2.6622 GHz
 
 The bench then searches the prescaler's own edges at 400 mVpp, starting at
-the model's edges, by fixed-frequency lock runs. In run M1 they lie between
+the model's edges, by fixed-frequency lock runs in stages of up to three
+runs side by side. In runs M1 and M2 they lie between
 2.29717 and 2.29803 GHz and between 2.66947 and 2.67047 GHz, so the model's
 edges are within 0.206% (lower) and 0.094% (upper) of the input, and the
 locking range is 14.96% of the output frequency. Below 300 mVpp the model

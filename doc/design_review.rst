@@ -77,7 +77,8 @@ and the run that covers it. The runs are named in section 2.
      - A bisection lock-edge search costs about 30 CPU minutes.
      - CI time
      - The model bench starts each transistor edge at the model's edge, the
-       two edges as two processes, five lock runs each at tt. The wide search
+       two edges as two processes, seven lock runs each at tt in three
+       stages of up to three runs side by side. The wide search
        stays a recorded make target (lock-range). The model bench still takes
        about 33 lock runs in all, most of them for the fit (pending list,
        ci-time).
@@ -235,10 +236,10 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        406.8 MHz at 1302, 1301 and 1302 and the tester's flag reads it
        unlocked, while a locked part counts 1280, 1302 and 1323.
    * - R5, R7, C5
-     - M0, M1
+     - M0, M1, M2
      - The model's lock range comes from the blocks at three amplitudes
        (locked phases and unlocked beats), and the prescaler's edges,
-       searched from the model's in five lock runs each, lie within 0.206%
+       searched from the model's in seven lock runs each, lie within 0.206%
        (lower) and 0.094% (upper) of the input at tt.
    * - R9
      - Q1

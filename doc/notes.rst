@@ -579,4 +579,8 @@ between 2.29717 and 2.29803 GHz and between 2.66947 and 2.67047 GHz. The
 larger edge error is 0.206% of the input, at the lower edge, against the
 0.3% allowed. The fitted delay is 0.93 to 1.10 ns at the three amplitudes.
 The bench costs about 33 lock runs, which is most of the growth of the CI
-time (pending list, ci-time).
+time (pending list, ci-time). Its edge search first bisected one run at a
+time, five runs an edge. It now runs up to three probes side by side in
+each stage, the model's edge and 0.3% either side first and then equal
+parts of the bracket, so each edge takes three stages and seven runs. Run
+M2 gave the same brackets as M1.
