@@ -242,12 +242,14 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        searched from the model's in seven lock runs each, lie within 0.206%
        (lower) and 0.094% (upper) of the input at tt.
    * - R9
-     - Q1
+     - Q1, Q2
      - The model bench on a copy with the buffer's tails on VBN keeps the
        model's edges (2.2929 and 2.6725 GHz), while the prescaler locks
        2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge
        on its side, so model_edges reads at least 1.2% against the 0.3%
-       allowed. The fault's run in CI repeats it.
+       allowed. Run Q2, on the staged edge search, found the prescaler
+       still unlocked 2.4% inside the model's lower edge. The fault's run in
+       CI repeats it.
    * - C3
      - F3
      - The TEST-high frequency sits +0.67, -0.08, +2.93 and -4.45% from the
