@@ -48,6 +48,8 @@ START_STEP     = 0.003
 WIDENINGS      = 6
 RESOLUTION     = 0.0005
 PROBES_AT_ONCE = 3
+FILLS          = 2
+PRECISION      = 0.1
 
 
 # ------------------------------------------------------------------------------
@@ -194,11 +196,12 @@ def edge(sample, code, side, start, amplitude):
     one side (-1 low, +1 high), and the number of runs it took.
 
     Each stage runs its probes side by side, each a lock run of its own. The
-    first probes the model's edge and START_STEP either side of it. While
-    every probe locks (or none does) the next stage looks further out (or
-    in) at doubling distances, up to START_STEP * 2^WIDENINGS. The bracket
-    is then cut into equal parts by up to PROBES_AT_ONCE probes a stage until
-    it is no wider than RESOLUTION of start.
+    first probes the model's edge and START_STEP either side of it. If every
+    probe locks (or none does) one stage looks further out (or in) at
+    doubling distances, up to START_STEP * 2^WIDENINGS, and up to FILLS more
+    probe the middles of the widest gaps. The bracket is then cut into equal
+    parts by up to PROBES_AT_ONCE probes a stage until it is no wider than
+    RESOLUTION of start, or PRECISION of its distance from start.
     """
     runs = 0
 
@@ -215,22 +218,33 @@ def edge(sample, code, side, start, amplitude):
 
     # offsets count outwards from start, a locked run lying inside the edge
     seen = stage([-START_STEP, 0.0, START_STEP])
-    distance = START_STEP
+    distance, fills = START_STEP, 0
     while all(seen.values()) or not any(seen.values()):
-        if distance >= START_STEP * 2 ** WIDENINGS:
-            raise SimulationError(f"no edge within {distance * 100:.1f}% of {start / 1e9:.5f} GHz")
-        direction = 1 if all(seen.values()) else -1
-        steps = [distance * 2 ** power for power in (1, 2, 3)]
-        distance = steps[-1]
-        seen.update(stage([direction * step for step in steps]))
+        if distance < START_STEP * 2 ** WIDENINGS:
+            direction = 1 if all(seen.values()) else -1
+            steps = [distance * 2 ** power for power in range(1, WIDENINGS + 1)]
+            distance = steps[-1]
+            seen.update(stage([direction * step for step in steps]))
+            continue
 
-    outside = min(offset for offset, locked in seen.items() if not locked)
-    within = [offset for offset, locked in seen.items() if locked and offset < outside]
-    if not within:
-        raise SimulationError(f"no locked run inside the first unlocked one near {start / 1e9:.5f} GHz")
-    inside = max(within)
-    while outside - inside > RESOLUTION:
-        parts = min(PROBES_AT_ONCE, math.ceil((outside - inside) / RESOLUTION) - 1)
+        # A band that has moved far can lie between two unlocked probes, so
+        # the widest gaps inwards are probed at their middles.
+        fills += 1
+        if all(seen.values()) or fills > FILLS:
+            raise SimulationError(f"no edge within {distance * 100:.1f}% of {start / 1e9:.5f} GHz")
+        inward = sorted(offset for offset in seen if offset <= 0)
+        gaps = sorted(zip(inward, inward[1:]), key=lambda pair: pair[0] - pair[1])[:PROBES_AT_ONCE]
+        seen.update(stage([(low + high) / 2 for low, high in gaps]))
+
+    inside = max(offset for offset, locked in seen.items() if locked)
+    beyond = [offset for offset, locked in seen.items() if not locked and offset > inside]
+    if not beyond:
+        raise SimulationError(f"no unlocked run beyond the last locked one near {start / 1e9:.5f} GHz")
+    outside = min(beyond)
+    # An edge far from the model's is found to PRECISION of its distance,
+    # which is enough to judge it and saves stages.
+    while outside - inside > (width := max(RESOLUTION, PRECISION * min(abs(inside), abs(outside)))):
+        parts = min(PROBES_AT_ONCE, math.ceil((outside - inside) / width) - 1)
         found = stage([inside + (outside - inside) * index / (parts + 1) for index in range(1, parts + 1)])
         for offset in sorted(found):
             if found[offset]:

@@ -248,7 +248,9 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge
        on its side, so model_edges reads at least 1.2% against the 0.3%
        allowed. Run Q2, on the staged edge search, found the prescaler
-       still unlocked 2.4% inside the model's lower edge. The fault's run in
+       still unlocked 2.4% inside the model's lower edge, then stepped over
+       the moved band and stopped, which the search now avoids (design
+       notes, section 34). The fault's run in
        CI repeats it.
    * - C3
      - F3

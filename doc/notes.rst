@@ -584,3 +584,18 @@ time, five runs an edge. It now runs up to three probes side by side in
 each stage, the model's edge and 0.3% either side first and then equal
 parts of the bracket, so each edge takes three stages and seven runs. Run
 M2 gave the same brackets as M1.
+
+34 Edge search that stepped over a moved band (model fault)
+===========================================================
+
+Run Q2, the model bench with the planted top-level fault, stopped with no
+edge found. The buffer at half current moved the band up, so the prescaler
+locked from 2.6645 to beyond 2.7045 GHz, and the search inwards from the
+model's lower edge (2.2929 GHz) probed 9.6% and 19.2% in, at 2.513 and
+2.733 GHz, both outside the band. A crash is no catch of a planted fault.
+The search now probes the middles of the widest gaps when no probe locks
+(14.4% in, 2.623 GHz, here), widens in one stage, and stops an edge that
+lies far from the model's at a tenth of its distance, so the fault's run
+stays short. Edges within 0.3% of the model's are searched as before. The
+fixed search was checked by the measurement tests only, with a band placed
+as run Q2 found it, and was not run on the faulty copy before this stop.

@@ -207,13 +207,30 @@ def test_edge_brackets_the_known_edge(known_range, side, edge, start):
     assert LOW <= inside <= HIGH
     assert not LOW <= outside <= HIGH
     assert min(inside, outside) <= edge <= max(inside, outside)
-    assert abs(outside - inside) <= model.RESOLUTION * start
+    nearer = min(abs(inside - start), abs(outside - start))
+    assert abs(outside - inside) <= max(model.RESOLUTION * start, model.PRECISION * nearer) * (1 + 1e-9)
     assert runs == len(known_range)
 
 
 def test_edge_not_found_fails(known_range):
     with pytest.raises(SimulationError):
         model.edge(None, 10, +1, 1.5e9, lock.AMPLITUDE)
+
+
+def test_edge_of_a_band_moved_between_probes(monkeypatch):
+    # the band has moved up past the model's lower edge by 12 to 18%, between
+    # the widening probes at 9.6 and 19.2%
+    calls = []
+
+    def locked_at(sample, code, frequency, name, alters=(), amplitude=0):
+        calls.append(frequency)
+        return 2.58e9 <= frequency <= 2.72e9
+
+    monkeypatch.setattr(lock_range, "locked_at", locked_at)
+    inside, outside, runs = model.edge(None, 10, -1, 2.29288e9, lock.AMPLITUDE)
+    assert outside < 2.58e9 <= inside
+    assert inside - outside <= model.PRECISION * (outside - 2.29288e9)
+    assert runs == len(calls)
 
 
 def test_edge_probes_in_stages(known_range):
