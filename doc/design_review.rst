@@ -242,15 +242,16 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        searched from the model's in seven lock runs each, lie within 0.206%
        (lower) and 0.094% (upper) of the input at tt.
    * - R9
-     - Q1, Q2
+     - Q1, Q2, Q3
      - The model bench on a copy with the buffer's tails on VBN keeps the
        model's edges (2.2929 and 2.6725 GHz), while the prescaler locks
        2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge
        on its side, so model_edges reads at least 1.2% against the 0.3%
        allowed. Run Q2, on the staged edge search, found the prescaler
        still unlocked 2.4% inside the model's lower edge, then stepped over
-       the moved band and stopped, which the search now avoids (design
-       notes, section 34). The fault's run in
+       the moved band and stopped. The search now probes the gaps (design
+       notes, section 34), and run Q3 found the faulty part's lower edge
+       between 2.6506 and 2.6781 GHz, about 14% above the model's. The fault's run in
        CI repeats it.
    * - C3
      - F3

@@ -597,5 +597,7 @@ The search now probes the middles of the widest gaps when no probe locks
 (14.4% in, 2.623 GHz, here), widens in one stage, and stops an edge that
 lies far from the model's at a tenth of its distance, so the fault's run
 stays short. Edges within 0.3% of the model's are searched as before. The
-fixed search was checked by the measurement tests only, with a band placed
-as run Q2 found it, and was not run on the faulty copy before this stop.
+fixed search passed the measurement tests, with a band placed as run Q2
+found it, and run Q3 repeated the lower edge search alone on the faulty
+copy: it found the edge between 2.6506 and 2.6781 GHz in 16 runs and six
+stages. The whole model bench was not run again on the fault.

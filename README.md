@@ -108,6 +108,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | M0 | ngspice by hand on copies of the 2.44 GHz deck of the lock bench at tt, code 10, 400 mVpp: fixed inputs from 2.22 to 2.736 GHz for 560 ns, and 2.285, 2.292 and 2.675 GHz for 1.3 us (design notes, section 33) | 99255de, this design | extracted |
 | Q1 | the model bench as M1 on a copy with the planted fault tests/faults/buffer_half_current.patch applied: the model keeps its edges, and the prescaler locks 2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge on its side (its edge search was still running when this table was written) | 3052a8e, this design | extracted |
 | Q2 | the model bench as M2 on a copy with the same planted fault: the model keeps its edges, and the prescaler locks 2.7045 GHz, 1.2% above the model's upper edge, and misses 2.3479 GHz, 2.4% above its lower edge and its search inwards from the lower edge stepped over the band and stopped with no edge found (design notes, section 34) | 20ed6f0, this design | extracted |
+| Q3 | on the same faulty copy, the lower edge search of 9b120a4 alone (bench/model.py's edge, from the model's lower edge, by a short Python driver with the decks of Q2): no lock up to 19.2% in, then the gaps' middles, and the edge between 2.6506 (unlocked) and 2.6781 GHz (locked), about 14% above the model's, in 16 runs and 6 stages | 9b120a4, this design | extracted |
 | L1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ff_cold --samples 0`, whose codes bench/logic/make_params.py writes into the logic bench's parameter files | 99255de, this design | extracted |
 | L2 | `signoff sim signoff/prescaler.toml logic --corner tt` and `... reset --corner tt` (Icarus, RTL and model; reset also on a Yosys netlist) | 981f68a, with the flow's Johnson stage | model, RTL |
 | W1 | `signoff sim signoff/prescaler.toml flow --corner tt --samples 0`, the stock OpenROAD flow of the self-test logic (`make flow`, 3.5 minutes) | d998977 | routed logic |
