@@ -6,13 +6,13 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import icarus
 import lock
 import lock_range
 import measure
@@ -165,20 +165,17 @@ def parameters(sample, code, frequencies, fits):
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
-def run_checked(command, folder, what):
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise SimulationError(f"{what} failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
-    return done.stdout
-
-
 def model_edges(folder, params, code, amplitude, start):
     """Last locked and first unlocked input either side of start, from the model."""
     binary = folder / "model_edges.vvp"
-    run_checked(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(EDGES_BENCH)], folder, "iverilog")
-    output = run_checked(["vvp", "-n", str(binary), f"+params={params}", f"+code={code}",
-                          f"+amp={amplitude * 4:.6f}", f"+start={start:.6e}", f"+step={MODEL_STEP:g}"],
-                         folder, "the model's edge bench")
+    try:
+        icarus.run([icarus.tool("iverilog"), "-g2012", "-o", binary, MODEL, EDGES_BENCH], folder,
+                   "model_edges_compile.log")
+        output = icarus.run([icarus.tool("vvp"), "-n", binary, f"+params={params}", f"+code={code}",
+                             f"+amp={amplitude * 4:.6f}", f"+start={start:.6e}", f"+step={MODEL_STEP:g}"],
+                            folder, "model_edges.log")
+    except icarus.BenchError as error:
+        raise SimulationError(f"the model's edge bench: {error}") from None
     figures = dict(FIGURE.findall(output))
     names = ("model_low_locked_hz", "model_low_unlocked_hz", "model_high_locked_hz", "model_high_unlocked_hz")
     try:
