@@ -379,15 +379,48 @@ def adler_beat_fit(locked, phases_deg, unlocked, outputs, ratio=6):
     share = (f_locked - centre) / half_range
     if np.any(np.abs(share) >= 1):
         raise MeasureError("a locked run lies outside the range that the beats give")
+    return adler_phase_fit(f_locked, theta, float(centre), half_range)
 
-    # phase offset and delay from the locked runs
+
+def adler_phase_fit(locked, phases_deg, centre, half_range):
+    """Phase offset and path delay of Adler's equation with a known range,
+    theta - asin((f - fc) / H) = theta0 + 360 (f - fc) delay, fitted by least
+    squares to two or more locked runs inside the range."""
+    f_locked = np.asarray(locked, dtype=float)
+    theta = np.asarray(phases_deg, dtype=float)
+    if f_locked.ndim != 1 or theta.shape != f_locked.shape or f_locked.size < 2:
+        raise MeasureError("need at least two locked frequencies with one phase each")
+    if not (np.all(np.isfinite(f_locked)) and np.all(np.isfinite(theta))
+            and np.isfinite(centre) and np.isfinite(half_range)):
+        raise MeasureError("frequencies, phases and range must be finite")
+    if not half_range > 0:
+        raise MeasureError("no lock range")
+    share = (f_locked - centre) / half_range
+    if np.any(np.abs(share) >= 1):
+        raise MeasureError("a locked run lies outside the range")
     rest = theta - np.degrees(np.arcsin(share))
     rest = rest - 360.0 * np.round((rest - rest[0]) / 360.0)
     matrix = np.column_stack([np.ones_like(f_locked), 360.0 * (f_locked - centre)])
     if np.linalg.matrix_rank(matrix / np.abs(matrix).max(axis=0), tol=1e-9) < 2:
         raise MeasureError("the locked runs do not separate phase offset and delay")
     (phase0, delay), *_ = np.linalg.lstsq(matrix, rest, rcond=None)
-    return AdlerBeatFit(float(centre), half_range, float(phase0 % 360.0), float(delay))
+    return AdlerBeatFit(float(centre), float(half_range), float(phase0 % 360.0), float(delay))
+
+
+def fixed_point(readings):
+    """Edge where a probe would read itself, from two (probe, edge read)
+    pairs on one side of a range: the line through the two readings, taken
+    against the probe frequency, meets read = probe there."""
+    values = np.asarray(readings, dtype=float)
+    if values.shape != (2, 2) or not np.all(np.isfinite(values)):
+        raise MeasureError("need two finite (probe, edge read) pairs")
+    (probe_a, read_a), (probe_b, read_b) = values
+    if probe_a == probe_b:
+        raise MeasureError("the two probes lie at one frequency")
+    slope = (read_b - read_a) / (probe_b - probe_a)
+    if not slope < 1:
+        raise MeasureError(f"the readings move {slope:.3g} times as fast as the probes, so they never meet them")
+    return float((read_a - slope * probe_a) / (1 - slope))
 
 
 # ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import argparse
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,27 +25,35 @@ EDGES_BENCH  = ROOT / "bench/model_edges.sv"
 
 # The model's lock range is fitted at three input amplitudes (V a side of the
 # differential EMF, so 0.1 is 400 mVpp). Locked runs at FIRST detunings from
-# six times the trimmed code's TEST-high frequency give the phase and a first
-# Adler fit, whose half range reads about half of the real one because the
-# output path's delay adds to the locked phase. Unlocked probes PROBE of those
-# half ranges either side then give the range from their beats, each probe
-# that still locks being moved PUSH further out, at most PROBES times. Adler's
-# beat reads the range wider the further out its probe lies (0.7% at 1.5%
-# beyond an edge at tt, 0.1% at 0.5%), so a last pair of probes is placed
-# NEAR of the range just outside the edges of that fit, and replaces the first
-# pair on each side where it does not lock.
+# six times the trimmed code's TEST-high frequency give the phase. In the same
+# stage unlocked probes FAR either side of that frequency give a first range
+# from their beats; a probe that still locks is moved PUSH further out, at
+# most PROBES times. Adler's beat reads the range wider the further out its
+# probe lies (0.7% at 1.5% beyond an edge at tt, 0.1% at 0.5%), so a pair of
+# near probes is then placed NEAR of that range just outside its edges. Each
+# edge is taken where the line through its two readings, against the probe
+# frequency, meets the probe itself, since a probe at the edge would read it
+# exactly.
 AMPLITUDES   = (0.075, 0.1, 0.125)
 FIRST        = (-0.02, 0.01, 0.04)
-PROBE        = 2.2
-PUSH         = 1.0
+FAR          = 0.12
+PUSH         = 0.04
 PROBES       = 3
 NEAR         = 1.04
 
+# The tuning is read in TUNING_RUNS staircase runs side by side. At most
+# RUNS_AT_ONCE runs of the bench share the machine's eight cores, because
+# more than one run a core slows every run more than it adds.
+TUNING_RUNS  = 4
+RUNS_AT_ONCE = 8
+SLOTS        = threading.Semaphore(RUNS_AT_ONCE)
+
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
-# edge is searched in stages of up to PROBES_AT_ONCE full lock runs side by
-# side (edge), to RESOLUTION of the input.
+# edge is searched in stages of full lock runs side by side (edge): the first
+# probes the model's edge and START_STEP and twice it either side, the later
+# ones up to PROBES_AT_ONCE, to RESOLUTION of the input.
 MODEL_STEP     = 1e-4
-START_STEP     = 0.003
+START_STEP     = 0.0015
 WIDENINGS      = 6
 RESOLUTION     = 0.0005
 PROBES_AT_ONCE = 3
@@ -57,9 +66,19 @@ PRECISION      = 0.1
 # ------------------------------------------------------------------------------
 
 def tuning(blocks):
-    """Free-running frequency of every code with TEST high at the corner."""
-    found, draws = lock.staircase(blocks, 0, 1, lock.CODES, blocks.vdd, blocks.temp)
-    return [found[code] for code in range(lock.CODES)], draws
+    """Free-running frequency of every code with TEST high at the corner, in
+    TUNING_RUNS staircase runs side by side."""
+    count = lock.CODES // TUNING_RUNS
+    def one(start):
+        with SLOTS:
+            return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp)
+
+    with ThreadPoolExecutor(TUNING_RUNS) as pool:
+        runs = list(pool.map(one, range(0, lock.CODES, count)))
+    found = {code: frequency for part, _ in runs for code, frequency in part.items()}
+    if sorted(found) != list(range(lock.CODES)):
+        raise SimulationError(f"the tuning runs read codes {sorted(found)}")
+    return [found[code] for code in range(lock.CODES)], [value for _, draws in runs for value in draws]
 
 
 def label(amplitude):
@@ -70,8 +89,9 @@ def lock_points(blocks, code, amplitude, inputs, name):
     """(input, locked, injection phase, mean output frequency) of each input,
     each in an ngspice run of its own, and the mismatch draws seen."""
     def one(index):
-        tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
-                                       amplitude=amplitude)
+        with SLOTS:
+            tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
+                                           amplitude=amplitude)
         track, _, _, output = lock.judge(tables[0], blocks.vdd)
         return (inputs[index], track.locked, lock.injection_phase(track), output), draws
 
@@ -89,29 +109,31 @@ def fit(points):
 def fit_lock_range(blocks, code, amplitude, start):
     """Adler fit at one amplitude, the locked and unlocked runs it used, and
     the mismatch draws seen."""
-    points, draws = lock_points(blocks, code, amplitude, [start * (1 + detuning) for detuning in FIRST],
-                                f"fit_{label(amplitude)}_")
-    locked = [(frequency, phase) for frequency, ok, phase, _ in points if ok]
+    name = label(amplitude)
+    inputs = [start * (1 + detuning) for detuning in FIRST] + [start * (1 + side * FAR) for side in (-1, 1)]
+    points, draws = lock_points(blocks, code, amplitude, inputs, f"fit_{name}_")
+    locked = [(frequency, phase) for frequency, ok, phase, _ in points[:len(FIRST)] if ok]
     if len(locked) < len(FIRST):
-        raise SimulationError(f"{len(locked)} of {len(FIRST)} first fit runs locked at {label(amplitude)}")
-    guess = fit(locked)
+        raise SimulationError(f"{len(locked)} of {len(FIRST)} first fit runs locked at {name}")
 
-    unlocked, reach = {}, {-1: PROBE, 1: PROBE}
-    for round_number in range(PROBES):
-        sides = [side for side in (-1, 1) if side not in unlocked]
-        if not sides:
-            break
-        inputs = [guess.centre + side * reach[side] * guess.half_range for side in sides]
-        probes, seen = lock_points(blocks, code, amplitude, inputs, f"probe_{label(amplitude)}_{round_number}_")
-        draws += seen
-        for side, (frequency, ok, phase, output) in zip(sides, probes):
+    unlocked, reach = {}, {-1: FAR, 1: FAR}
+    probes = dict(zip((-1, 1), points[len(FIRST):]))
+    for round_number in range(PROBES + 1):
+        for side, (frequency, ok, phase, output) in probes.items():
             if ok:
                 locked.append((frequency, phase))
                 reach[side] += PUSH
             else:
                 unlocked[side] = (frequency, output)
+        sides = [side for side in (-1, 1) if side not in unlocked]
+        if not sides or round_number == PROBES:
+            break
+        inputs = [start * (1 + side * reach[side]) for side in sides]
+        found, seen = lock_points(blocks, code, amplitude, inputs, f"probe_{name}_{round_number}_")
+        draws += seen
+        probes = dict(zip(sides, found))
     if len(unlocked) != 2:
-        raise SimulationError(f"no unlocked probe on both sides at {label(amplitude)} after {PROBES} rounds")
+        raise SimulationError(f"no unlocked probe on both sides at {name} after {PROBES} more rounds")
 
     def beat_fit():
         return measure.adler_beat_fit([f for f, _ in locked], [p for _, p in locked],
@@ -120,15 +142,39 @@ def fit_lock_range(blocks, code, amplitude, start):
 
     # probes near the edges
     first = beat_fit()
+    readings = {side: [(unlocked[side][0], first.centre + side * first.half_range)] for side in (-1, 1)}
     inputs = [first.centre + side * NEAR * first.half_range for side in (-1, 1)]
-    probes, seen = lock_points(blocks, code, amplitude, inputs, f"near_{label(amplitude)}_")
+    probes, seen = lock_points(blocks, code, amplitude, inputs, f"near_{name}_")
     draws += seen
+    # Beats read the range wide, so a near probe that locks means that they
+    # did not here, and the fit has nothing to stand on.
     for side, (frequency, ok, phase, output) in zip((-1, 1), probes):
         if ok:
-            locked.append((frequency, phase))
-        else:
-            unlocked[side] = (frequency, output)
-    return beat_fit(), locked, unlocked, draws
+            raise SimulationError(f"the near probe at {frequency / 1e9:.5f} GHz locked at {name}, "
+                                  "outside the range that the far probes' beats give")
+        unlocked[side] = (frequency, output)
+    latest = beat_fit()
+
+    # each edge where a probe would read itself
+    edges = {}
+    for side in (-1, 1):
+        edges[side] = latest.centre + side * latest.half_range
+        readings[side].append((unlocked[side][0], edges[side]))
+        inner = max(side * frequency for frequency, _ in locked)
+        try:
+            found = measure.fixed_point(readings[side])
+        except measure.MeasureError as error:
+            print(f"* {name}, side {side:+d}: the edge is the near probe's reading: {error}")
+            continue
+        if not inner < side * found < side * unlocked[side][0]:
+            print(f"* {name}, side {side:+d}: the edge is the near probe's reading, "
+                  f"since the readings meet the probes at {found / 1e9:.5f} GHz, outside the runs' bracket")
+            continue
+        edges[side] = found
+
+    result = measure.adler_phase_fit([f for f, _ in locked], [p for _, p in locked],
+                                     (edges[-1] + edges[1]) / 2, (edges[1] - edges[-1]) / 2)
+    return result, locked, unlocked, draws
 
 
 def lock_ranges(blocks, code, free):
@@ -193,12 +239,12 @@ def edge(sample, code, side, start, amplitude):
     one side (-1 low, +1 high), and the number of runs it took.
 
     Each stage runs its probes side by side, each a lock run of its own. The
-    first probes the model's edge and START_STEP either side of it. If every
-    probe locks (or none does) one stage looks further out (or in) at
-    doubling distances, up to START_STEP * 2^WIDENINGS, and up to FILLS more
-    probe the middles of the widest gaps. The bracket is then cut into equal
-    parts by up to PROBES_AT_ONCE probes a stage until it is no wider than
-    RESOLUTION of start, or PRECISION of its distance from start.
+    first probes the model's edge and START_STEP and twice it either side. If
+    every probe locks (or none does) one stage looks further out (or in) at
+    doubling distances, up to 2 * START_STEP * 2^WIDENINGS, and up to FILLS
+    more probe the middles of the widest gaps. The bracket is then cut into
+    equal parts by up to PROBES_AT_ONCE probes a stage until it is no wider
+    than RESOLUTION of start, or PRECISION of its distance from start.
     """
     runs = 0
 
@@ -207,17 +253,19 @@ def edge(sample, code, side, start, amplitude):
         frequencies = [start * (1 + side * offset) for offset in offsets]
         names = [f"edge{side:+d}_{runs + index + 1}" for index in range(len(offsets))]
         runs += len(offsets)
+        def one(frequency, name):
+            with SLOTS:
+                return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude)
+
         with ThreadPoolExecutor(len(offsets)) as pool:
-            found = list(pool.map(lambda frequency, name: lock_range.locked_at(sample, code, frequency, name,
-                                                                                amplitude=amplitude),
-                                  frequencies, names))
+            found = list(pool.map(one, frequencies, names))
         return dict(zip(offsets, found))
 
     # offsets count outwards from start, a locked run lying inside the edge
-    seen = stage([-START_STEP, 0.0, START_STEP])
-    distance, fills = START_STEP, 0
+    seen = stage([step * START_STEP for step in (-2, -1, 0, 1, 2)])
+    distance, fills = 2 * START_STEP, 0
     while all(seen.values()) or not any(seen.values()):
-        if distance < START_STEP * 2 ** WIDENINGS:
+        if distance < 2 * START_STEP * 2 ** WIDENINGS:
             direction = 1 if all(seen.values()) else -1
             steps = [distance * 2 ** power for power in range(1, WIDENINGS + 1)]
             distance = steps[-1]

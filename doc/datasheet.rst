@@ -226,9 +226,9 @@ README's table of runs. Minimum and maximum are over the four corners.
      - C2
    * - Model lock edges against the prescaler's, share of the input, 400 mVpp
      -
-     - 0.206% (lower), 0.094% (upper)
+     - 0.125% (lower and upper)
      -
-     - M1, M2
+     - M5
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
@@ -420,11 +420,12 @@ at 300, 400 and 500 mVpp and interpolated linearly, from zero at A = 0.
 TEST high is A = 0, so the model then runs at f_free(code). The model bench
 takes the parameters from the blocks at the same corner: a tuning run over
 the 32 codes, and at each amplitude three locked runs, a pair of unlocked
-probes either side and a last pair just outside the edges of the first fit.
-The beats of the unlocked probes give fc and H, and the locked phases give
-phi0 and the delay of the path to CLK_OUT (design notes, section 33). The
-fitted ranges of run M1 are given below, at the trimmed code 10
-(409.29 MHz).
+probes 12% either side and a pair just outside the edges that their beats
+give. Each edge is taken where the readings of its two probes, extended
+along the probe frequency, meet the probe itself, and the locked phases
+then give phi0 and the delay of the path to CLK_OUT (design notes,
+sections 33 and 35). The fitted ranges of run M5 are given below, at the
+trimmed code 10 (409.13 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -434,26 +435,26 @@ fitted ranges of run M1 are given below, at the trimmed code 10
      - Half range
      - Edges
    * - 300 mVpp
-     - 423.24 MHz
-     - 6.05%
-     - 2.3857 to 2.6931 GHz
+     - 422.81 MHz
+     - 5.58%
+     - 2.3953 to 2.6784 GHz
    * - 400 mVpp
-     - 413.78 MHz
-     - 7.65%
-     - 2.2929 to 2.6725 GHz
+     - 413.47 MHz
+     - 7.47%
+     - 2.2954 to 2.6662 GHz
    * - 500 mVpp
-     - 408.93 MHz
-     - 8.50%
-     - 2.2449 to 2.6622 GHz
+     - 408.52 MHz
+     - 8.32%
+     - 2.2473 to 2.6550 GHz
 
 The bench then searches the prescaler's own edges at 400 mVpp, starting at
-the model's edges, by fixed-frequency lock runs in stages of up to three
-runs side by side. In runs M1 and M2 they lie between
-2.29717 and 2.29803 GHz and between 2.66947 and 2.67047 GHz, so the model's
-edges are within 0.206% (lower) and 0.094% (upper) of the input, and the
-locking range is 14.96% of the output frequency. Below 300 mVpp the model
-interpolates to zero and was not fitted. The band moves up as the amplitude
-falls, and at 300 mVpp it no longer holds 2.40 GHz at the nominal trim.
+the model's edges, by fixed-frequency lock runs side by side in stages. In
+run M5 they lie between 2.29767 and 2.29881 GHz and between 2.66892 and
+2.67025 GHz, so the model's edges are within 0.125% of the input on both
+sides, and the locking range is 14.90% of the output frequency. Below
+300 mVpp the model interpolates to zero and was not fitted. The band moves
+up as the amplitude falls, and at 300 mVpp its lower edge lies only 0.2%
+under 2.40 GHz at the nominal trim.
 
 .. image:: lock_amplitude.png
 

@@ -61,8 +61,8 @@ and the run that covers it. The runs are named in section 2.
      - blocks model_edges
      - The model has its own centre fc(A) and half range H(A), fitted at
        three amplitudes, and runs at the TEST-high frequency with TEST high
-       (A = 0). Its edges are within 0.206% of the prescaler's at tt.
-     - M1 (model_edges); tests/test_model.py checks that the model runs at
+       (A = 0). Its edges are within 0.125% of the prescaler's at tt.
+     - M5 (model_edges); tests/test_model.py checks that the model runs at
        the TEST-high frequency with TEST high and with no input
    * - R6
      - A dead injection path trimmed near 406.7 MHz counts within one of a
@@ -77,12 +77,11 @@ and the run that covers it. The runs are named in section 2.
      - A bisection lock-edge search costs about 30 CPU minutes.
      - CI time
      - The model bench starts each transistor edge at the model's edge, the
-       two edges as two processes, seven lock runs each at tt in three
-       stages of up to three runs side by side. The wide search
-       stays a recorded make target (lock-range). The model bench still takes
-       about 33 lock runs in all, most of them for the fit (pending list,
-       ci-time).
-     - M1, E3
+       two edges as two processes, seven lock runs each at tt in two
+       stages of lock runs side by side. The wide search stays a recorded
+       make target (lock-range). The model bench takes 35 lock and
+       staircase runs in five stages (design notes, section 35).
+     - M5, E3
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
        draws about 3.3 mA in TEST mode.
@@ -178,11 +177,12 @@ and the run that covers it. The runs are named in section 2.
        centre from the width.
      - blocks model_edges
      - At each amplitude the model bench fits centre and half range from the
-       beats of unlocked probes either side, and phase offset and delay from
+       beats of unlocked probes either side, each edge where its two probes'
+       readings meet the probe frequency, and phase offset and delay from
        three or more locked runs. A fit from the locked phases alone read
        half the range, because the path to CLK_OUT adds about 0.9 ns (design
-       notes, section 33).
-     - M0, M1; tests/test_model.py and tests/test_measure.py with a known
+       notes, sections 33 and 35).
+     - M0, M1, M3, M4, M5; tests/test_model.py and tests/test_measure.py with a known
        centre offset
    * - L1
      - The first cut's lock came from the switch capacitance: its switches
@@ -236,11 +236,13 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        406.8 MHz at 1302, 1301 and 1302 and the tester's flag reads it
        unlocked, while a locked part counts 1280, 1302 and 1323.
    * - R5, R7, C5
-     - M0, M1, M2
+     - M0, M1, M2, M3, M4, M5
      - The model's lock range comes from the blocks at three amplitudes
        (locked phases and unlocked beats), and the prescaler's edges,
-       searched from the model's in seven lock runs each, lie within 0.206%
-       (lower) and 0.094% (upper) of the input at tt.
+       searched from the model's in seven lock runs each, lie within 0.125%
+       of the input at tt on both sides (M5). Runs M1 and M2 read 0.206% on
+       the fit of design notes section 33, and M3 missed with 0.43% on a
+       first cut of the shorter fit (section 35).
    * - R9
      - Q1, Q2, Q3
      - The model bench on a copy with the buffer's tails on VBN keeps the

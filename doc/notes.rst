@@ -601,3 +601,41 @@ fixed search passed the measurement tests, with a band placed as run Q2
 found it, and run Q3 repeated the lower edge search alone on the faulty
 copy: it found the edge between 2.6506 and 2.6781 GHz in 16 runs and six
 stages. The whole model bench was not run again on the fault.
+
+35 Model bench within the CI time (ci-time)
+===========================================
+
+CI on the design of note 34 did not finish within its 120 minutes. The model
+bench ran its 32-code tuning as one 1.5 us staircase (8 minutes) and then
+fitted each amplitude in four stages one after another (locked runs, far
+probes, a second round of far probes at two amplitudes, near probes), and
+its planted fault runs the whole bench again after every other row. The
+tuning now runs as four staircases of eight codes side by side. The far
+probes lie at a fixed 12% either side of six times the trimmed code's
+frequency, outside the range at every amplitude, so they run in the same
+stage as the locked runs. The first edge stage probes the model's edge and
+0.15 and 0.3% either side of it, so the bracket reaches 0.05% in one more
+stage.
+
+Placing the near probes at 1.04 of the far probes' range left them 1.1 to
+1.7% outside the prescaler's edges at 400 mVpp, because the far probes
+(2.3 to 5.2% outside) read the range up to 1.3% wide, and the model's lower
+edge came out 0.43% below the prescaler's (run M3). A second and third
+round of near probes, each placed from the last range, closed the gap only
+by about half a round each (run M4), because a probe 1% outside still reads
+the edge about 0.3% wide. The readings fall on a smooth curve of the probe
+frequency, and a probe at the edge would read it exactly. Each edge is
+therefore taken where the line through its two readings (far and near)
+meets the probe frequency. On the runs of M4 at 400 mVpp, the lower edge
+read 2.2675 GHz from a probe at 2.1602 GHz and 2.2879 GHz from 2.2590 GHz,
+which puts it at 2.2954 GHz, and the upper edge read 2.6918 and 2.6767 GHz
+from 2.7494 and 2.7003 GHz, which puts it at 2.6662 GHz, against the
+prescaler's 2.2976 and 2.6700 GHz (run M2). The phase offset and the delay
+are then fitted to the locked runs within those edges.
+On the blocks at tt (run M5) the model's edges are 2.2954 and 2.6662 GHz,
+the prescaler's lie between 2.29767 and 2.29881 GHz and between 2.66892 and
+2.67025 GHz, and the edge error is 0.125% of the input on both sides. The
+bench took 35 runs in five stages and 24 minutes alone on the machine, where
+M2 took 47. It now runs at most eight simulations at once, since the first
+stage of fifteen runs side by side took eight minutes, about 1.6 times what
+eight at a time take.

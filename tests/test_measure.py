@@ -647,3 +647,32 @@ def test_tuning_refuses():
         measure.tuning_figures([406.7e6, float("nan"), 400e6])
     with pytest.raises(MeasureError):
         measure.nearest_code([], 406.7e6)
+
+
+# ------------------------------------------------------------------------------
+# Edge from two probe readings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_fixed_point_of_known_readings(flip):
+    # readings 0.3 of the way out with the probe: read = 2.3 + 0.3 (p - 2.3)
+    readings = [(2.16, 2.3 + 0.3 * (2.16 - 2.3)), (2.26, 2.3 + 0.3 * (2.26 - 2.3))]
+    if flip:
+        readings.reverse()
+    assert measure.fixed_point(readings) == pytest.approx(2.3, abs=1e-12)
+
+
+def test_fixed_point_of_an_upper_edge():
+    readings = [(2.75, 2.67 + 0.5 * (2.75 - 2.67)), (2.70, 2.67 + 0.5 * (2.70 - 2.67))]
+    assert measure.fixed_point(readings) == pytest.approx(2.67, abs=1e-12)
+
+
+@pytest.mark.parametrize("readings", [
+    [(2.2, 2.3), (2.2, 2.31)],                  # one probe frequency
+    [(2.2, 2.3), (2.25, 2.36)],                 # readings outrun the probes
+    [(2.2, 2.3)],                               # one reading
+    [(2.2, float("nan")), (2.25, 2.3)],         # garbled
+])
+def test_fixed_point_refuses(readings):
+    with pytest.raises(measure.MeasureError):
+        measure.fixed_point(readings)

@@ -162,6 +162,121 @@ def test_fit_separates_an_offset_centre():
     assert abs(test_high + naive_half - (centre + half)) / (centre + half) > 0.003
 
 
+class AdlerRing:
+    """Stands in for lock_points: an ideal Adler ring with a path delay,
+    locked inside centre +- half, beating outside it."""
+
+    def __init__(self, centre, half, phase0=200.0, delay=1e-9, widening=0.0):
+        self.centre, self.half, self.phase0, self.delay = centre, half, phase0, delay
+        self.widening = widening
+        self.calls = []
+
+    def __call__(self, blocks, code, amplitude, inputs, name):
+        self.calls.append(list(inputs))
+        points = []
+        for f in inputs:
+            detuning = f - self.centre
+            if abs(detuning) < self.half:
+                phase = (self.phase0 + 360 * detuning * self.delay
+                         + math.degrees(math.asin(detuning / self.half)))
+                points.append((f, True, phase, f / 6))
+            else:
+                # a beat that reads the range wider the further out it lies
+                half = self.half + self.widening * (abs(detuning) - self.half)
+                beat = math.copysign(math.sqrt(detuning ** 2 - half ** 2), detuning)
+                points.append((f, False, 0.0, (f - beat) / 6))
+        return points, [0.0] * len(inputs)
+
+
+def test_fit_lock_range_recovers_an_adler_ring(monkeypatch):
+    start = 6 * 409e6
+    ring = AdlerRing(start * 1.017, start * 0.076)
+    monkeypatch.setattr(model, "lock_points", ring)
+    result, locked, unlocked, _ = model.fit_lock_range(None, 10, 0.1, start)
+    assert result.centre == pytest.approx(ring.centre, rel=1e-6)
+    assert result.half_range == pytest.approx(ring.half, rel=1e-6)
+    assert result.delay == pytest.approx(ring.delay, rel=1e-3)
+    # first stage: three locked runs and the two far probes; then the near pair
+    assert [len(inputs) for inputs in ring.calls] == [5, 2]
+    assert sorted(ring.calls[0][3:]) == pytest.approx([start * (1 - model.FAR), start * (1 + model.FAR)])
+    assert all(abs(f - ring.centre) > ring.half for f, _ in unlocked.values())
+
+
+def test_fit_lock_range_takes_each_edge_where_a_probe_reads_itself(monkeypatch):
+    # Beats that read the range wider further out, as the prescaler's do:
+    # the far pair reads each edge more than 0.5% of the input wide, and the
+    # two readings of each side give it within 0.1%.
+    start = 6 * 409e6
+    ring = AdlerRing(start * 1.017, start * 0.076, widening=0.25)
+    monkeypatch.setattr(model, "lock_points", ring)
+    result, locked, unlocked, _ = model.fit_lock_range(None, 10, 0.1, start)
+    assert [len(inputs) for inputs in ring.calls] == [5, 2]
+    far, _ = ring(None, 10, 0.1, ring.calls[0][3:], "far")
+    far_fit = measure.adler_beat_fit([f for f, _ in locked[:3]], [p for _, p in locked[:3]],
+                                     [point[0] for point in far], [point[3] for point in far], lock.RATIO)
+    near_fit = measure.adler_beat_fit([f for f, _ in locked[:3]], [p for _, p in locked[:3]],
+                                      [unlocked[side][0] for side in (-1, 1)],
+                                      [unlocked[side][1] for side in (-1, 1)], lock.RATIO)
+    for side in (-1, 1):
+        edge = ring.centre + side * ring.half
+        assert abs(far_fit.centre + side * far_fit.half_range - edge) > 0.005 * start
+        assert abs(near_fit.centre + side * near_fit.half_range - edge) > 0.001 * start
+        assert abs(result.centre + side * result.half_range - edge) < 0.001 * start
+    assert result.delay == pytest.approx(ring.delay, rel=0.01)
+
+
+def test_fit_lock_range_with_a_near_probe_locked_fails(monkeypatch):
+    # beats that read the range narrow put a near probe inside it
+    start = 6 * 409e6
+    monkeypatch.setattr(model, "lock_points", AdlerRing(start * 1.017, start * 0.076, widening=-0.3))
+    with pytest.raises(SimulationError, match="near probe"):
+        model.fit_lock_range(None, 10, 0.1, start)
+
+
+def test_fit_lock_range_pushes_a_far_probe_that_locks(monkeypatch):
+    # the range reaches past the upper far probe, so that side is pushed once
+    start = 6 * 409e6
+    ring = AdlerRing(start * 1.05, start * 0.09)
+    monkeypatch.setattr(model, "lock_points", ring)
+    result, locked, unlocked, _ = model.fit_lock_range(None, 10, 0.1, start)
+    assert [len(inputs) for inputs in ring.calls] == [5, 1, 2]
+    assert ring.calls[1] == pytest.approx([start * (1 + model.FAR + model.PUSH)])
+    assert result.centre == pytest.approx(ring.centre, rel=1e-6)
+    assert result.half_range == pytest.approx(ring.half, rel=1e-6)
+
+
+def test_fit_lock_range_without_an_unlocked_side_fails(monkeypatch):
+    start = 6 * 409e6
+    monkeypatch.setattr(model, "lock_points", AdlerRing(start, start * 0.5))
+    with pytest.raises(SimulationError):
+        model.fit_lock_range(None, 10, 0.1, start)
+
+
+def test_tuning_joins_the_staircase_runs(monkeypatch):
+    class Blocks:
+        vdd, temp = 1.8, 27
+
+    def staircase(sample, start, increment, count, vdd, temp):
+        return {code: 420e6 - code * 1e6 for code in range(start, start + count)}, [0.0]
+
+    monkeypatch.setattr(lock, "staircase", staircase)
+    frequencies, draws = model.tuning(Blocks)
+    assert frequencies == [420e6 - code * 1e6 for code in range(32)]
+    assert len(draws) == model.TUNING_RUNS
+
+
+def test_tuning_with_a_code_missing_fails(monkeypatch):
+    class Blocks:
+        vdd, temp = 1.8, 27
+
+    def staircase(sample, start, increment, count, vdd, temp):
+        return {code: 420e6 for code in range(start, start + count) if code != 13}, [0.0]
+
+    monkeypatch.setattr(lock, "staircase", staircase)
+    with pytest.raises(SimulationError):
+        model.tuning(Blocks)
+
+
 def test_parameter_file_round_trip(tmp_path):
     class Corner:
         corner, vdd, temp = "tt", 1.8, 27

@@ -55,8 +55,8 @@ in every run.
 | cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.6 ns | ss_hot | yes | extracted, F3 |
 | test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.2 mV | ff_cold | yes | extracted, F3 |
 | bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F3 |
-| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | 0.206% (lower edge; upper 0.094%) | tt | yes | model against extracted, M1 and M2 |
-| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.96% (2.2976 to 2.6700 GHz) | tt | yes | extracted, M1 and M2 |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | 0.125% (both edges) | tt | yes | model against extracted, M5 |
+| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.90% (2.2988 to 2.6689 GHz locked) | tt | yes | extracted, M5 |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 |
 | logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 |
 | flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 |
@@ -105,6 +105,9 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 |---|---|---|---|
 | M1 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0`, the model bench, whose plot `make model-plot` draws (49 minutes beside other runs) | 2c6b43c, this design | extracted |
 | M2 | the same on the edge search in stages of up to three lock runs side by side: the same fits, model edges and brackets as M1, in 14 edge runs (47 minutes beside run Q2) | 20ed6f0, this design | extracted |
+| M3 | the same on the shorter fit of design notes section 35 (tuning in four staircases, far probes 12% out in the first stage, one near pair at 1.04 of their range): model_edges missed with 0.43% at the lower edge, the near probes lying 1.1 to 1.7% outside the edges (29 minutes) | working copy of 9b4b229 | extracted |
+| M4 | the same with up to three rounds of near probes, each from the last range, stopped by hand in its edge search, after its second round had left the near probes 0.5 to 0.8% outside the edges; its runs gave the readings of design notes section 35 | working copy of 9b4b229 | extracted |
+| M5 | the same with each edge taken where the readings of its far and near probes meet the probe frequency: model edges 2.29537 and 2.66625 GHz, the prescaler's between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, edge error 0.1248% on both sides, locking range 14.90%, in 35 runs and 24 minutes alone on the machine; `make model-plot`'s plot was redrawn from it | this design, before the bench's limit of eight runs at once, which changes no figure | extracted |
 | M0 | ngspice by hand on copies of the 2.44 GHz deck of the lock bench at tt, code 10, 400 mVpp: fixed inputs from 2.22 to 2.736 GHz for 560 ns, and 2.285, 2.292 and 2.675 GHz for 1.3 us (design notes, section 33) | 99255de, this design | extracted |
 | Q1 | the model bench as M1 on a copy with the planted fault tests/faults/buffer_half_current.patch applied: the model keeps its edges, and the prescaler locks 2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge on its side (its edge search was still running when this table was written) | 3052a8e, this design | extracted |
 | Q2 | the model bench as M2 on a copy with the same planted fault: the model keeps its edges, and the prescaler locks 2.7045 GHz, 1.2% above the model's upper edge, and misses 2.3479 GHz, 2.4% above its lower edge and its search inwards from the lower edge stepped over the band and stopped with no edge found (design notes, section 34) | 20ed6f0, this design | extracted |
