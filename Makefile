@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/runs
 
 .PHONY: all check test signoff lock-tt model-plot clean python-test python-bench python-plot lock-range half-step channel-removed conduction crossings \
+        test-corner \
         cosim tuning-plot drift
 
 all: check
@@ -83,6 +84,14 @@ lock-range: python-bench layout | $(RUNS)
 	  | tee $(RUNS)/lock-range-$(CORNER)-$(SAMPLES).log
 
 # Lock at the slow corners with a trim error of half a step of either sign.
+# The lock bench with the TEST-high run at each corner and sample: the drift
+# of the trimmed ring and the offset of its lock centre.
+test-corner: python-bench layout | $(RUNS)
+	$(SIGNOFF) sim signoff/prescaler.toml lock_test_corner --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
+	  | tee $(RUNS)/test-corner.log
+	$(SIGNOFF) sim signoff/prescaler.toml lock_test_corner --corner ss_hot --samples 20 \
+	  | tee $(RUNS)/test-corner-samples.log
+
 half-step: python-bench layout | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_low --corner ss_hot,ss_cold --samples 0 \
 	  > $(RUNS)/half-step-low.log & low=$$!; \

@@ -225,6 +225,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test-high", action="store_true",
                         help="hold TEST high through the lock runs (a recorded check that lock is not flagged without injection)")
+    parser.add_argument("--test-corner", action="store_true",
+                        help="also run the trimmed code with TEST high at the corner, for the drift and the lock centre's offset")
     parser.add_argument("--trim-error", choices=("low", "high"),
                         help="judge the lock as if the trim had left the ring half a step low or high of the target")
     arguments = parser.parse_args()
@@ -258,7 +260,9 @@ def main():
     # TEST-high frequency of the trimmed code at the corner
     # A ring that rests latched at the corner gives no drift and no offset,
     # and the lock runs still judge the part.
-    f_test, test_draws = free_running(sample, code, sample.vdd, sample.temp, name="test_corner", stopped=True)
+    f_test, test_draws = None, []
+    if arguments.test_corner:
+        f_test, test_draws = free_running(sample, code, sample.vdd, sample.temp, name="test_corner", stopped=True)
     if f_test is not None:
         print(f"f_test_mhz = {f_test / 1e6:.4f}")
         print(f"drift_pct = {(f_test / found[code] - 1) * 100:.4f}")
@@ -300,16 +304,17 @@ def main():
         print(f"acquire_ns = {max(acquired) * 1e9:.2f}")
 
     # lock centre from the locked phases, against the TEST-high frequency
-    if locked == len(INPUTS) and f_test is None:
-        print("* no TEST-high clock at the corner, so no offset is printed")
-    elif locked == len(INPUTS):
-        fit = measure.adler_fit(inputs, phases)
-        centre = fit.centre / RATIO
-        print(f"centre_mhz = {centre / 1e6:.4f}")
-        print(f"half_range_pct = {fit.half_range / fit.centre * 100:.4f}")
-        print(f"offset_pct = {(f_test / centre - 1) * 100:.4f}")
-    else:
-        print("* the lock centre needs all three inputs locked, so no offset is printed")
+    if arguments.test_corner:
+        if locked < len(INPUTS):
+            print("* the lock centre needs all three inputs locked, so no offset is printed")
+        elif f_test is None:
+            print("* no TEST-high clock at the corner, so no offset is printed")
+        else:
+            fit = measure.adler_fit(inputs, phases)
+            centre = fit.centre / RATIO
+            print(f"centre_mhz = {centre / 1e6:.4f}")
+            print(f"half_range_pct = {fit.half_range / fit.centre * 100:.4f}")
+            print(f"offset_pct = {(f_test / centre - 1) * 100:.4f}")
     return 0
 
 

@@ -7,7 +7,6 @@ import argparse
 import math
 import re
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,24 +40,22 @@ PUSH         = 0.04
 PROBES       = 3
 NEAR         = 1.04
 
-# The tuning is read in TUNING_RUNS staircase runs side by side. At most
-# RUNS_AT_ONCE runs of the bench share the machine's eight cores, because
-# more than one run a core slows every run more than it adds.
-TUNING_RUNS  = 4
-RUNS_AT_ONCE = 8
-SLOTS        = threading.Semaphore(RUNS_AT_ONCE)
+# The tuning is read in TUNING_RUNS staircase runs side by side.
+TUNING_RUNS  = 2
 
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
-# edge is searched in stages of full lock runs side by side (edge): the first
-# probes the model's edge and START_STEP and twice it either side, the later
-# ones up to PROBES_AT_ONCE, to RESOLUTION of the input.
+# edge is first probed START_STEP either side of the model's edge; a bracket
+# there bounds the edge error at START_STEP, half the 0.3% allowed, so the
+# search stops. Otherwise further stages of lock runs side by side (edge)
+# find the edge to RESOLUTION of the input, or to PRECISION of its distance
+# from the model's where that is coarser.
 MODEL_STEP     = 1e-4
 START_STEP     = 0.0015
-WIDENINGS      = 6
+WIDENINGS      = 7
 RESOLUTION     = 0.0005
 PROBES_AT_ONCE = 3
 FILLS          = 2
-PRECISION      = 0.1
+PRECISION      = 0.25
 
 
 # ------------------------------------------------------------------------------
@@ -70,8 +67,7 @@ def tuning(blocks):
     TUNING_RUNS staircase runs side by side."""
     count = lock.CODES // TUNING_RUNS
     def one(start):
-        with SLOTS:
-            return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp)
+        return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp)
 
     with ThreadPoolExecutor(TUNING_RUNS) as pool:
         runs = list(pool.map(one, range(0, lock.CODES, count)))
@@ -89,9 +85,8 @@ def lock_points(blocks, code, amplitude, inputs, name):
     """(input, locked, injection phase, mean output frequency) of each input,
     each in an ngspice run of its own, and the mismatch draws seen."""
     def one(index):
-        with SLOTS:
-            tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
-                                           amplitude=amplitude)
+        tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
+                                       amplitude=amplitude)
         track, _, _, output = lock.judge(tables[0], blocks.vdd)
         return (inputs[index], track.locked, lock.injection_phase(track), output), draws
 
@@ -239,12 +234,13 @@ def edge(sample, code, side, start, amplitude):
     one side (-1 low, +1 high), and the number of runs it took.
 
     Each stage runs its probes side by side, each a lock run of its own. The
-    first probes the model's edge and START_STEP and twice it either side. If
-    every probe locks (or none does) one stage looks further out (or in) at
-    doubling distances, up to 2 * START_STEP * 2^WIDENINGS, and up to FILLS
-    more probe the middles of the widest gaps. The bracket is then cut into
-    equal parts by up to PROBES_AT_ONCE probes a stage until it is no wider
-    than RESOLUTION of start, or PRECISION of its distance from start.
+    first probes START_STEP either side of start, and a bracket there ends
+    the search. If both probes lock (or neither does) one stage looks
+    further out (or in) at doubling distances, up to START_STEP *
+    2^WIDENINGS, and up to FILLS more probe the middles of the widest gaps.
+    The bracket is then cut into equal parts by up to PROBES_AT_ONCE probes a
+    stage until it is no wider than RESOLUTION of start, or PRECISION of its
+    distance from start.
     """
     runs = 0
 
@@ -254,18 +250,19 @@ def edge(sample, code, side, start, amplitude):
         names = [f"edge{side:+d}_{runs + index + 1}" for index in range(len(offsets))]
         runs += len(offsets)
         def one(frequency, name):
-            with SLOTS:
-                return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude)
+            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude)
 
         with ThreadPoolExecutor(len(offsets)) as pool:
             found = list(pool.map(one, frequencies, names))
         return dict(zip(offsets, found))
 
     # offsets count outwards from start, a locked run lying inside the edge
-    seen = stage([step * START_STEP for step in (-2, -1, 0, 1, 2)])
-    distance, fills = 2 * START_STEP, 0
+    seen = stage([-START_STEP, START_STEP])
+    if seen[-START_STEP] and not seen[START_STEP]:
+        return start * (1 - side * START_STEP), start * (1 + side * START_STEP), runs
+    distance, fills = START_STEP, 0
     while all(seen.values()) or not any(seen.values()):
-        if distance < 2 * START_STEP * 2 ** WIDENINGS:
+        if distance < START_STEP * 2 ** WIDENINGS:
             direction = 1 if all(seen.values()) else -1
             steps = [distance * 2 ** power for power in range(1, WIDENINGS + 1)]
             distance = steps[-1]
@@ -360,9 +357,9 @@ def main():
     if len(set(draws)) != 1:
         raise SimulationError(f"the runs saw different mismatch draws: {sorted(set(draws))}")
 
-    transistor_low, transistor_high = (low[0] + low[1]) / 2, (high[0] + high[1]) / 2
-    error_low = abs(transistor_low - model_low) / transistor_low * 100
-    error_high = abs(transistor_high - model_high) / transistor_high * 100
+    # the error bound: the bracket's end further from the model's edge
+    error_low = max(abs(end - model_low) for end in low[:2]) / model_low * 100
+    error_high = max(abs(end - model_high) for end in high[:2]) / model_high * 100
     centre = (low[0] + high[0]) / 2
     print(f"low_locked_ghz = {low[0] / 1e9:.5f}")
     print(f"low_unlocked_ghz = {low[1] / 1e9:.5f}")

@@ -330,11 +330,12 @@ settling from 220 ns on, and picks the nearest code once both of its
 neighbours are read. It then applies 2.40, 2.44 and 2.48 GHz at the
 corner's own supply and temperature. An input counts as locked when the
 phase of CLK_OUT to every sixth input edge stays within 0.05 input cycles
-from 250 to 559 ns after EN. The bench also prints the drift of the trimmed
-code's TEST-high frequency from its trim value, and the offset of the
-TEST-high frequency from a lock centre fitted to the locked phases of the
-three inputs (an Adler fit, which reads the half range about half of what
-fixed-frequency runs give, so only its centre is used).
+from 250 to 559 ns after EN. With TEST high at the corner as well
+(`make test-corner`, not run in CI), the bench also prints the drift of the
+trimmed code's TEST-high frequency from its trim value, and the offset of
+the TEST-high frequency from a lock centre fitted to the locked phases of
+the three inputs (an Adler fit, which reads the half range about half of
+what fixed-frequency runs give, so only its centre is used).
 
 6.1 Self-test logic
 -------------------
@@ -447,11 +448,14 @@ trimmed code 10 (409.13 MHz).
      - 8.32%
      - 2.2473 to 2.6550 GHz
 
-The bench then searches the prescaler's own edges at 400 mVpp, starting at
-the model's edges, by fixed-frequency lock runs side by side in stages. In
-run M5 they lie between 2.29767 and 2.29881 GHz and between 2.66892 and
-2.67025 GHz, so the model's edges are within 0.125% of the input on both
-sides, and the locking range is 14.90% of the output frequency. Below
+The bench then searches the prescaler's own edges at 400 mVpp by
+fixed-frequency lock runs, first 0.15% either side of each of the model's
+edges. In run M5, which still bisected each bracket to 0.05%, they lie
+between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, so the
+model's edges are within 0.125% of the input on both sides, and the
+locking range is 14.90% of the output frequency. The bench in CI stops at
+the first bracket and prints the bound that it gives, the bracket's end
+further from the model's edge. Below
 300 mVpp the model interpolates to zero and was not fitted. The band moves
 up as the amplitude falls, and at 300 mVpp its lower edge lies only 0.2%
 under 2.40 GHz at the nominal trim.

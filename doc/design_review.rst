@@ -76,11 +76,11 @@ and the run that covers it. The runs are named in section 2.
    * - R7
      - A bisection lock-edge search costs about 30 CPU minutes.
      - CI time
-     - The model bench starts each transistor edge at the model's edge, the
-       two edges as two processes, seven lock runs each at tt in two
-       stages of lock runs side by side. The wide search stays a recorded
-       make target (lock-range). The model bench takes 35 lock and
-       staircase runs in five stages (design notes, section 35).
+     - The model bench starts each transistor edge 0.15% either side of the
+       model's edge, the two edges as two processes, and a bracket there
+       ends the search with two lock runs an edge. The wide search stays a
+       recorded make target (lock-range). The model bench takes 27 lock and
+       staircase runs in four stages (design notes, section 35).
      - M5, E3
    * - R8
      - Clamping the switch gates against the stopped buffer's live loads
@@ -239,8 +239,9 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - M0, M1, M2, M3, M4, M5
      - The model's lock range comes from the blocks at three amplitudes
        (locked phases and unlocked beats), and the prescaler's edges,
-       searched from the model's in seven lock runs each, lie within 0.125%
-       of the input at tt on both sides (M5). Runs M1 and M2 read 0.206% on
+       searched from the model's by bisection in seven lock runs each, lie
+       within 0.125% of the input at tt on both sides (M5); CI stops at the
+       first bracket and prints its bound, 0.15% where the edge lies in it. Runs M1 and M2 read 0.206% on
        the fit of design notes section 33, and M3 missed with 0.43% on a
        first cut of the shorter fit (section 35).
    * - R9

@@ -636,6 +636,26 @@ On the blocks at tt (run M5) the model's edges are 2.2954 and 2.6662 GHz,
 the prescaler's lie between 2.29767 and 2.29881 GHz and between 2.66892 and
 2.67025 GHz, and the edge error is 0.125% of the input on both sides. The
 bench took 35 runs in five stages and 24 minutes alone on the machine, where
-M2 took 47. It now runs at most eight simulations at once, since the first
-stage of fifteen runs side by side took eight minutes, about 1.6 times what
-eight at a time take.
+M2 took 47. Its first fit stage ran fifteen simulations side by side for
+eight minutes, and eight copies of a short lock deck run together each took
+1.6 times as long as one alone, so more runs than cores only share the same
+cores.
+
+A clean-clone CI run of that bench (a9fb59d) was stopped after 18 minutes,
+when none of the lock bench's first eight jobs had ended. Each of their
+lock runs took about 5.5 minutes, where one 560 ns lock run takes 161 s
+alone on the machine that day, so eight side by side run about twice as
+slowly, and the 24 lock jobs alone take over an hour, against 24.9 minutes
+for the whole of run F3 on the same design on a faster day. The model bench
+and its planted fault would have added about half as much again. CI was
+therefore cut where it measured more than the rows need. The lock bench no longer runs the
+trimmed code with TEST high at each corner (drift and offset figures, now
+`make test-corner`). The model bench reads its tuning in two staircases,
+runs as many simulations at once as each stage has, since more than eight
+gave the same throughput, and probes each transistor edge first at 0.15%
+either side of the model's. A bracket there bounds the edge error at 0.15%,
+half the 0.3% allowed, and the bench prints that bound, the bracket's end
+further from the model's edge, without bisecting further. An edge outside
+the first bracket is searched as before, and one far from the model's is
+bracketed to a quarter of its distance, so the planted fault's run stays
+short. The bench then takes 27 runs in four stages.

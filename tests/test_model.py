@@ -323,7 +323,8 @@ def test_edge_brackets_the_known_edge(known_range, side, edge, start):
     assert not LOW <= outside <= HIGH
     assert min(inside, outside) <= edge <= max(inside, outside)
     nearer = min(abs(inside - start), abs(outside - start))
-    assert abs(outside - inside) <= max(model.RESOLUTION * start, model.PRECISION * nearer) * (1 + 1e-9)
+    first = (inside, outside) == (start * (1 - side * model.START_STEP), start * (1 + side * model.START_STEP))
+    assert first or abs(outside - inside) <= max(model.RESOLUTION * start, model.PRECISION * nearer) * (1 + 1e-9)
     assert runs == len(known_range)
 
 
@@ -348,10 +349,20 @@ def test_edge_of_a_band_moved_between_probes(monkeypatch):
     assert runs == len(calls)
 
 
-def test_edge_probes_in_stages(known_range):
-    # three probes, then three and one to reach the resolution from 0.3%
-    model.edge(None, 10, +1, HIGH * 1.001, lock.AMPLITUDE)
-    assert len(known_range) == 7
+def test_edge_near_the_model_takes_one_stage(known_range):
+    # an edge 0.1% from the model's lies between the first two probes
+    inside, outside, runs = model.edge(None, 10, +1, HIGH * 1.001, lock.AMPLITUDE)
+    assert len(known_range) == runs == 2
+    assert inside < HIGH < outside
+
+
+def test_edge_beyond_the_first_probes_is_found_to_the_resolution(known_range):
+    # 0.2% out: both first probes lock, the widening stage brackets it
+    # between 0.15 and 0.3%, and one stage of two cuts that to 0.05%
+    inside, outside, runs = model.edge(None, 10, +1, HIGH * 0.998, lock.AMPLITUDE)
+    assert len(known_range) == runs == 2 + model.WIDENINGS + 2
+    assert inside < HIGH < outside
+    assert outside - inside <= model.RESOLUTION * HIGH * 0.998
 
 
 def test_edge_with_the_band_beyond_the_start_fails(monkeypatch):

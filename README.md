@@ -64,7 +64,8 @@ in every run.
 | flow_route: routing and design-rule violations | 0 | 0 | | yes | routed logic, W1 |
 
 The lock bench prints more than the rows hold. From run F3, on the extracted
-core: the trimmed ring's drift from its trim value is -0.10% at ss_hot,
+core, with the TEST-high run at each corner that CI no longer makes (`make
+test-corner` makes it): the trimmed ring's drift from its trim value is -0.10% at ss_hot,
 +3.31% at ss_cold and -3.97% at ff_cold, and -1.48 to +1.34% over the 20
 samples, against a design target of 1%. The TEST-high frequency sits +0.67%
 (tt), -0.08% (ss_hot), +2.93% (ss_cold) and -4.45% (ff_cold) from the lock
@@ -107,7 +108,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | M2 | the same on the edge search in stages of up to three lock runs side by side: the same fits, model edges and brackets as M1, in 14 edge runs (47 minutes beside run Q2) | 20ed6f0, this design | extracted |
 | M3 | the same on the shorter fit of design notes section 35 (tuning in four staircases, far probes 12% out in the first stage, one near pair at 1.04 of their range): model_edges missed with 0.43% at the lower edge, the near probes lying 1.1 to 1.7% outside the edges (29 minutes) | working copy of 9b4b229 | extracted |
 | M4 | the same with up to three rounds of near probes, each from the last range, stopped by hand in its edge search, after its second round had left the near probes 0.5 to 0.8% outside the edges; its runs gave the readings of design notes section 35 | working copy of 9b4b229 | extracted |
-| M5 | the same with each edge taken where the readings of its far and near probes meet the probe frequency: model edges 2.29537 and 2.66625 GHz, the prescaler's between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, edge error 0.1248% on both sides, locking range 14.90%, in 35 runs and 24 minutes alone on the machine; `make model-plot`'s plot was redrawn from it | this design, before the bench's limit of eight runs at once, which changes no figure | extracted |
+| M5 | the same with each edge taken where the readings of its far and near probes meet the probe frequency: model edges 2.29537 and 2.66625 GHz, the prescaler's between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, edge error 0.1248% on both sides, locking range 14.90%, in 35 runs and 24 minutes alone on the machine; `make model-plot`'s plot was redrawn from it | a9fb59d, whose edge search still bisected each bracket to 0.05% in seven runs an edge | extracted |
 | M0 | ngspice by hand on copies of the 2.44 GHz deck of the lock bench at tt, code 10, 400 mVpp: fixed inputs from 2.22 to 2.736 GHz for 560 ns, and 2.285, 2.292 and 2.675 GHz for 1.3 us (design notes, section 33) | 99255de, this design | extracted |
 | Q1 | the model bench as M1 on a copy with the planted fault tests/faults/buffer_half_current.patch applied: the model keeps its edges, and the prescaler locks 2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge on its side (its edge search was still running when this table was written) | 3052a8e, this design | extracted |
 | Q2 | the model bench as M2 on a copy with the same planted fault: the model keeps its edges, and the prescaler locks 2.7045 GHz, 1.2% above the model's upper edge, and misses 2.3479 GHz, 2.4% above its lower edge and its search inwards from the lower edge stepped over the band and stopped with no edge found (design notes, section 34) | 20ed6f0, this design | extracted |
@@ -119,6 +120,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, this design | extracted |
 | C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, this design | extracted |
 | C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, this design | extracted |
+| F6 | .ci/run on a clean clone of a9fb59d with an empty HOME, stopped after 18 minutes with none of the lock bench's first eight jobs ended, each of their lock runs taking about 5.5 minutes (design notes, section 35) | a9fb59d | extracted |
 | F5 | .ci/run on a clean clone of 3eb1da4 with an empty HOME, stopped after 55 minutes because its end would have passed the time left: 186 tests passed and the core was SIGNOFF PASS, and the prescaler's sign-off had finished 12 of the lock bench's 24 jobs (about 22 minutes each, eight side by side) | 3eb1da4 | extracted |
 | F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
 | F4 | the same on f9c59a8, the same design with later documents (30.5 minutes), which gave the same table of rows | f9c59a8, this design | extracted |
@@ -183,7 +185,7 @@ step of either sign), `conduction` (switch conductance in lock),
 `crossings` (each block's shortest bench at the crossings of the corner
 ranges), `model-plot` (the model bench at tt and the plot of lock range
 against amplitude), `tuning-plot` (frequency against code at the four
-corners), `drift` (the trimmed ring from 0 to 85 C), `flow` and `flow-plot`
+corners), `drift` (the trimmed ring from 0 to 85 C), `test-corner` (the lock bench with the trimmed code's TEST-high run at each corner and sample, for the drift and the lock centre's offset), `flow` and `flow-plot`
 (the self-test logic through the stock OpenROAD flow, and its layout plot)
 and `cosim` (the transistor CLK_OUT counted by the RTL inside ngspice). The
 datasheet (doc/datasheet.rst) gives the figures and plots of these runs.
