@@ -226,9 +226,9 @@ README's table of runs. Minimum and maximum are over the four corners.
      - C2
    * - Model lock edges against the prescaler's, share of the input, 400 mVpp
      -
-     - 0.125% (lower and upper)
+     - 0.125% (lower and upper); at most 0.15% by the first brackets in CI
      -
-     - M5
+     - M5, F7
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
@@ -455,7 +455,8 @@ between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, so the
 model's edges are within 0.125% of the input on both sides, and the
 locking range is 14.90% of the output frequency. The bench in CI stops at
 the first bracket and prints the bound that it gives, the bracket's end
-further from the model's edge. Below
+further from the model's edge. In run F7 both of the prescaler's edges lay
+in those brackets, so the bound was 0.15% on both sides. Below
 300 mVpp the model interpolates to zero and was not fitted. The band moves
 up as the amplitude falls, and at 300 mVpp its lower edge lies only 0.2%
 under 2.40 GHz at the nominal trim.

@@ -245,7 +245,7 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        the fit of design notes section 33, and M3 missed with 0.43% on a
        first cut of the shorter fit (section 35).
    * - R9
-     - Q1, Q2, Q3
+     - Q1, Q2, Q3, F7
      - The model bench on a copy with the buffer's tails on VBN keeps the
        model's edges (2.2929 and 2.6725 GHz), while the prescaler locks
        2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge
@@ -255,7 +255,8 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        the moved band and stopped. The search now probes the gaps (design
        notes, section 34), and run Q3 found the faulty part's lower edge
        between 2.6506 and 2.6781 GHz, about 14% above the model's. The fault's run in
-       CI repeats it.
+       CI repeats it: in run F7 the faulty part's lower edge lay between
+       2.6271 and 2.6822 GHz and model_edges read 16.8%.
    * - C3
      - F3
      - The TEST-high frequency sits +0.67, -0.08, +2.93 and -4.45% from the

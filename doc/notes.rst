@@ -659,3 +659,13 @@ further from the model's edge, without bisecting further. An edge outside
 the first bracket is searched as before, and one far from the model's is
 bracketed to a quarter of its distance, so the planted fault's run stays
 short. The bench then takes 27 runs in four stages.
+
+A clean-clone CI run of that design (run F7) exited 0 in 114 minutes, 76.5
+for the rows and 37.8 for the planted faults. The lock bench's 24 jobs
+took about 16 minutes each, eight side by side, and the model bench, which
+starts once they have all been handed out, ended the rows 25 minutes later.
+Its planted fault then ran alone for most of the fault time, in seven stages.
+The model's edges were 2.29638 and 2.66635 GHz, each bracketed by the first
+two probes, so model_edges read its bound of 0.15%. On the faulty copy the
+prescaler's lower edge lay between 2.6271 and 2.6822 GHz and its upper one
+between 2.7144 and 2.7223 GHz, and model_edges read 16.8%.

@@ -55,8 +55,8 @@ in every run.
 | cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.6 ns | ss_hot | yes | extracted, F3 |
 | test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.2 mV | ff_cold | yes | extracted, F3 |
 | bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F3 |
-| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | 0.125% (both edges) | tt | yes | model against extracted, M5 |
-| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.90% (2.2988 to 2.6689 GHz locked) | tt | yes | extracted, M5 |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.15% on both edges, the bound of the first bracket (0.125% where M5 bisected further) | tt | yes | model against extracted, F7 and M5 |
+| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.90% (2.2988 to 2.6689 GHz locked, M5); 14.61% between the first brackets' locked runs (F7) | tt | yes | extracted, M5 and F7 |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 |
 | logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 |
 | flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 |
@@ -120,6 +120,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, this design | extracted |
 | C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, this design | extracted |
 | C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, this design | extracted |
+| F7 | .ci/run on a clean clone of 878e581 with an empty HOME: exit 0 in 114 minutes, the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch and code_step failing, both on the pending list; spec took 76.5 minutes and the three planted faults 37.8, the model bench's fault run most of it (model edges 2.29638 and 2.66635 GHz and an edge error bound of 0.15%; on the faulty copy the prescaler's lower edge lies between 2.6271 and 2.6822 GHz and its upper between 2.7144 and 2.7223 GHz, so model_edges reads 16.8%) | 878e581, this design | extracted |
 | F6 | .ci/run on a clean clone of a9fb59d with an empty HOME, stopped after 18 minutes with none of the lock bench's first eight jobs ended, each of their lock runs taking about 5.5 minutes (design notes, section 35) | a9fb59d | extracted |
 | F5 | .ci/run on a clean clone of 3eb1da4 with an empty HOME, stopped after 55 minutes because its end would have passed the time left: 186 tests passed and the core was SIGNOFF PASS, and the prescaler's sign-off had finished 12 of the lock bench's 24 jobs (about 22 minutes each, eight side by side) | 3eb1da4 | extracted |
 | F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
@@ -138,19 +139,16 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, before the grouped bank | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. Run F3, .ci/run on a clean clone of 653ad39 with an empty HOME,
-exited 0 in 24.9 minutes on 8 cores, with SIGNOFF PASS for the core and
-SIGNOFF OPEN for the prescaler. Run F4, the same on f9c59a8 with the same
-design, decks and seeds, gave the same table of rows in 30.5 minutes, so the
-30-minute aim holds only on the machine's faster runs (pending list,
-ci-time). The bank's grouped upper bits (design notes, section 29), a trim
-search that reads fewer codes and a tuning sweep of 40 ns a code brought it
-down from 51.8 minutes. The model bench and its planted fault add two runs of
-about 33 lock runs each, and on this machine the lock bench's 24 jobs alone
-took about 22 minutes a wave of eight in run F5, so CI now takes over an hour
-and a half. Run F5 was stopped before its end, and no whole CI run of the
-model, logic and flow exists yet. Every row that is not met stands in
-signoff/pending with its reason.
+landing. Run F7, .ci/run on a clean clone of 878e581 with an empty HOME,
+exited 0 in 114 minutes on 8 cores, with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the prescaler, whose only failing rows, lock_mismatch and
+code_step, stand in signoff/pending. The rows took 76.5 minutes, most of
+them the lock bench's 24 jobs, and the three planted faults 37.8, most of
+them the model bench's. That leaves little of the 120 minutes that CI
+allows on a slow day like that of F7, when one lock run took 161 s alone.
+Runs F3 and F4 of the design before the model, logic and flow took 24.9 and
+30.5 minutes on faster days (pending list, ci-time). Every row that is not
+met stands in signoff/pending with its reason.
 
 ## Running it
 
