@@ -375,11 +375,7 @@ def adler_beat_fit(locked, phases_deg, unlocked, outputs, ratio=6):
     square = (below[0] - centre) ** 2 - beats[0]
     if not square > 0:
         raise MeasureError("the beats leave no lock range")
-    half_range = float(np.sqrt(square))
-    share = (f_locked - centre) / half_range
-    if np.any(np.abs(share) >= 1):
-        raise MeasureError("a locked run lies outside the range that the beats give")
-    return adler_phase_fit(f_locked, theta, float(centre), half_range)
+    return adler_phase_fit(f_locked, theta, float(centre), float(np.sqrt(square)))
 
 
 def adler_phase_fit(locked, phases_deg, centre, half_range):

@@ -95,12 +95,6 @@ def lock_points(blocks, code, amplitude, inputs, name):
     return [point for point, _ in results], [value for _, draws in results for value in draws]
 
 
-def fit(points):
-    """First Adler fit from (input, phase) of locked runs."""
-    frequencies, phases = zip(*points)
-    return measure.adler_fit(frequencies, phases)
-
-
 def fit_lock_range(blocks, code, amplitude, start):
     """Adler fit at one amplitude, the locked and unlocked runs it used, and
     the mismatch draws seen."""

@@ -152,7 +152,7 @@ def test_fit_separates_an_offset_centre():
     test_high = 6 * 409e6
     centre, half, phase0 = test_high * 1.01, test_high * 0.07, 30.0
     inputs = [test_high * (1 + d) for d in (-0.02, 0.01, 0.04)]
-    result = model.fit(adler_points(inputs, centre, half, phase0))
+    result = measure.adler_fit(*zip(*adler_points(inputs, centre, half, phase0)))
     assert result.centre == pytest.approx(centre, rel=1e-9)
     assert result.half_range == pytest.approx(half, rel=1e-9)
     assert result.phase0_deg == pytest.approx(phase0, abs=1e-6)
