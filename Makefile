@@ -158,12 +158,19 @@ LAYOUT         := build/layout
 # Each device size that the SPICE files name is drawn once by the kit's own
 # generators, then the script places and wires them. Both steps are rerun
 # every time, because they take seconds and follow every resize.
+#
+# The prescaler simulates the core as Magic extracts it (signoff extract, with
+# the core's own configuration), with the fingers of each transistor merged
+# into one device, which halves the run time of every extracted transient
+# (layout/merge_fingers.py says how the merge keeps the circuit).
 layout:
-	rm -rf $(LAYOUT)/devices
+	rm -rf $(LAYOUT)/devices $(LAYOUT)/extracted
 	mkdir -p $(LAYOUT)/devices
 	$(KLAYOUT_PYTHON) layout/core.py --generator $(LAYOUT)/devices.tcl
 	cd $(LAYOUT)/devices && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../devices.tcl > ../devices.log 2>&1
 	$(KLAYOUT_PYTHON) layout/core.py $(LAYOUT)/core.gds
+	$(SIGNOFF) extract signoff/core.toml core --to $(LAYOUT)/extracted
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT)/extracted/core.spice $(LAYOUT)/core_merged.spice
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/core.gds doc/core_layout.png
