@@ -30,7 +30,7 @@ test: python-test
 # Every configuration is run whole, all at once, and their logs are printed in
 # turn. The pending list is printed first, so the open items stand beside the
 # verdicts in the log.
-signoff: python-bench layout | $(RUNS)
+signoff: python-bench core-netlist | $(RUNS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@rm -f $(RUNS)/*.signoff.status
@@ -64,14 +64,14 @@ python-plot:
 # ------------------------------------------------------------------------------
 
 # The prescaler locked at 2.44 GHz at the typical corner, with its plot.
-lock-tt: python-plot layout | $(RUNS)
+lock-tt: python-plot core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock --corner tt --samples 0 | tee $(RUNS)/lock-tt.log
 	$(PYTHON) doc/plot_lock.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/lock_tt.png
 	$(PYTHON) doc/plot_waveform.py build/signoff/prescaler.sim.lock/spec/lock/tt doc/locked_waveform.png
 
 # The model bench at tt (model parameters from the blocks, the model's edges
 # and the prescaler's), with the plot of lock range against amplitude.
-model-plot: python-plot layout | $(RUNS)
+model-plot: python-plot core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml model --corner tt --samples 0 | tee $(RUNS)/model-tt.log
 	$(PYTHON) doc/plot_amplitude.py build/signoff/prescaler.sim.model/spec/model/tt doc/lock_amplitude.png
 
@@ -79,20 +79,20 @@ model-plot: python-plot layout | $(RUNS)
 CORNER  ?= tt
 SAMPLES ?= 0
 
-lock-range: python-bench layout | $(RUNS)
+lock-range: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_range --corner $(CORNER) --samples $(SAMPLES) \
 	  | tee $(RUNS)/lock-range-$(CORNER)-$(SAMPLES).log
 
 # Lock at the slow corners with a trim error of half a step of either sign.
 # The lock bench with the TEST-high run at each corner and sample: the drift
 # of the trimmed ring and the offset of its lock centre.
-test-corner: python-bench layout | $(RUNS)
+test-corner: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_test_corner --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
 	  | tee $(RUNS)/test-corner.log
 	$(SIGNOFF) sim signoff/prescaler.toml lock_test_corner --corner ss_hot --samples 20 \
 	  | tee $(RUNS)/test-corner-samples.log
 
-half-step: python-bench layout | $(RUNS)
+half-step: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_low --corner ss_hot,ss_cold --samples 0 \
 	  > $(RUNS)/half-step-low.log & low=$$!; \
 	$(SIGNOFF) sim signoff/prescaler.toml lock_trim_high --corner ss_hot,ss_cold --samples 0 \
@@ -102,12 +102,12 @@ half-step: python-bench layout | $(RUNS)
 	test $$low = 0 && test $$high = 0
 
 # Lock edges with the switch channels removed and their capacitance kept.
-channel-removed: python-bench layout | $(RUNS)
+channel-removed: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml lock_range_no_channel --corner $(CORNER) --samples 0 \
 	  | tee $(RUNS)/channel-removed-$(CORNER).log
 
 # Switch conductance in lock at the trimmed code, from device probes.
-conduction: python-bench layout | $(RUNS)
+conduction: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml conduction --corner tt --samples 0 | tee $(RUNS)/conduction.log
 
 # Each block's shortest bench at the crossings of the corner ranges.
@@ -120,7 +120,7 @@ crossings: python-bench layout | $(RUNS)
 
 # The transistor prescaler's CLK_OUT at tt, TEST high at the trimmed code,
 # counted by the self-test RTL inside ngspice.
-cosim: python-bench layout | $(RUNS)
+cosim: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml cosim --corner tt --samples 0 > $(RUNS)/cosim.log 2>&1; \
 	status=$$?; cat $(RUNS)/cosim.log; exit $$status
 
@@ -129,14 +129,14 @@ cosim: python-bench layout | $(RUNS)
 # non-zero on a missed row (code_step misses at every corner) as well as on a
 # failed run, so the plot is drawn first and the target then keeps signoff's
 # status. The plot needs every code's figure at every corner.
-tuning-plot: python-plot layout | $(RUNS)
+tuning-plot: python-plot core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 \
 	  > $(RUNS)/tuning.log; status=$$?; cat $(RUNS)/tuning.log; \
 	$(PYTHON) doc/plot_tuning.py build/signoff/prescaler.sim.tuning/spec/tuning doc/tuning.png || exit 1; \
 	exit $$status
 
 # Drift of the trimmed ring from 0 to 85 C at three processes, with its plot.
-drift: python-plot layout | $(RUNS)
+drift: python-plot core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml drift --corner tt,ss_hot,ff_cold --samples 0 -j 3 \
 	  > $(RUNS)/drift.log; status=$$?; cat $(RUNS)/drift.log; exit $$status
 	$(PYTHON) doc/plot_drift.py build/signoff/prescaler.sim.drift/spec/drift doc/drift.png
@@ -153,22 +153,27 @@ MAGIC          ?= magic
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT         := build/layout
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot core-netlist
 
 # Each device size that the SPICE files name is drawn once by the kit's own
 # generators, then the script places and wires them. Both steps are rerun
 # every time, because they take seconds and follow every resize.
 #
-# The prescaler simulates the core as Magic extracts it (signoff extract, with
-# the core's own configuration), with the fingers of each transistor merged
-# into one device, which halves the run time of every extracted transient
-# (layout/merge_fingers.py says how the merge keeps the circuit).
 layout:
-	rm -rf $(LAYOUT)/devices $(LAYOUT)/extracted
+	rm -rf $(LAYOUT)/devices
 	mkdir -p $(LAYOUT)/devices
 	$(KLAYOUT_PYTHON) layout/core.py --generator $(LAYOUT)/devices.tcl
 	cd $(LAYOUT)/devices && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../devices.tcl > ../devices.log 2>&1
 	$(KLAYOUT_PYTHON) layout/core.py $(LAYOUT)/core.gds
+
+# The prescaler simulates the core as Magic extracts it (signoff extract, with
+# the core's own configuration), with the fingers of each transistor merged
+# into one device, which cuts the run time of every extracted transient by a
+# third (layout/merge_fingers.py says how the merge keeps the circuit). The
+# extraction refuses a layout that does not match its schematic, so this is a
+# target of its own, and a layout fault still builds its GDS for LVS to judge.
+core-netlist: layout
+	rm -rf $(LAYOUT)/extracted
 	$(SIGNOFF) extract signoff/core.toml core --to $(LAYOUT)/extracted
 	$(PYTHON) layout/merge_fingers.py $(LAYOUT)/extracted/core.spice $(LAYOUT)/core_merged.spice
 

@@ -71,7 +71,7 @@ def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None, stopped=
     rather than an error."""
     name = name or f"trim_code{code}"
     params = run_params(code, 1, MAIN_INPUT, 0)
-    control = f"tran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
+    control = f"save v(clk) i(vdd)\ntran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     try:
@@ -95,7 +95,7 @@ def staircase(sample, start, increment, count, vdd=TRIM_VDD, temp=TRIM_TEMP):
     name = f"trim_code{start}_by{increment}"
     params = run_params(start, 1, MAIN_INPUT, 0)
     params.update(codestep=TRIM_STEP, codeinc=increment, tsweep=TRIM_WINDOW[0])
-    control = f"tran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
+    control = f"save v(clk)\ntran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     codes = staircase_codes(start, increment, count)
@@ -183,14 +183,17 @@ def half_step(sample, code, found, side):
 
 def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE):
     """Inputs at the corner's own supply and temperature, in one ngspice run.
-    alters are control lines applied before every input's run."""
+    alters are control lines applied before every input's run. Each run keeps
+    only the vectors that it writes, since keeping every node took about a
+    quarter of the run time; reset drops the list, so it is given each time."""
     params = run_params(code, test, inputs[0], amplitude)
     steps = []
     for index, frequency in enumerate(inputs):
         if index:
             steps += [f"alterparam fin={frequency:g}", "reset"]
         steps += list(alters)
-        steps += [f"tran 40p {LOCK_STOP:g}", f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd) {STAGES}"]
+        steps += [f"save v(clk) v(sp) i(vdd) {STAGES}", f"tran 40p {LOCK_STOP:g}",
+                  f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd) {STAGES}"]
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, "\n".join(steps)))
     return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(inputs))], draw(log)
 

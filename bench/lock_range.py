@@ -72,7 +72,7 @@ def free_run(sample, code, alters, probes):
     """CLK_OUT frequency with TEST low and the input quiet, over the lock window."""
     name = "free"
     params = lock.run_params(code, 0, lock.MAIN_INPUT, 0)
-    control = "\n".join([*alters, f"tran 40p {lock.LOCK_STOP:g}", f"wrdata {name}.txt v(clk)",
+    control = "\n".join([*alters, "save v(clk)", f"tran 40p {lock.LOCK_STOP:g}", f"wrdata {name}.txt v(clk)",
                          *[f"print {probe}" for probe in probes]])
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, control))
     DRAWS.update(draw(log))

@@ -43,6 +43,7 @@ set wr_vecnames
 foreach sign 1 -1
   alterparam imbalance = $sign
   reset
+  save v(en) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n) v(xdut.xcore.out4p) v(xdut.xcore.out4n) v(xdut.xcore.xring_tail1) v(xdut.xcore.xring_tail2)
   tran 40p 120n
   wrdata imbalance_$sign v(en) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n) v(xdut.xcore.out4p) v(xdut.xcore.out4n) v(xdut.xcore.xring_tail1) v(xdut.xcore.xring_tail2)
 end
@@ -51,6 +52,7 @@ alterparam test = 1
 alterparam tfall = 200n
 alterparam amp = 0.1
 reset
+save v(clk) v(sp) v(xdut.injp) v(xdut.injn) v(xdut.xcore.xring_tail1) v(xdut.xcore.xring_tail2) v(xdut.xcore.xring_tail3) v(xdut.xcore.xring_tail4)
 tran 40p 560n
 wrdata release v(clk) v(sp) v(xdut.injp) v(xdut.injn) v(xdut.xcore.xring_tail1) v(xdut.xcore.xring_tail2) v(xdut.xcore.xring_tail3) v(xdut.xcore.xring_tail4)
 .endc

@@ -21,6 +21,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
+save v(xdut.xcore.out4p) v(xdut.xcore.out4n) v(xdut.vbn) v(xdut.vbnb) v(en)
 tran 40p 120n
 wrdata startup v(xdut.xcore.out4p) v(xdut.xcore.out4n) v(xdut.vbn) v(xdut.vbnb) v(en)
 .endc

@@ -24,6 +24,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* only the vectors that are written, which saves about a quarter of the run
+save v(clk) i(vdd)
 tran 40p 1500n
 wrdata tune v(clk) i(vdd)
 .endc

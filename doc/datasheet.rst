@@ -138,7 +138,9 @@ resistors and capacitors with the transistors.
 
 Each figure below comes from the drawn core, extracted (capacitance only),
 with the buffer and the bias from their schematics, in the run named in the
-README's table of runs. Minimum and maximum are over the four corners.
+README's table of runs. From run F9 on, the extracted core's transistor
+fingers are merged into one device each, which leaves the circuit as drawn
+(design notes, section 36). Minimum and maximum are over the four corners.
 
 .. list-table::
    :header-rows: 1

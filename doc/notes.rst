@@ -669,3 +669,56 @@ The model's edges were 2.29638 and 2.66635 GHz, each bracketed by the first
 two probes, so model_edges read its bound of 0.15%. On the faulty copy the
 prescaler's lower edge lay between 2.6271 and 2.6822 GHz and its upper one
 between 2.7144 and 2.7223 GHz, and model_edges read 16.8%.
+
+36 Fingers merged, device bypass taken back, vectors kept (ci-time)
+===================================================================
+
+CI on the design of note 35 (878e581 with later documents) did not finish
+within its 120 minutes, where run F7 of the same design had taken 114 on a
+faster day: the tuning bench at tt took 8.9 minutes alone on the machine
+this time, against 7.3 (0.29 s per simulated ns) on F7's day. A profile of
+100 ns of the 2.44 GHz lock deck at tt (ngspice's rusage) put 78% of the
+time in loading the matrix, that is in evaluating devices, at about four
+Newton iterations a time point. The seeded kick source does not set the
+step: without it the run took 3001 time points against 3024.
+
+Magic writes every gate finger of a drawn transistor as a device of its own.
+The extracted core held 323 MOSFET fingers, about 170 distinct transistors,
+besides some 55 in the schematic buffer, bias and clock entry. The prescaler
+configuration now names its own extraction of the core: `make core-netlist`
+runs `signoff extract` on the core configuration (Magic, the same netlist
+that the core's sign-off simulates) and layout/merge_fingers.py writes each
+transistor's fingers (same model, w, l, gate, bulk and pair of diffusion
+nets) as one device with m for the current and charge, the kit's mult for
+the mismatch scale (the spread of the mean of independent fingers), the
+per-finger w that sets the kit's corner shift, and the mean diffusion of each
+net, so the junctions add up to the drawn ones. One transistor keeps one
+mismatch draw, as its fingers' mean; matched halves stay separate devices.
+Capacitors, resistors and lone devices are left as they are, and the 104
+bank switches stay separate, each on its own plate. signoff compares the
+netlist with the schematic and with Magic's capacitance before it simulates
+it. The extraction refuses a layout that does not match its schematic, so it
+is a target of its own: the layout fault's build (`make layout`) still ends
+with a GDS for LVS to judge, which the first try, with the extraction inside
+`make layout`, did not (run F8).
+
+The tuning bench at tt (runs S1 and S2) read every code within 0.01% of
+Magic's netlist (505.44 against 505.45 MHz at code 0, a largest step of
+2.448 against 2.451%) in 6.3 minutes against 8.9, both alone on the machine.
+
+ngspice's bypass, which skips a device whose terminals moved less than the
+solver's tolerance since its last evaluation, then took the tuning run to
+4.8 minutes with every code within 0.043% (run S3), and a clean-clone CI run
+with it took 72 minutes (run F8). But it failed bias_startup and bias_settle
+at all four corners: VBN settled 55 to 74 ns after EN against 38 to 54 ns
+before, and the start-up flag fell to 0. A start-up loop grows from small
+changes, which bypass skips. Every run of the prescaler starts its bias
+from EN, so bypass was taken back.
+
+By default ngspice keeps every node and branch of every time point, some
+1500 vectors, and the benches write a dozen. Each transient now keeps only
+the vectors that it writes (`save` before every `tran`, since `reset` drops
+the list). The tuning bench at tt then read every code as S2 did, to the
+last printed digit, in 4.3 minutes beside one lock run (run S4), and the
+lock bench at tt took 5.7 minutes beside that tuning run, with the same
+trimmed code, lock and duty cycle as F8 and a supply of 2.457 mA (run L3).

@@ -24,8 +24,11 @@ the production tester's trim.
  IREF, EN ──► tail_bias ──► VBN (IREF plus a beta-multiplier share), VBNB
 ```
 
-The core is drawn by one klayout.db script and simulated extracted. The
-buffer and the bias are simulated from their schematics. The self-test logic
+The core is drawn by one klayout.db script and simulated extracted: the
+prescaler's runs take Magic's extraction with each transistor's fingers
+merged into one device (layout/merge_fingers.py), which leaves the circuit
+as drawn and halves the devices that ngspice evaluates. The buffer and the
+bias are simulated from their schematics. The self-test logic
 (rtl/self_test.sv) counts CLK_OUT over 32 cycles of a 10 MHz reference for
 the production tester and goes through the kit's stock OpenROAD flow
 (flow/). A real-number SystemVerilog model (model/prescaler_model.sv) gives
@@ -120,6 +123,12 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, this design | extracted |
 | C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, this design | extracted |
 | C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, this design | extracted |
+| S1 | `signoff sim signoff/prescaler.toml tuning --corner tt --samples 0` on Magic's extraction of the core (a copy of the configuration without its own extraction): code 0 at 505.45 MHz, largest step 2.451%, 8.9 minutes alone on the machine (design notes, section 36) | c33ad5d, this design | extracted |
+| S2 | the same on the core with each transistor's fingers merged: every code within 0.01% of S1, largest step 2.448%, 6.3 minutes alone | working copy of c33ad5d, this design | extracted, fingers merged |
+| S3 | the same with ngspice's bypass: every code within 0.043% of S2, largest step 2.498%, 4.8 minutes, part of it beside four 100 ns profile runs; bypass was taken back after F8 | working copy of c33ad5d, this design | extracted, fingers merged |
+| F8 | .ci/run on a clean clone of ee440dd (fingers merged, bypass) with an empty HOME: exit 2 in 72 minutes; bias_startup and bias_settle failed at all four corners under bypass (VBN settling in 55 to 74 ns), and the layout fault's build failed in the extraction that `make layout` then held; lock_mismatch read 18 of 20 (samples 11 and 16 lock two inputs) and model_edges 0.15%, its planted fault 16.8% (design notes, section 36) | ee440dd | extracted, fingers merged |
+| S4 | the tuning bench at tt as S2, each transient keeping only the vectors that it writes: every code as S2, 4.3 minutes beside run L3 | working copy of ee440dd without bypass | extracted, fingers merged |
+| L3 | `signoff sim signoff/prescaler.toml lock --corner tt --samples 0` on the same: code 10, all three inputs locked, duty cycle 51.701 to 51.855%, supply 2.457 mA, 5.7 minutes beside S4 | working copy of ee440dd without bypass | extracted, fingers merged |
 | F7 | .ci/run on a clean clone of 878e581 with an empty HOME: exit 0 in 114 minutes, the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch and code_step failing, both on the pending list; spec took 76.5 minutes and the three planted faults 37.8, the model bench's fault run most of it (model edges 2.29638 and 2.66635 GHz and an edge error bound of 0.15%; on the faulty copy the prescaler's lower edge lies between 2.6271 and 2.6822 GHz and its upper between 2.7144 and 2.7223 GHz, so model_edges reads 16.8%) | 878e581, this design | extracted |
 | F6 | .ci/run on a clean clone of a9fb59d with an empty HOME, stopped after 18 minutes with none of the lock bench's first eight jobs ended, each of their lock runs taking about 5.5 minutes (design notes, section 35) | a9fb59d | extracted |
 | F5 | .ci/run on a clean clone of 3eb1da4 with an empty HOME, stopped after 55 minutes because its end would have passed the time left: 186 tests passed and the core was SIGNOFF PASS, and the prescaler's sign-off had finished 12 of the lock bench's 24 jobs (about 22 minutes each, eight side by side) | 3eb1da4 | extracted |
