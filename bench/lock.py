@@ -184,8 +184,8 @@ def half_step(sample, code, found, side):
 def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE):
     """Inputs at the corner's own supply and temperature, in one ngspice run.
     alters are control lines applied before every input's run. Each run keeps
-    only the vectors that it writes, since keeping every node took about a
-    quarter of the run time; reset drops the list, so it is given each time."""
+    only the vectors that it writes, since keeping every node took a quarter
+    to a third of the run time; reset drops the list, so it is given each time."""
     params = run_params(code, test, inputs[0], amplitude)
     steps = []
     for index, frequency in enumerate(inputs):

@@ -24,7 +24,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-* only the vectors that are written, which saves about a quarter of the run
+* only the vectors that are written, which saves a quarter to a third of the run
 save v(clk) i(vdd)
 tran 40p 1500n
 wrdata tune v(clk) i(vdd)

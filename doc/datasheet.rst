@@ -503,8 +503,8 @@ figure and its reason, and the design notes record the attempts.
      - Best figure
      - Reason
    * - lock_mismatch
-     - 17 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz and
-       sample 11 misses 2.48 GHz (F3)
+     - 18 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz (F9,
+       samples drawn afresh on the merged core; 17 of 20 in F3)
      - the run-mode band of a sample sits up to about 3% from its TEST-high
        frequency, and the trim leaves up to half of a 2.8% step, so the
        band misses one input at ss_hot

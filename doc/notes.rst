@@ -722,3 +722,11 @@ the list). The tuning bench at tt then read every code as S2 did, to the
 last printed digit, in 4.3 minutes beside one lock run (run S4), and the
 lock bench at tt took 5.7 minutes beside that tuning run, with the same
 trimmed code, lock and duty cycle as F8 and a supply of 2.457 mA (run L3).
+
+A clean-clone CI run of that design (run F9, 7baa363) exited 0 in 65
+minutes, 45 for the rows and 20 for the planted faults, on the same slow day
+as F8. The lock bench's jobs ran in three waves of about 13 minutes, eight
+side by side. Its rows matched F3's within the figures' last digits where the
+part is the same (code_low 386.01 MHz, code_high 426.98 MHz, supply 2.457
+mA); lock_mismatch read 18 of 20, with samples 1 and 16 missing 2.40 GHz,
+on samples drawn afresh.

@@ -47,7 +47,7 @@ in every run.
 | divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999988 (trimmed code 10) | tt | yes | extracted, F3 |
 | divide: the same at every corner | 5.9994 to 6.0006 | 5.999980 to 6.000008 | ss_hot | yes | extracted, F3 |
 | lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F3 |
-| lock_mismatch: the same over 20 samples at ss_hot | 3 | 17 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz, sample 11 misses 2.48 GHz | ss_hot sample 1 | no | extracted, F3 |
+| lock_mismatch: the same over 20 samples at ss_hot | 3 | 18 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz (F9, fingers merged, so the samples draw afresh; 17 of 20 in F3, where sample 11 also missed 2.48 GHz) | ss_hot sample 1 | no | extracted, F9 and F3 |
 | code_low: lowest free-running frequency | at most 390 MHz | 386.0 MHz | ff_cold | yes | extracted, F3 |
 | code_high: highest free-running frequency | at least 425 MHz | 427.0 MHz | ss_hot | yes | extracted, F3 |
 | code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F3 |
@@ -126,6 +126,7 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | S1 | `signoff sim signoff/prescaler.toml tuning --corner tt --samples 0` on Magic's extraction of the core (a copy of the configuration without its own extraction): code 0 at 505.45 MHz, largest step 2.451%, 8.9 minutes alone on the machine (design notes, section 36) | c33ad5d, this design | extracted |
 | S2 | the same on the core with each transistor's fingers merged: every code within 0.01% of S1, largest step 2.448%, 6.3 minutes alone | working copy of c33ad5d, this design | extracted, fingers merged |
 | S3 | the same with ngspice's bypass: every code within 0.043% of S2, largest step 2.498%, 4.8 minutes, part of it beside four 100 ns profile runs; bypass was taken back after F8 | working copy of c33ad5d, this design | extracted, fingers merged |
+| F9 | .ci/run on a clean clone of 7baa363 with an empty HOME: exit 0 in 65 minutes (rows 45, planted faults 20), the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch (18 of 20: samples 1 and 16 miss 2.40 GHz) and code_step (2.81% at ss_cold) failing, both on the pending list; code_low 386.01 MHz (ff_cold), code_high 426.98 MHz (ss_hot), duty 51.40 to 52.69%, supply 2.457 mA at tt, bias_settle 44.2 ns (ss_cold); model edges 2.29510 and 2.66648 GHz against the prescaler's brackets 2.29166 to 2.29855 and 2.66248 to 2.67048 GHz, model_edges 0.15% (bound), lock_range 14.67%; on the faulty copy the prescaler's lower edge lies between 2.6256 and 2.6807 GHz, so model_edges reads 16.8% | 7baa363, this design | extracted, fingers merged |
 | F8 | .ci/run on a clean clone of ee440dd (fingers merged, bypass) with an empty HOME: exit 2 in 72 minutes; bias_startup and bias_settle failed at all four corners under bypass (VBN settling in 55 to 74 ns), and the layout fault's build failed in the extraction that `make layout` then held; lock_mismatch read 18 of 20 (samples 11 and 16 lock two inputs) and model_edges 0.15%, its planted fault 16.8% (design notes, section 36) | ee440dd | extracted, fingers merged |
 | S4 | the tuning bench at tt as S2, each transient keeping only the vectors that it writes: every code as S2, 4.3 minutes beside run L3 | working copy of ee440dd without bypass | extracted, fingers merged |
 | L3 | `signoff sim signoff/prescaler.toml lock --corner tt --samples 0` on the same: code 10, all three inputs locked, duty cycle 51.701 to 51.855%, supply 2.457 mA, 5.7 minutes beside S4 | working copy of ee440dd without bypass | extracted, fingers merged |
@@ -148,14 +149,15 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, before the grouped bank | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. Run F7, .ci/run on a clean clone of 878e581 with an empty HOME,
-exited 0 in 114 minutes on 8 cores, with SIGNOFF PASS for the core and
+landing. Run F9, .ci/run on a clean clone of 7baa363 with an empty HOME,
+exited 0 in 65 minutes on 8 cores, with SIGNOFF PASS for the core and
 SIGNOFF OPEN for the prescaler, whose only failing rows, lock_mismatch and
-code_step, stand in signoff/pending. The rows took 76.5 minutes, most of
-them the lock bench's 24 jobs, and the three planted faults 37.8, most of
-them the model bench's. That leaves little of the 120 minutes that CI
-allows on a slow day like that of F7, when one lock run took 161 s alone.
-Runs F3 and F4 of the design before the model, logic and flow took 24.9 and
+code_step, stand in signoff/pending. The rows took 45 minutes, most of them
+the lock bench's 24 jobs, and the three planted faults 20, most of them the
+model bench's. F7, on the design before the core's fingers were merged and
+before each run kept only the vectors it writes, took 114 minutes, and CI on
+its landing did not finish within its 120 (design notes, section 36). Runs
+F3 and F4 of the design before the model, logic and flow took 24.9 and
 30.5 minutes on faster days (pending list, ci-time). Every row that is not
 met stands in signoff/pending with its reason.
 
