@@ -111,12 +111,14 @@ conduction: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml conduction --corner tt --samples 0 | tee $(RUNS)/conduction.log
 
 # Each block's shortest bench at the crossings of the corner ranges.
-crossings: python-bench layout | $(RUNS)
+crossings: python-bench core-netlist | $(RUNS)
 	for bench in buffer bias_startup converter startup; do \
 	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high \
 	    > $(RUNS)/crossings-$$bench.log || exit 1; \
 	  cat $(RUNS)/crossings-$$bench.log; \
 	done
+	$(SIGNOFF) sim bench/crossings.toml lock --corner ss_passives_low,ff_passives_high,sf --samples 0 -j 3 \
+	  > $(RUNS)/crossings-lock.log; status=$$?; cat $(RUNS)/crossings-lock.log; exit $$status
 
 # The transistor prescaler's CLK_OUT at tt, TEST high at the trimmed code,
 # counted by the self-test RTL inside ngspice.

@@ -32,13 +32,15 @@ EDGES_BENCH  = ROOT / "bench/model_edges.sv"
 # near probes is then placed NEAR of that range just outside its edges. Each
 # edge is taken where the line through its two readings, against the probe
 # frequency, meets the probe itself, since a probe at the edge would read it
-# exactly.
+# exactly. Where the beats read the range narrow, a near probe lands inside it
+# and locks, and it is moved NEAR_PUSH further out, at most PROBES times.
 AMPLITUDES   = (0.075, 0.1, 0.125)
 FIRST        = (-0.02, 0.01, 0.04)
 FAR          = 0.12
 PUSH         = 0.04
 PROBES       = 3
 NEAR         = 1.04
+NEAR_PUSH    = 0.01
 
 # The tuning is read in TUNING_RUNS staircase runs side by side.
 TUNING_RUNS  = 2
@@ -132,16 +134,24 @@ def fit_lock_range(blocks, code, amplitude, start):
     # probes near the edges
     first = beat_fit()
     readings = {side: [(unlocked[side][0], first.centre + side * first.half_range)] for side in (-1, 1)}
-    inputs = [first.centre + side * NEAR * first.half_range for side in (-1, 1)]
-    probes, seen = lock_points(blocks, code, amplitude, inputs, f"near_{name}_")
-    draws += seen
-    # Beats read the range wide, so a near probe that locks means that they
-    # did not here, and the fit has nothing to stand on.
-    for side, (frequency, ok, phase, output) in zip((-1, 1), probes):
-        if ok:
-            raise SimulationError(f"the near probe at {frequency / 1e9:.5f} GHz locked at {name}, "
-                                  "outside the range that the far probes' beats give")
-        unlocked[side] = (frequency, output)
+    near = {side: first.centre + side * NEAR * first.half_range for side in (-1, 1)}
+    sides = [-1, 1]
+    for round_number in range(PROBES + 1):
+        inputs = [near[side] for side in sides]
+        probes, seen = lock_points(blocks, code, amplitude, inputs, f"near_{name}_{round_number}_")
+        draws += seen
+        for side, (frequency, ok, phase, output) in zip(sides, probes):
+            if ok:
+                locked.append((frequency, phase))
+                near[side] += side * NEAR_PUSH * start
+            else:
+                unlocked[side] = (frequency, output)
+        sides = [side for side, (_, ok, _, _) in zip(sides, probes) if ok]
+        if not sides:
+            break
+    if sides:
+        raise SimulationError(f"the near probe at {near[sides[0]] / 1e9:.5f} GHz still locked at {name} "
+                              f"after {PROBES} moves outwards")
     latest = beat_fit()
 
     # each edge where a probe would read itself

@@ -54,8 +54,8 @@ XMT2     TAIL2 VBNB  VSS   VSS      sky130_fd_pr__nfet_01v8     w=32   l=0.5  nf
 
 XCCP     DRVP  INJP                 sky130_fd_pr__cap_mim_m3_1  w=12  l=12                                              $ 0.3 pF, 80% of the swing into 65 fF of gate
 XCCN     DRVN  INJN                 sky130_fd_pr__cap_mim_m3_1  w=12  l=12                                              $ matched to XCCP
-XRGP     GATEBIAS INJP VSS          sky130_fd_pr__res_high_po   w=0.35 l=10.5                                           $ 10 kohm, 3 ns with the coupling cap
-XRGN     GATEBIAS INJN VSS          sky130_fd_pr__res_high_po   w=0.35 l=10.5                                           $ matched to XRGP
+XRGP     TAP   INJP  VSS            sky130_fd_pr__res_high_po   w=0.35 l=10.5                                           $ 10 kohm, 3 ns with the coupling cap
+XRGN     TAP   INJN  VSS            sky130_fd_pr__res_high_po   w=0.35 l=10.5                                           $ matched to XRGP
 
 * ------------------------------------------------------------------------------
 * Tail replica
@@ -71,39 +71,40 @@ XMREPEN  TAILREP EN  REPSRC VSS     sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf
 XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf=3  ad=0.87  as=1.16  pd=6.87  ps=9.16  $ three ring tail units, 60 uA
 
 * ------------------------------------------------------------------------------
-* Gate bias and TEST tap
+* Switch gate bias
 * ------------------------------------------------------------------------------
-* XMSWREP is a copy of one injection switch, diode-connected on the tail
-* replica, so TAP is the gate level at which the switches conduct as the TEST
-* trim needs and follows their threshold. In use, a fixed current through
-* XROFFSET sets the gates below TAP, so the switches conduct on the crests
-* alone. In TEST that current stops, XROFFSET carries nothing and the gates
-* rest at TAP.
+* XMSWREPP and XMSWREPN are the two halves of one injection switch on the
+* tail replica. Each is diode-connected through its gate resistor and takes
+* the buffer's swing through a half-size coupling cap, as a switch gate does.
+* TAP settles where their mean current equals the current fed into it, and
+* the switch gates are biased from TAP, so the switches' mean conduction
+* follows that current whatever the swing. In TEST the swing stops and the
+* gates rest at the level of a plain diode at the tap current. With the
+* input quiet in use they rest there too, one unit of current higher.
 *
-* The replica current is set by XRREF, not by the tail mirror. With the
-* tail mirror's share, which rises about 3700 ppm/K, the switches conducted
-* more at 85 C and the trimmed ring ran 5% low at ss_hot.
+* The tap current is set by XRREF, not by the tail mirror. With the tail
+* mirror's share, which rises about 3700 ppm/K, the switches conducted more
+* at 85 C and the trimmed ring ran 5% low at ss_hot.
 
-XMSWREP  TAP   TAP   TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=4  ad=4.64  as=6.96  pd=34.32 ps=51.48 $ the injection switch
+XMSWREPP TAP   REPGP TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=2  ad=2.32  as=4.64  pd=17.16 ps=34.32 $ half of the injection switch
+XMSWREPN TAP   REPGN TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=2  ad=2.32  as=4.64  pd=17.16 ps=34.32 $ matched to XMSWREPP
+XCCREPP  DRVP  REPGP                sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5                                             $ half of XCCP, the same share of the swing
+XCCREPN  DRVN  REPGN                sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5                                             $ matched to XCCREPP
+XRREPP   TAP   REPGP VSS            sky130_fd_pr__res_high_po   w=0.35 l=21                                             $ 20 kohm, the time constant of XRGP
+XRREPN   TAP   REPGN VSS            sky130_fd_pr__res_high_po   w=0.35 l=21                                             $ matched to XRREPP
+CWREPP   REPGP VSS                  5f                                                                                  $ estimated wire, half of the switch gate's
+CWREPN   REPGN VSS                  5f                                                                                  $ matched to CWREPP
+
 XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=95                                             $ 95 kohm, 7.8 uA at tt
 XMREFEN  REFD  EN    PREF  VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
 XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=5  ad=1.45  as=1.74  pd=12.9  ps=15.48 $ five units of w=2
 XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=22   l=0.5  nf=11 ad=3.19  as=3.48  pd=28.38 ps=30.96 $ eleven units, 16 uA at tt
-XMPOFF   OFFS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 22 uA at tt
-XMPOFFSW TAP   STOP  OFFS  VDD      sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ off in TEST
-XROFFSET TAP   GATEBIAS VSS         sky130_fd_pr__res_high_po   w=0.35 l=5.85                                           $ 5.9 kohm, 0.16 V at tt
 
-* offset sink, a copy of the same reference
-* Any error between the offset source and this sink flows through XMSWREP
-* and moves TAP as well as the drop across XROFFSET, so the run-mode gate
-* level follows it at about 14 mV per uA. At w=3 l=0.5 the mirror spread the
-* gate level over the mismatch samples by 21 mV (sigma), about 2.5% of the
-* lock band; at w=12 l=2 by 8 mV. XROFFSET was trimmed with it to keep the
-* nominal gate level.
-XMPSINK  SINKG REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=30   l=0.5  nf=15 ad=4.35  as=4.64  pd=38.7  ps=41.28 $ fifteen units, 22 uA at tt
-XMNSINKD SINKG SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=12   l=2    nf=3  ad=1.74  as=2.32  pd=12.87 ps=17.16 $ diode of XMNOFF, large for matching
-XMNOFFSW GATEBIAS RUN OFFD  VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ off in TEST
-XMNOFF   OFFD  SINKG VSS   VSS      sky130_fd_pr__nfet_01v8     w=12   l=2    nf=3  ad=1.74  as=2.32  pd=12.87 ps=17.16 $ 22 uA at tt, matched to XMNSINKD
+* run-mode share
+* One more unit in use puts the locked band's centre on the TEST-high
+* frequency at tt.
+XMPRUN   RUNS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one unit, 1.5 uA at tt
+XMPRUNSW TAP   STOP  RUNS  VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in TEST
 
 * ------------------------------------------------------------------------------
 * Gate clamp

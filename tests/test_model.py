@@ -225,10 +225,33 @@ def test_fit_lock_range_takes_each_edge_where_a_probe_reads_itself(monkeypatch):
     assert result.delay == pytest.approx(ring.delay, rel=0.01)
 
 
-def test_fit_lock_range_with_a_near_probe_locked_fails(monkeypatch):
-    # beats that read the range narrow put a near probe inside it
+def test_fit_lock_range_moves_a_near_probe_that_locks(monkeypatch):
+    # Beats that read the range narrow put the near pair inside it. Each
+    # locked probe is moved out by NEAR_PUSH until it beats, and each edge is
+    # still taken where a probe would read itself.
     start = 6 * 409e6
-    monkeypatch.setattr(model, "lock_points", AdlerRing(start * 1.017, start * 0.076, widening=-0.3))
+    ring = AdlerRing(start * 1.017, start * 0.076, widening=-0.3)
+    monkeypatch.setattr(model, "lock_points", ring)
+    result, locked, unlocked, _ = model.fit_lock_range(None, 10, 0.1, start)
+    sizes = [len(inputs) for inputs in ring.calls]
+    assert sizes[:2] == [5, 2] and len(sizes) > 2
+    moved = ring.calls[2]
+    assert all(abs(f - ring.centre) < ring.half for f in ring.calls[1])
+    for f in moved:
+        side = 1 if f > ring.centre else -1
+        first = min(ring.calls[1], key=lambda g: abs(g - f))
+        assert (f - first) * side == pytest.approx(model.NEAR_PUSH * start, rel=1e-9)
+    assert len(locked) == 3 + sum(1 for inputs in ring.calls[1:] for f in inputs if abs(f - ring.centre) < ring.half)
+    for side in (-1, 1):
+        edge = ring.centre + side * ring.half
+        assert abs(unlocked[side][0] - ring.centre) > ring.half
+        assert abs(result.centre + side * result.half_range - edge) < 0.001 * start
+
+
+def test_fit_lock_range_with_a_near_probe_locked_throughout_fails(monkeypatch):
+    # beats that read the range far too narrow leave a near probe locked after every move
+    start = 6 * 409e6
+    monkeypatch.setattr(model, "lock_points", AdlerRing(start * 1.017, start * 0.076, widening=-0.9))
     with pytest.raises(SimulationError, match="near probe"):
         model.fit_lock_range(None, 10, 0.1, start)
 
