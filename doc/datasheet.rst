@@ -15,16 +15,27 @@ its complement. The switches conduct on every crest of the gate swing, so each
 mixes the 6f input with the 4f across it into a 2f tail current, which the
 pairs mix down to f.
 
-The switch gates are AC coupled from the buffer and biased a fixed offset below
-a tap held by a copy of the switch on a DC replica of the ring's tails, so the
-conduction follows the switch threshold and the tail level. With TEST high the
-buffer's output tail stops and the gates rest at the tap itself, where the
-free-running ring sits at the centre of its lock band, so the tester trims the
-ring as it runs when locked. A 5-bit binary MIM bank on every ring output sets
-the free-running frequency, and the CML-to-CMOS converter takes stage 4
-differentially while dummies load stages 1 to 3 alike. The tail current is the
-bench reference IREF plus a share from a res_high_po beta multiplier that rises
-with temperature.
+The switch gates are AC coupled from the buffer and biased from a tap held by
+a copy of the switch on a DC replica of the ring's tails. The copy's gates take
+the buffer's swing as the switch gates do, and it is diode-connected through
+its gate resistors, so the tap settles where the copy's mean current equals a
+current from a res_high_po reference. The switches' mean conduction then
+follows that current, the switch threshold and the tail level, whatever the
+swing. With TEST high the buffer's output tail stops and the gates rest at the
+tap, where the copy is a plain diode at nearly the same current, so the tester
+trims the ring as it runs when locked. At the tester's conditions the lock
+band's centre lies within -1.2 to +0.1% of the TEST-high frequency at the
+typical, slow and fast processes, with the resistors and capacitors moved
+either way (run P3). At the four sign-off corners of section 3, at each
+corner's own supply and temperature, the TEST-high frequency sits +0.83%
+(tt), -0.34% (ss_hot), +2.61% (ss_cold) and -4.10% (ff_cold) from the lock
+centre (run Z1), because the tap's reference moves with the supply, while the
+trimmed ring's lock centre stays within -0.84 to +0.66% of its trim value.
+
+A 5-bit binary MIM bank on every ring output sets the free-running frequency,
+and the CML-to-CMOS converter takes stage 4 differentially while dummies load
+stages 1 to 3 alike. The tail current is the bench reference IREF plus a
+share from a res_high_po beta multiplier that rises with temperature.
 
 The self-test logic (rtl/self_test.sv, sky130_fd_sc_hd) counts CLK_OUT over
 32 cycles of a 10 MHz bench reference and shifts the 12-bit count out
@@ -133,6 +144,15 @@ resistors and capacitors with the transistors.
      - 0 C
      - low
 
+Where the resistors and capacitors move against the transistors, a part with
+fast transistors and high passives (1.98 V, 0 C) locks all three inputs with
+its trimmed code, and a part with slow transistors and low passives (1.62 V,
+85 C) locks 2.40 and 2.44 GHz but fails to lock 2.48 GHz (run X4, section 9).
+The skewed process corners (sf, fs) are not signed off. A part at sf, trimmed
+as in section 6.2, locks all three inputs at 1.8 V and 27 C, at 1.8 V and 0
+or 85 C, and at 1.62 V and 85 C, but fails to lock 2.40 GHz at 1.62 V and 0 C
+(runs X4 and X7). The fs corner has not been run.
+
 4 Electrical characteristics
 ============================
 
@@ -212,35 +232,35 @@ fingers are merged into one device each, which leaves the circuit as drawn
      - E3
    * - Lock range with the switch channels removed, share of its centre
      -
-     - 3.96% (2.642 to 2.7486 GHz), on the design before notes 21 to 27
+     - 3.39% (2.6706 to 2.7626 GHz)
      -
-     - N1
+     - N2
    * - Switch conductance in lock, mean and 6f part, each switch
      -
-     - 129 to 135 uS, 227 to 237 uS, before the grouped bank
+     - 186 to 191 uS, 319 to 331 uS
      -
-     - G2
+     - G3
    * - Trimmed ring at 1.8 V, 0 to 85 C, from its trim value (tt, ss and ff
        processes)
-     - -1.10% (ss, 85 C)
-     - +0.27% (0 C) to -0.97% (85 C)
-     - +0.37% (ss, 0 C)
-     - C2
+     - -1.09% (ss, 85 C)
+     - +0.27% (0 C) to -0.96% (85 C)
+     - +0.35% (ss, 0 C)
+     - U2
    * - Model lock edges against the prescaler's, share of the input, 400 mVpp
      -
-     - 0.125% (lower and upper); at most 0.15% by the first brackets in CI
+     - at most 0.2% (lower) and 0.15% (upper), by the first brackets
      -
-     - M5, F7
+     - M6
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
      -
      - W1
 
-The free-running frequency against code at the four corners (run C1), the
-drift of the trimmed ring with temperature at three processes (run C2) and
-a locked waveform at 2.44 GHz and tt with its duty cycle (run C3) are
-plotted below, all on the extracted core. In run C2 the points at the
+The free-running frequency against code at the four corners (run U1), the
+drift of the trimmed ring with temperature at three processes (run U2) and
+a locked waveform at 2.44 GHz and tt with its duty cycle (run U3) are
+plotted below, all on the extracted core. In run U2 the points at the
 corners' own supply show that the drift at ss_cold and ff_cold comes from the
 supply, not from temperature.
 
@@ -264,12 +284,13 @@ whether the block holds a feedback loop.
      - Feedback loop
    * - input_buffer
      - two CML stages (w=16 and w=12 pairs, 2.1 and 1.7 kohm loads), 0.3 pF
-       coupling to the switch gates, a quarter-cell tail replica, a switch
-       replica and the gate bias, all set from a 95 kohm res_high_po
-       reference. The run-mode gate offset is 22 uA (tt) in 5.85 kohm, sunk by a
-       w=12 l=2 mirror for matching
-     - none. The tap is a diode-connected device fed by a current, with no
-       loop around it.
+       coupling to the switch gates, a quarter-cell tail replica, and a
+       switch replica in two halves with 0.15 pF coupling and 20 kohm gate
+       resistors of their own, fed 16 uA (tt) from a 95 kohm res_high_po
+       reference, and one more 1.5 uA unit in use
+     - the switch replica's diode connection through its gate resistors. The
+       tap settles without overshoot within about 60 ns after EN and after
+       TEST falls (run P4).
    * - delay_cell
      - w=32 pair, 3 kohm loads, tail of 12 mirror units (0.24 mA), series EN
        switch
@@ -321,9 +342,11 @@ design notes section 21). When EN
 rises, the ring outputs also fall to their common mode and every off bottom
 plate of the bank follows them below VSS. The plates leak back over some
 20 us, and for that time the ring runs up to 0.5% slow (ss at 0 C, 0.2% at
-tt, run P1, extracted). TEST must be high before EN rises. Raised on a running part, it steps
-the switch gates up by the buffer's swing, and the ring can stop and rest
-latched with the gates at the TEST tap (design notes, section 28).
+tt, run P1, extracted). TEST must be high before EN rises. Raised on a
+running part, it steps the switch gates up by the buffer's swing, and the
+ring can stop and rest latched with the gates at the TEST tap (design notes,
+section 28). With TEST low and the input quiet the gates also rest near the
+TEST tap, and whether that state is reached there has not been run.
 
 The lock bench starts every run from EN with TEST already at its level. It
 reads codes 0, 16 and 31 in one run and then two codes either side of the
@@ -427,8 +450,10 @@ probes 12% either side and a pair just outside the edges that their beats
 give. Each edge is taken where the readings of its two probes, extended
 along the probe frequency, meet the probe itself, and the locked phases
 then give phi0 and the delay of the path to CLK_OUT (design notes,
-sections 33 and 35). The fitted ranges of run M5 are given below, at the
-trimmed code 10 (409.13 MHz).
+sections 33 and 35). A near probe that still locks is moved 1% of the
+input further out, at most three times, because at this design the beats
+of the far probes read the range narrow. The fitted ranges of run M6 are
+given below, at the trimmed code 10 (409.85 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -438,30 +463,28 @@ trimmed code 10 (409.13 MHz).
      - Half range
      - Edges
    * - 300 mVpp
-     - 422.81 MHz
-     - 5.58%
-     - 2.3953 to 2.6784 GHz
+     - 408.76 MHz
+     - 7.49%
+     - 2.2688 to 2.6363 GHz
    * - 400 mVpp
-     - 413.47 MHz
-     - 7.47%
-     - 2.2954 to 2.6662 GHz
+     - 408.60 MHz
+     - 7.53%
+     - 2.2671 to 2.6361 GHz
    * - 500 mVpp
-     - 408.52 MHz
-     - 8.32%
-     - 2.2473 to 2.6550 GHz
+     - 408.33 MHz
+     - 7.54%
+     - 2.2653 to 2.6348 GHz
 
 The bench then searches the prescaler's own edges at 400 mVpp by
 fixed-frequency lock runs, first 0.15% either side of each of the model's
-edges. In run M5, which still bisected each bracket to 0.05%, they lie
-between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, so the
-model's edges are within 0.125% of the input on both sides, and the
-locking range is 14.90% of the output frequency. The bench in CI stops at
-the first bracket and prints the bound that it gives, the bracket's end
-further from the model's edge. In run F7 both of the prescaler's edges lay
-in those brackets, so the bound was 0.15% on both sides. Below
-300 mVpp the model interpolates to zero and was not fitted. The band moves
-up as the amplitude falls, and at 300 mVpp its lower edge lies only 0.2%
-under 2.40 GHz at the nominal trim.
+edges, and stops at the first bracket that holds the edge, printing the
+bound that it gives, the bracket's end further from the model's edge. In
+run M6 the upper edge lay in its first bracket (0.15%) and the lower one
+between 2.27053 and 2.27166 GHz, 0.2% from the model's 2.26713 GHz, and the
+locking range is 14.70% of the output frequency. Below 300 mVpp the model
+interpolates to zero and was not fitted. From 300 to 500 mVpp the band
+hardly moves, because the buffer's output stage steers fully and the switch
+replica holds the switches' mean conduction whatever the swing.
 
 .. image:: lock_amplitude.png
 
@@ -502,15 +525,16 @@ figure and its reason, and the design notes record the attempts.
    * - Row
      - Best figure
      - Reason
-   * - lock_mismatch
-     - 18 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz (F9,
-       samples drawn afresh on the merged core; 17 of 20 in F3)
-     - the run-mode band of a sample sits up to about 3% from its TEST-high
-       frequency, and the trim leaves up to half of a 2.8% step, so the
-       band misses one input at ss_hot
    * - code_step
      - 2.81% at ss_cold, codes 1 to 2 (F3)
      - the bank's weight moves 2.2 times between ss_hot and ff_cold against
        1.4 times for the rest of the node, so the steps near code 0 cannot
        fall below about 2.7% while code_high and code_low hold (design
        notes, section 27)
+   * - lock_passives (crossings configuration)
+     - 2 of 3 at ss with low passives, 1.62 V, 85 C (2.48 GHz unlocked); all
+       three at ff with high passives (X4)
+     - the beta multiplier leaves saturation at 1.62 V with low resistors,
+       the ring's tail current falls 15% and the trimmed ring runs 3.9% under
+       its trim value. Both ways tried of giving it headroom moved code_low
+       or code_high past its limit (design notes, section 37)

@@ -105,8 +105,8 @@ and the run that covers it. The runs are named in section 2.
      - Confirmed on the first cut: with both gates held at 1.5 V the ring
        left its mode and ran near 1.3 GHz with tails 1 and 2 apart by 0.12 V.
        The gates are AC coupled and biased from a switch replica, and the
-       common-mode loop gain stays near 0.2 at tt with the switches'
-       mean conductance of about 150 uS. With the gates at the TEST tap a
+       common-mode loop gain stays near 0.25 at tt with the switches'
+       mean conductance of about 190 uS (G3). With the gates at the TEST tap a
        latched state remains: some parts rest in it from an operating point
        with EN high, and TEST raised on a running ring steps the gates up
        and stops it (design notes, section 28). The benches start from EN
@@ -118,10 +118,11 @@ and the run that covers it. The runs are named in section 2.
      - A slow part trimmed half a step low needs about 7.5% of pull when hot.
      - blocks lock at ss_hot
      - The lock range is now about 15% at tt and all three inputs lock at
-       ss_hot with the trimmed code. With a trim error of half a step of
-       either sign all three inputs lock at ss_hot and ss_cold (design
-       notes, section 23).
-     - H1
+       ss_hot with the trimmed code. With a trim error of half a step all
+       three inputs lock at ss_hot either way and at ss_cold half a step
+       low, and at ss_cold half a step high 2.40 GHz is lost (design notes,
+       sections 23 and 37).
+     - H1, H2
    * - D3
      - code_high and code_low are reachable with a larger unit.
      - binding rows given up too early
@@ -154,8 +155,9 @@ and the run that covers it. The runs are named in section 2.
        under every unit of bits 0 to 2 and one under every group of four of
        bits 3 and 4, so its steps are binary and the step at the codes where
        the slow part trims is 2.5 to 2.9% (design notes, sections 27 and
-       29). The half-step runs lock all three inputs.
-     - E3, H1
+       29). The half-step runs lock all three inputs except at ss_cold half
+       a step high, and all 20 samples at ss_hot lock all three.
+     - E4, H2, Y1, Z2
    * - C3
      - The switches' conductance is convex in the gate voltage, so a trim
        with the gates at rest misses the locked band's centre.
@@ -200,6 +202,13 @@ and the run that covers it. The runs are named in section 2.
      - A temperature-rising tail share and a TEST tap whose reference does
        not rise with the tail mirror (design notes, section 16).
      - F3 prints drift_pct
+   * - X1
+     - At the passives crossings the band sat 7% above and 3% below the
+       TEST-high frequency, as the swing followed the passives.
+     - blocks lock
+     - Gate bias from a replica switch carrying the swing; ss, low passives,
+       misses 2.48 GHz.
+     - X3, X4
 
 2 Recorded runs
 ===============
@@ -216,13 +225,14 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - Run
      - Result
    * - R2, C1, L2
-     - F3, T1
+     - Z1, Z2, T1
      - The lock bench trims each part at 1.8 V and 27 C and tests it at the
-       corner. The trimmed ring drifts -0.02, -0.10, +3.31 and -3.97% at tt,
-       ss_hot, ss_cold and ff_cold, and -1.48 to +1.34% over the 20
-       samples, against the 1% design target (F3). A TEST tap shaped with
-       supply held the four corners within -0.49 to +0.60% (T1), but moved
-       code 31 at ff_cold above code_low's limit and was taken back.
+       corner. The trimmed ring drifts -0.02, -0.11, +3.28 and -3.96% at tt,
+       ss_hot, ss_cold and ff_cold (Z1), and -1.30 to +2.03% over the 20
+       samples (Z2), against the 1% design target. A TEST tap shaped with
+       supply held the four corners within -0.49 to +0.60% on an earlier
+       design (T1), but moved code 31 at ff_cold above code_low's limit and
+       was taken back.
    * - R3, R4
      - F3 (startup, mode_change)
      - t90 is 3.6, 4.8, 3.2 and 2.9 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 25.1, 25.9, 24.6 and 21.8 ns.
@@ -258,10 +268,13 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        CI repeats it: in run F7 the faulty part's lower edge lay between
        2.6271 and 2.6822 GHz and model_edges read 16.8%.
    * - C3
-     - F3
-     - The TEST-high frequency sits +0.67, -0.08, +2.93 and -4.45% from the
-       fitted lock centre at tt, ss_hot, ss_cold and ff_cold, and -1.08 to
-       +2.82% over the 17 samples that lock all three inputs.
+     - Z1, Z2, P3
+     - The TEST-high frequency sits +0.83, -0.34, +2.61 and -4.10% from the
+       fitted lock centre at tt, ss_hot, ss_cold and ff_cold (Z1), and -1.36
+       to +2.13% over the 20 samples, all of which lock all three inputs
+       (Z2). At the tester's conditions the centre lies within -1.2 to +0.1%
+       of the TEST-high frequency at the three processes with the passives
+       moved either way (P3).
    * - C4, D1
      - F3 (mode_change)
      - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.6 ns (ss_hot), with the tails of cells 1 and 2 within 1.96 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 4.2 mV.
@@ -272,23 +285,24 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        and 3 off), and TEST raised on a running ring stops it (design
        notes, section 28). The fault stands on the pending list.
    * - L1
-     - G2
-     - The switches conduct a mean 129 and 135 uS in lock at tt, with a 6f
-       part of 227 and 237 uS and 38 and 39 mV of fourth harmonic across
-       them.
+     - G3
+     - The switches conduct a mean 186 and 191 uS in lock at tt, with a 6f
+       part of 319 and 331 uS and 34 mV of fourth harmonic across each.
    * - L1
-     - N1
+     - N2
      - With the switch channels removed and their capacitance kept, the ring
-       free-runs at 451.3 MHz and locks from 2.642 to 2.7486 GHz, 3.96% of
-       its centre, against 14.86% for the design (E1).
+       free-runs at 454.5 MHz and locks from 2.6706 to 2.7626 GHz, 3.39% of
+       its centre, against 14.74% for the design (E4).
    * - C2
-     - E3
-     - Between fixed-frequency runs the trimmed part locks from 2.2982 to
-       2.6688 GHz (14.92%) at tt and the nominal part from 2.2341 to
-       2.5361 GHz (12.66%) at ss_hot. The bracket over the 20 samples at
-       ss_hot is not made and stays on the pending list.
+     - E4
+     - Between fixed-frequency runs the trimmed part locks from 2.2707 to
+       2.6322 GHz (14.74%) at tt and the nominal part from 2.3028 to
+       2.5269 GHz (9.28%) at ss_hot, against the 12% target there. The
+       bracket over the 20 samples at ss_hot is not made, and both stand on
+       the pending list.
    * - D2, C2
-     - H1
+     - H2
      - At ss_hot and ss_cold, with the inputs scaled for a trim error of
-       +1.85% (half the step to code 4) and -0.98% (half the step to code 2)
-       from the trimmed code 3, all three inputs lock in all four cases.
+       -1.48% (half the step to code 1) and +1.34% (half the step to code 3)
+       from the trimmed code 2, all three inputs lock in three cases, and
+       at ss_cold with +1.34% the input that stands for 2.40 GHz is lost.

@@ -730,3 +730,82 @@ side by side. Its rows matched F3's within the figures' last digits where the
 part is the same (code_low 386.01 MHz, code_high 426.98 MHz, supply 2.457
 mA); lock_mismatch read 18 of 20, with samples 1 and 16 missing 2.40 GHz,
 on samples drawn afresh.
+
+37 Lock where the passives move against the transistors (lock_passives)
+=======================================================================
+
+The lock bench at the two passives crossings of the crossings configuration
+(run X3) trimmed the ff part with high passives to code 2 and locked none of
+the three inputs, the ring running near 440 MHz, and trimmed the ss part with
+low passives to code 31 and missed 2.48 GHz. Lock runs 2% of the input apart
+at the tester's conditions (run P3) put the ff part's band 4 to 10% above its
+TEST-high frequency and the ss part's from at least 12% below to 6% above,
+against 6% below to 8% above at tt.
+
+The switch gates sat a fixed offset under the TEST tap and conducted on the
+crests of the buffer's swing. That swing is the buffer's tail current times
+its res_high_po loads, and the tail current is mostly the beta multiplier's
+share, which goes as 1/R^2 and is 5% higher at ss than at ff. At the tester's
+conditions the product is within 1% of tt at ss with high passives and at ff
+with low ones, where the two cancel, but 8% low at ff with high passives and
+9% high at ss with low ones. At the ff crossing the crests then sat about
+45 mV lower against the tap than at tt, and the switches' mean conductance
+fell from 166 to 63 uS, which the trim with the gates resting at the tap
+cannot see.
+
+The gates are now biased from a replica switch whose two halves take the
+same swing through half-size coupling caps and are diode-connected through
+their gate resistors. The tap settles where their mean current equals the
+tap current plus one reference unit, so the switches' mean conduction in use
+follows the tap current whatever the swing, and in TEST the swing stops and
+the same devices are a plain diode at the tap current. The offset source,
+sink and resistor are gone, with their 44 uA. At the tester's conditions the
+centre fitted to the locked phases now lies 0.0% (tt), +0.1% (ss, high
+passives), -1.2% (ff, low), -1.1% (ff, high) and 0.0% (ss, low) from the
+TEST-high frequency (run P3). The ff crossing locks all three inputs (run
+X4). The four corners lock as before, and all 20 samples at ss_hot now lock
+all three inputs (run Y1), because a sample's buffer current no longer moves
+its band (review V3). In lock at tt the switches conduct a mean 186 and
+191 uS with a 6f part of 319 and 331 uS (run G3, against 129 to 135 and 227
+to 237 uS in G2). The band hardly moves with the input amplitude now, and
+the far probes' beats read the range narrow, so the model bench moves a near
+probe that locks outwards by 1% of the input (run M6).
+
+The ss crossing still misses 2.48 GHz (run X4, 398.0 MHz). Its band is
+centred on its TEST-high frequency at 1.62 V and 85 C, but that is 3.9% below
+the trim value, where the ss part with high passives drifts -0.1%. The ring
+alone slows 4.2% from 1.8 to 1.62 V there, against 1.9% with high passives,
+because the beta multiplier's XMBN2 leaves saturation (0.17 V across it
+against a saturation voltage of 0.24 V at 1.62 V and 27 C) at the higher
+current that low resistors give, and the ring's tail current falls 15%. Its
+headroom is VDD less a PMOS diode (1.2 V at ss), the source resistor's drop
+and the NMOS pair's overdrive. Two attempts gave it room. The loop's PMOS and
+its output as low-threshold devices (pfet_01v8_lvt, the output narrowed to
+keep the tt current) locked both crossings, but moved code 31 at ff_cold to
+400.5 MHz against code_low's 390 MHz (run X5). The NMOS pair at
+twice its width with the resistor cut to keep the tt current also locked both
+crossings, but its lower overdrive took the share's rise with temperature
+down, and code 0 at ss_hot fell to 424.6 MHz against code_high's 425 MHz (run
+X6). Both were taken back. The range rows leave about 0.5 and 1% between the
+code range and the corners, so the multiplier's temperature and supply
+behaviour has to stay as it is until the bank's range grows, and the ss
+crossing stands on the pending list with 2 of 3 inputs locked, after three
+attempts (the replica bias and the two above).
+
+The switches now conduct in use as the reference current goes, which falls
+at 1.62 V, where the old offset fell with it and left the crests higher. The
+bands at the slow corners are therefore narrower. Between fixed-frequency
+runs the nominal part at ss_hot locks over 9.28% against 12.66% before, and
+the part at tt over 14.74% (run E4). With the trim left half a step off
+(run H2), all three inputs lock at ss_hot either way and at ss_cold half a
+step low, but at ss_cold half a step high (+1.34%) the input that stands for
+2.40 GHz is lost. A larger run-mode share moved the ss_hot band down and
+left the ss_cold band where it was (run P3), so it was not taken.
+
+With the input quiet in use, the gates now rest at the level of the TEST tap,
+one unit of current higher, where before they sat 0.16 V under it. Quiet
+starts from EN with a tail imbalance of either sign still reach 90% of the
+swing within 4.5 ns at the four corners, and TEST falling with the input on
+leaves the tails of each pair within 10 mV (mode_change). The latched state
+of note 28 was found from operating points with EN high, which no bench runs,
+so whether a quiet input in use reaches it has not been run.
