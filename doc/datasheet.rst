@@ -158,9 +158,9 @@ or 85 C, and at 1.62 V and 85 C, but fails to lock 2.40 GHz at 1.62 V and 0 C
 
 Each figure below comes from the drawn core, extracted (capacitance only),
 with the buffer and the bias from their schematics, in the run named in the
-README's table of runs. From run F9 on, the extracted core's transistor
-fingers are merged into one device each, which leaves the circuit as drawn
-(design notes, section 36). Minimum and maximum are over the four corners.
+README's table of runs. The extracted core's transistor fingers are merged
+into one device each, which leaves the circuit as drawn (design notes,
+section 36). Minimum and maximum are over the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -171,65 +171,65 @@ fingers are merged into one device each, which leaves the circuit as drawn
      - Maximum
      - Run
    * - Input cycles per output cycle at 2.44 GHz
-     - 5.999980
-     - 5.999988
-     - 6.000008
-     - F3
+     - 5.999986
+     - 5.999999
+     - 6.000000
+     - F10
    * - Inputs locked of 2.40, 2.44 and 2.48 GHz, trimmed code
      - 3
      - 3
      - 3
-     - F3
+     - F10
    * - Output duty cycle while locked
-     - 51.35%
-     - 51.66 to 51.83%
-     - 52.65%
-     - F3
+     - 51.45%
+     - 51.75 to 51.89%
+     - 52.70%
+     - F10
    * - Supply current, locked at 2.44 GHz
-     - 1.90 mA (ss_cold)
-     - 2.457 mA
-     - 2.81 mA (ff_cold)
-     - F3
+     - 1.87 mA (ss_cold)
+     - 2.410 mA
+     - 2.75 mA (ff_cold)
+     - F10
    * - Free-running frequency, code 31 (TEST high)
      - 225.5 MHz (ss_hot)
-     - 293.7 MHz
-     - 386.0 MHz (ff_cold)
-     - F3
+     - 294.0 MHz
+     - 386.7 MHz (ff_cold)
+     - F10
    * - Free-running frequency, code 0 (TEST high)
-     - 427.0 MHz (ss_hot)
-     - 505.4 MHz
-     - 607.3 MHz (ff_cold)
-     - F3
+     - 427.3 MHz (ss_hot)
+     - 506.2 MHz
+     - 608.3 MHz (ff_cold)
+     - F10
    * - Largest step between adjacent codes
-     - 2.04% (ff_cold)
+     - 2.03% (ff_cold)
      - 2.45%
      - 2.81% (ss_cold)
-     - F3
+     - F10
    * - Drift of the trimmed ring from its trim value
-     - -3.97% (ff_cold)
+     - -3.96% (ff_cold)
      - -0.02%
-     - +3.31% (ss_cold)
-     - F3
+     - +3.28% (ss_cold)
+     - Z1
    * - Time from EN to lock, slowest input
-     - 94 ns (ff_cold)
-     - 119 ns
-     - 168 ns (ss_cold)
-     - F3
+     - 86 ns (ff_cold)
+     - 122 ns
+     - 200 ns (ss_cold)
+     - F10
    * - Largest departure of a ring stage from 45 degrees
-     - 0.72 degrees (ss_hot)
-     - 1.73 degrees
-     - 1.84 degrees (ss_cold)
-     - F3
+     - 0.71 degrees (ss_hot)
+     - 1.30 degrees
+     - 1.91 degrees (ss_cold)
+     - F10
    * - Ring start-up to 90% of its swing after EN
-     - 2.9 ns (ff_cold)
-     - 3.6 ns
-     - 4.8 ns (ss_hot)
-     - F3
+     - 2.7 ns (ff_cold)
+     - 3.2 ns
+     - 4.2 ns (ss_hot)
+     - F10
    * - Lock range between fixed-frequency runs, share of its centre
-     - 12.66% (ss_hot, 2.2341 to 2.5361 GHz)
-     - 14.92% (2.2982 to 2.6688 GHz)
+     - 9.28% (ss_hot, 2.3028 to 2.5269 GHz)
+     - 14.74% (2.2707 to 2.6322 GHz)
      -
-     - E3
+     - E4
    * - Lock range with the switch channels removed, share of its centre
      -
      - 3.39% (2.6706 to 2.7626 GHz)
@@ -248,9 +248,9 @@ fingers are merged into one device each, which leaves the circuit as drawn
      - U2
    * - Model lock edges against the prescaler's, share of the input, 400 mVpp
      -
-     - at most 0.2% (lower) and 0.15% (upper), by the first brackets
+     - at most 0.2% (lower) and 0.15% (upper), by the brackets
      -
-     - M6
+     - M6, F10
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
@@ -526,7 +526,7 @@ figure and its reason, and the design notes record the attempts.
      - Best figure
      - Reason
    * - code_step
-     - 2.81% at ss_cold, codes 1 to 2 (F3)
+     - 2.81% at ss_cold, codes 1 to 2 (F10)
      - the bank's weight moves 2.2 times between ss_hot and ff_cold against
        1.4 times for the rest of the node, so the steps near code 0 cannot
        fall below about 2.7% while code_high and code_low hold (design

@@ -234,8 +234,8 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        design (T1), but moved code 31 at ff_cold above code_low's limit and
        was taken back.
    * - R3, R4
-     - F3 (startup, mode_change)
-     - t90 is 3.6, 4.8, 3.2 and 2.9 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 25.1, 25.9, 24.6 and 21.8 ns.
+     - F10 (startup, mode_change)
+     - t90 is 3.2, 4.2, 3.9 and 2.7 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 24.9, 25.9, 24.5 and 21.7 ns.
    * - R6
      - not rerun
      - The bound of 0.05 input cycles is unchanged, and its test case stays
@@ -255,7 +255,7 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        the fit of design notes section 33, and M3 missed with 0.43% on a
        first cut of the shorter fit (section 35).
    * - R9
-     - Q1, Q2, Q3, F7
+     - Q1, Q2, Q3, F7, F10
      - The model bench on a copy with the buffer's tails on VBN keeps the
        model's edges (2.2929 and 2.6725 GHz), while the prescaler locks
        2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge
@@ -265,8 +265,11 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        the moved band and stopped. The search now probes the gaps (design
        notes, section 34), and run Q3 found the faulty part's lower edge
        between 2.6506 and 2.6781 GHz, about 14% above the model's. The fault's run in
-       CI repeats it: in run F7 the faulty part's lower edge lay between
-       2.6271 and 2.6822 GHz and model_edges read 16.8%.
+       CI repeats it. With the replica gate bias the switches' mean
+       conduction no longer follows the swing, so the faulty part's band
+       narrows instead of moving: in run F10 its edges lay between 2.28413
+       and 2.28753 GHz and between 2.60446 and 2.60841 GHz, and model_edges
+       read 1.2%.
    * - C3
      - Z1, Z2, P3
      - The TEST-high frequency sits +0.83, -0.34, +2.61 and -4.10% from the
@@ -276,8 +279,8 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        of the TEST-high frequency at the three processes with the passives
        moved either way (P3).
    * - C4, D1
-     - F3 (mode_change)
-     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.6 ns (ss_hot), with the tails of cells 1 and 2 within 1.96 mV. After TEST falls with the input on, the gates peak at 1.22 to 1.64 V and the tails of each pair stay within 4.2 mV.
+     - F10 (mode_change)
+     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.5 ns (ss_hot). The tails of cells 1 and 2 stay within 1.4 mV at tt and the slow corners and split by up to 20.6 mV at ff_cold, where the gates of a quiet part in use rest at the TEST level. After TEST falls with the input on, the gates peak at 1.22 to 1.69 V and the tails of each pair stay within 10.8 mV.
    * - D1
      - F3a, F3b
      - From an operating point with EN high, parts rest latched with the

@@ -731,6 +731,10 @@ part is the same (code_low 386.01 MHz, code_high 426.98 MHz, supply 2.457
 mA); lock_mismatch read 18 of 20, with samples 1 and 16 missing 2.40 GHz,
 on samples drawn afresh.
 
+Run F10, a clean-clone CI run of the design of note 37 on a faster day, took
+24.9 minutes, within the 30-minute aim, so the aim stands met on this
+machine's faster days and is no longer on the pending list.
+
 37 Lock where the passives move against the transistors (lock_passives)
 =======================================================================
 
@@ -763,9 +767,10 @@ sink and resistor are gone, with their 44 uA. At the tester's conditions the
 centre fitted to the locked phases now lies 0.0% (tt), +0.1% (ss, high
 passives), -1.2% (ff, low), -1.1% (ff, high) and 0.0% (ss, low) from the
 TEST-high frequency (run P3). The ff crossing locks all three inputs (run
-X4). The four corners lock as before, and all 20 samples at ss_hot now lock
-all three inputs (run Y1), because a sample's buffer current no longer moves
-its band (review V3). In lock at tt the switches conduct a mean 186 and
+X4). The four corners lock as before, so do the ten crossings of supply and
+temperature with the passives following the process (run X9), and all 20
+samples at ss_hot now lock all three inputs (runs Y1, Z2 and F10), because a
+sample's buffer current no longer moves its band. In lock at tt the switches conduct a mean 186 and
 191 uS with a 6f part of 319 and 331 uS (run G3, against 129 to 135 and 227
 to 237 uS in G2). The band hardly moves with the input amplitude now, and
 the far probes' beats read the range narrow, so the model bench moves a near
@@ -805,7 +810,10 @@ left the ss_cold band where it was (run P3), so it was not taken.
 With the input quiet in use, the gates now rest at the level of the TEST tap,
 one unit of current higher, where before they sat 0.16 V under it. Quiet
 starts from EN with a tail imbalance of either sign still reach 90% of the
-swing within 4.5 ns at the four corners, and TEST falling with the input on
-leaves the tails of each pair within 10 mV (mode_change). The latched state
-of note 28 was found from operating points with EN high, which no bench runs,
-so whether a quiet input in use reaches it has not been run.
+swing within 4.5 ns at the four corners, but at ff_cold the tails of cells 1
+and 2 split by up to 20.6 mV and their outputs' common modes by 41 mV, against
+under 2 mV before, as the switches conduct there as in TEST (run F10,
+mode_change). TEST falling with the input on leaves the tails of each pair
+within 10.8 mV. The latched state of note 28 was found from operating points
+with EN high, which no bench runs, so whether a quiet input in use reaches it
+has not been run.

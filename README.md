@@ -44,104 +44,128 @@ in every run.
 
 | Row | Limit | Result | Worst at | Met | Source, run |
 |---|---|---|---|---|---|
-| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999988 (trimmed code 10) | tt | yes | extracted, F3 |
-| divide: the same at every corner | 5.9994 to 6.0006 | 5.999980 to 6.000008 | ss_hot | yes | extracted, F3 |
-| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F3 |
-| lock_mismatch: the same over 20 samples at ss_hot | 3 | 18 of 20 samples lock all three; samples 1 and 16 miss 2.40 GHz (F9, fingers merged, so the samples draw afresh; 17 of 20 in F3, where sample 11 also missed 2.48 GHz) | ss_hot sample 1 | no | extracted, F9 and F3 |
-| code_low: lowest free-running frequency | at most 390 MHz | 386.0 MHz | ff_cold | yes | extracted, F3 |
-| code_high: highest free-running frequency | at least 425 MHz | 427.0 MHz | ss_hot | yes | extracted, F3 |
-| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F3 |
-| code_step: largest step between adjacent codes | at most 2% | 2.81% (codes 1 to 2) | ss_cold | no | extracted, F3 |
-| startup: ring at 90% of its swing after EN | at most 50 ns | 4.8 ns (2.9 to 4.8) | ss_hot | yes | extracted, F3 |
-| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.35 to 52.65% | ff_cold, ss_cold | yes | extracted, F3 |
-| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.457 mA | tt | yes | extracted, F3 |
-| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.6 ns | ss_hot | yes | extracted, F3 |
-| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.641 V, tails within 4.2 mV | ff_cold | yes | extracted, F3 |
-| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F3 |
-| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.15% on both edges, the bound of the first bracket (0.125% where M5 bisected further) | tt | yes | model against extracted, F7 and M5 |
-| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.90% (2.2988 to 2.6689 GHz locked, M5); 14.61% between the first brackets' locked runs (F7) | tt | yes | extracted, M5 and F7 |
-| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 |
-| logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 |
-| flow_hold: worst hold slack, slow and fast corners | at least 0 ns | 0.127 ns | fast (ff, 1.95 V, -40 C) | yes | routed logic, W1 |
-| flow_route: routing and design-rule violations | 0 | 0 | | yes | routed logic, W1 |
+| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999999 (trimmed code 10) | tt | yes | extracted, F10 |
+| divide: the same at every corner | 5.9994 to 6.0006 | 5.999986 to 6.000000 | ss_hot | yes | extracted, F10 |
+| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F10 |
+| lock_mismatch: the same over 20 samples at ss_hot | 3 | 3 in every sample | | yes | extracted, F10 |
+| code_low: lowest free-running frequency | at most 390 MHz | 386.75 MHz | ff_cold | yes | extracted, F10 |
+| code_high: highest free-running frequency | at least 425 MHz | 427.31 MHz | ss_hot | yes | extracted, F10 |
+| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F10 |
+| code_step: largest step between adjacent codes | at most 2% | 2.81% (codes 1 to 2) | ss_cold | no | extracted, F10 |
+| startup: ring at 90% of its swing after EN | at most 50 ns | 4.2 ns (2.7 to 4.2) | ss_hot | yes | extracted, F10 |
+| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.45 to 52.70% | ff_cold, ss_cold | yes | extracted, F10 |
+| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.410 mA | tt | yes | extracted, F10 |
+| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.5 ns | ss_hot | yes | extracted, F10 |
+| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.688 V, tails within 10.8 mV | ff_cold | yes | extracted, F10 |
+| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F10 |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.2% (lower edge) and 0.15% (upper), the bounds of the brackets | tt | yes | model against extracted, F10 and M6 |
+| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.70% between the brackets' locked runs (2.27166 to 2.63214 GHz) | tt | yes | extracted, F10 and M6 |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 and F10 |
+| logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 and F10 |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 and F10 |
+| flow_hold: worst hold slack, slow and fast corners | at least 0 ns | 0.127 ns | fast (ff, 1.95 V, -40 C) | yes | routed logic, W1 and F10 |
+| flow_route: routing and design-rule violations | 0 | 0 | | yes | routed logic, W1 and F10 |
+| lock_passives (crossings configuration, not run in CI): the lock row at the two passives crossings | 3 | 3 at ff_passives_high; 2 at ss_passives_low (2.48 GHz at 398.02 MHz) | ss_passives_low | no | extracted, X4 |
 
-The lock bench prints more than the rows hold. From run F3, on the extracted
-core, with the TEST-high run at each corner that CI no longer makes (`make
-test-corner` makes it): the trimmed ring's drift from its trim value is -0.10% at ss_hot,
-+3.31% at ss_cold and -3.97% at ff_cold, and -1.48 to +1.34% over the 20
-samples, against a design target of 1%. The TEST-high frequency sits +0.67%
-(tt), -0.08% (ss_hot), +2.93% (ss_cold) and -4.45% (ff_cold) from the lock
-centre fitted to the locked phases, and -1.08 to +2.82% over the 17 samples
-that lock all three inputs. The ring's stages depart from 45 degrees by at
-most 1.84 degrees (ss_cold), and the slowest input locks 168 ns after EN
-(ss_cold). The duty cycle of the locked samples spans 47.4 to 55.5%; the
-duty rows hold at the four corners, where the specification sets them. Run
-T1 on the TEST tap shaping of design notes section 30 held the drift within
--0.49 to +0.60% and the offset within -0.79 to +0.91% at the four corners,
-but the shaping moved code 31 at ff_cold to 403.6 MHz (run F3a), so it was
-taken back. Runs F3a and F3b, which started from an operating point with EN
-high, found parts that rest latched with the gates at the TEST tap, and a
-ring that stops when TEST rises while it runs (design notes, section 28;
-pending list, test-tap-latch). Run E3 brackets the lock range between
-fixed-frequency runs: at tt it locks from 2.2982 to 2.6688 GHz (unlocked at
-2.2936 and 2.6733 GHz), 14.92% of its 2.483 GHz centre, against the 14%
-target, and the nominal part at ss_hot locks from 2.2341 to 2.5361 GHz,
-12.66% of its 2.385 GHz centre, against the 12% target that applies to the
-worst of the 20 samples, which is not measured. Runs N1 and H1 were made on earlier states of the design, named
-in the table below. Run N1 repeats the bracket at tt with the switch channels
-removed and their capacitance kept: 3.96% (2.642 to 2.7486 GHz), against
-14.86% for the design of that time (run E1), so the lock comes from the
-switches' conduction. Run H1 locks all three inputs at ss_hot and
-ss_cold with a trim error of half a step of either sign. Run G2 gives the
-switches' conductance in lock at tt: a mean of 129 uS (switch 1-2) and 135 uS
-(switch 3-4) with a 6f part of 227 and 237 uS, 38 and 39 mV of fourth
-harmonic across each switch, and 14.3 and 14.6 uA of 2f channel current
-through each, taken as the conductance times the voltage across. Run X2 runs
-each block's shortest bench at the four crossings of the corner ranges: the
-buffer swings at least 505 mV, the converter toggles with a duty cycle of
-50.5 to 50.8%, the ring reaches 90% of its swing within 25.3 ns and VBN
-settles within 38.0 ns (bias_startup) at every crossing.
+The lock bench prints more than the rows hold. From runs Z1 and Z2, on the
+extracted core, with the TEST-high run at each corner that CI does not make
+(`make test-corner` makes it): the trimmed ring's drift from its trim value
+is -0.02% at tt, -0.11% at ss_hot, +3.28% at ss_cold and -3.96% at ff_cold,
+and -1.30 to +2.03% over the 20 samples at ss_hot, against a design target
+of 1%. The TEST-high frequency sits +0.83% (tt), -0.34% (ss_hot), +2.61%
+(ss_cold) and -4.10% (ff_cold) from the lock centre fitted to the locked
+phases, and -1.36 to +2.13% over the 20 samples, all of which lock all three
+inputs. At the tester's conditions the centre lies within -1.2 to +0.1% of
+the TEST-high frequency at the three processes with the passives moved
+either way (run P3), so the cold corners' offsets come from the tap's
+reference, which moves with the supply. The ring's stages depart from 45
+degrees by at most 1.91 degrees (ss_cold), and the slowest input locks 200 ns
+after EN (ss_cold). The duty cycle of the 20 samples spans 48.3 to 54.3%.
+Run T1, on an earlier design, shaped the TEST tap with supply and held the
+drift within -0.49 to +0.60% at the four corners, but moved code 31 at
+ff_cold to 403.6 MHz (run F3a), so it was taken back. Runs F3a and F3b,
+which started from an operating point with EN high, found parts that rest
+latched with the gates at the TEST tap, and a ring that stops when TEST rises
+while it runs (design notes, section 28; pending list, test-tap-latch). Run
+E4 brackets the lock range between fixed-frequency runs: at tt the part locks
+from 2.2707 to 2.6322 GHz, 14.74% of its centre, against the 14% target, and
+the nominal part at ss_hot from 2.3028 to 2.5269 GHz, 9.28%, against the 12%
+target (pending list, lock-range-targets). Run N2 repeats the bracket at tt
+with the switch channels removed and their capacitance kept: 3.39% (2.6706 to
+2.7626 GHz), so the lock comes from the switches' conduction. Run G3 gives
+the switches' conductance in lock at tt: a mean of 186 uS (switch 1-2) and
+191 uS (switch 3-4) with a 6f part of 319 and 331 uS, 34 mV of fourth
+harmonic across each switch, and 17.2 and 17.5 uA of 2f channel current
+through each, taken as the conductance times the voltage across. Run H2
+locks all three inputs at ss_hot and ss_cold with a trim error of half a step
+either way, except at ss_cold half a step high, where the input that stands
+for 2.40 GHz is lost. Run X4 runs each block's shortest bench at the four
+crossings of the corner ranges (the buffer swings at least 405 mV, the
+converter toggles with a duty cycle of 50.5 to 50.8%, the ring reaches 90% of
+its swing within 26.1 ns and VBN settles within 38.0 ns) and the lock bench
+at the two passives crossings and at sf. The part with fast transistors and
+high passives locks all three inputs, the one with slow transistors and low
+passives misses 2.48 GHz (design notes, section 37), and the sf part locks
+all three at 1.8 V and 27 C. Run X7 shows the sf part missing 2.40 GHz at
+1.62 V and 0 C. Run X9 locks all three inputs at the ten crossings of supply
+and temperature with the passives following the process. The skewed corners are not signed off.
 
 The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 
 | Run | Command | Design | Core |
 |---|---|---|---|
-| M1 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0`, the model bench, whose plot `make model-plot` draws (49 minutes beside other runs) | 2c6b43c, this design | extracted |
-| M2 | the same on the edge search in stages of up to three lock runs side by side: the same fits, model edges and brackets as M1, in 14 edge runs (47 minutes beside run Q2) | 20ed6f0, this design | extracted |
+| F10 | .ci/run on a clean clone of 393b015 with an empty HOME (figures in the results table) | 393b015, this design | extracted, fingers merged |
+| X3 | `signoff sim bench/crossings.toml lock --corner ff_passives_high,ss_passives_low --samples 0`: ff_passives_high trims to code 2 (407.03 MHz) and locks none of the three inputs, near 440 MHz; ss_passives_low trims to code 31 (406.50 MHz) and misses 2.48 GHz | 2224576, the gates at a fixed offset under the tap | extracted, fingers merged |
+| X4 | `make crossings`: the block benches at the four crossings, and the lock bench at ss_passives_low (code 31, 406.78 MHz; 2.40 and 2.44 GHz locked, 2.48 GHz at 398.02 MHz), ff_passives_high (code 2, 407.81 MHz, all three locked) and sf (code 9, 408.61 MHz, all three locked) | 17d8019, this design | extracted, fingers merged |
+| X5 | the lock bench at both passives crossings and at the four corners, and the tuning bench at ss_hot and ff_cold, with the beta multiplier's PMOS as pfet_01v8_lvt and its output at w=17.3: every lock 3 of 3, code_low missed with 400.48 MHz at ff_cold (design notes, section 37) | working copy of 17d8019's circuits with that bias, taken back | extracted, fingers merged |
+| X6 | the lock bench at both passives crossings and the tuning bench at ss_hot and ff_cold, with the beta multiplier's NMOS pair at twice its width and XRBETA at l=48.36: both crossings 3 of 3, code_high missed with 424.55 MHz at ss_hot | working copy of 17d8019's circuits with that bias, taken back | extracted, fingers merged |
+| X9 | `signoff sim signoff/prescaler.toml lock --corner tt,ff_cold --at vdd=1.62,1.98 --at temp=0,85` and the same at ss_hot with vdd=1.98: all three inputs locked at every one of the ten supply and temperature crossings, passives with the process | 393b015, this design | extracted, fingers merged |
+| X7 | `signoff sim bench/crossings.toml lock --corner sf --at vdd=1.62,1.8 --at temp=0,85`: all three inputs locked except 2.40 GHz at 1.62 V and 0 C | working copy, the circuits of 17d8019 | extracted, fingers merged |
+| P3 | ngspice by hand on copies of the lock bench's decks: lock runs 2% of the input apart around the trimmed code at the tester's conditions and at each corner's own, and Adler fits of their locked phases, for tt, ss and ff with high and low passives, on the design before and after the replica bias and with one and two run-mode units (design notes, section 37) | 2224576 and working copies of 17d8019's circuits | extracted, fingers merged |
+| P4 | ngspice by hand on copies of the lock deck at tt, ss_cold and ff_cold, code 10, with TEST falling at 250 ns, the input on and quiet: TAP settles within about 60 ns after EN and after TEST falls, without overshoot | 17d8019, this design | extracted, fingers merged |
+| Y1 | `signoff sim signoff/prescaler.toml lock --corner ss_hot --samples 20`: all 20 samples lock all three inputs | working copy before 17d8019, the same circuits but for the replica's source junction areas | extracted, fingers merged |
+| Z1, Z2 | `make test-corner`: the lock bench with the TEST-high run at the four corners (Z1) and over the 20 samples at ss_hot (Z2) | 17d8019, this design | extracted, fingers merged |
+| M6 | `make model-plot`: model edges 2.26713 and 2.63609 GHz, the prescaler's lower edge between 2.27053 and 2.27166 GHz and its upper within the first bracket, model_edges 0.2% (bound), lock_range 14.70%; the plot was redrawn from it | 17d8019, this design | extracted, fingers merged |
+| G3 | `make conduction` | 17d8019, this design | extracted, fingers merged |
+| N2 | `make channel-removed` at tt: the ring free-runs at 454.47 MHz and locks from 2.6706 to 2.7626 GHz | 17d8019, this design | extracted, fingers merged |
+| E4 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0` (`make lock-range` at both corners) | 17d8019, this design | extracted, fingers merged |
+| H2 | `make half-step` | 17d8019, this design | extracted, fingers merged |
+| U1, U2, U3 | `make tuning-plot`, `make drift` and `make lock-tt`, which redrew the tuning, drift, lock and waveform plots | 17d8019, this design | extracted, fingers merged |
+| M1 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0`, the model bench, whose plot `make model-plot` draws (49 minutes beside other runs) | 2c6b43c, before the replica gate bias | extracted |
+| M2 | the same on the edge search in stages of up to three lock runs side by side: the same fits, model edges and brackets as M1, in 14 edge runs (47 minutes beside run Q2) | 20ed6f0, before the replica gate bias | extracted |
 | M3 | the same on the shorter fit of design notes section 35 (tuning in four staircases, far probes 12% out in the first stage, one near pair at 1.04 of their range): model_edges missed with 0.43% at the lower edge, the near probes lying 1.1 to 1.7% outside the edges (29 minutes) | working copy of 9b4b229 | extracted |
 | M4 | the same with up to three rounds of near probes, each from the last range, stopped by hand in its edge search, after its second round had left the near probes 0.5 to 0.8% outside the edges; its runs gave the readings of design notes section 35 | working copy of 9b4b229 | extracted |
 | M5 | the same with each edge taken where the readings of its far and near probes meet the probe frequency: model edges 2.29537 and 2.66625 GHz, the prescaler's between 2.29767 and 2.29881 GHz and between 2.66892 and 2.67025 GHz, edge error 0.1248% on both sides, locking range 14.90%, in 35 runs and 24 minutes alone on the machine; `make model-plot`'s plot was redrawn from it | a9fb59d, whose edge search still bisected each bracket to 0.05% in seven runs an edge | extracted |
-| M0 | ngspice by hand on copies of the 2.44 GHz deck of the lock bench at tt, code 10, 400 mVpp: fixed inputs from 2.22 to 2.736 GHz for 560 ns, and 2.285, 2.292 and 2.675 GHz for 1.3 us (design notes, section 33) | 99255de, this design | extracted |
-| Q1 | the model bench as M1 on a copy with the planted fault tests/faults/buffer_half_current.patch applied: the model keeps its edges, and the prescaler locks 2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge on its side (its edge search was still running when this table was written) | 3052a8e, this design | extracted |
-| Q2 | the model bench as M2 on a copy with the same planted fault: the model keeps its edges, and the prescaler locks 2.7045 GHz, 1.2% above the model's upper edge, and misses 2.3479 GHz, 2.4% above its lower edge and its search inwards from the lower edge stepped over the band and stopped with no edge found (design notes, section 34) | 20ed6f0, this design | extracted |
-| Q3 | on the same faulty copy, the lower edge search of 9b120a4 alone (bench/model.py's edge, from the model's lower edge, by a short Python driver with the decks of Q2): no lock up to 19.2% in, then the gaps' middles, and the edge between 2.6506 (unlocked) and 2.6781 GHz (locked), about 14% above the model's, in 16 runs and 6 stages | 9b120a4, this design | extracted |
-| L1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ff_cold --samples 0`, whose codes bench/logic/make_params.py writes into the logic bench's parameter files | 99255de, this design | extracted |
+| M0 | ngspice by hand on copies of the 2.44 GHz deck of the lock bench at tt, code 10, 400 mVpp: fixed inputs from 2.22 to 2.736 GHz for 560 ns, and 2.285, 2.292 and 2.675 GHz for 1.3 us (design notes, section 33) | 99255de, before the replica gate bias | extracted |
+| Q1 | the model bench as M1 on a copy with the planted fault tests/faults/buffer_half_current.patch applied: the model keeps its edges, and the prescaler locks 2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge on its side (its edge search was still running when this table was written) | 3052a8e, before the replica gate bias | extracted |
+| Q2 | the model bench as M2 on a copy with the same planted fault: the model keeps its edges, and the prescaler locks 2.7045 GHz, 1.2% above the model's upper edge, and misses 2.3479 GHz, 2.4% above its lower edge and its search inwards from the lower edge stepped over the band and stopped with no edge found (design notes, section 34) | 20ed6f0, before the replica gate bias | extracted |
+| Q3 | on the same faulty copy, the lower edge search of 9b120a4 alone (bench/model.py's edge, from the model's lower edge, by a short Python driver with the decks of Q2): no lock up to 19.2% in, then the gaps' middles, and the edge between 2.6506 (unlocked) and 2.6781 GHz (locked), about 14% above the model's, in 16 runs and 6 stages | 9b120a4, before the replica gate bias | extracted |
+| L1 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ff_cold --samples 0`, whose codes bench/logic/make_params.py writes into the logic bench's parameter files | 99255de, before the replica gate bias | extracted |
 | L2 | `signoff sim signoff/prescaler.toml logic --corner tt` and `... reset --corner tt` (Icarus, RTL and model; reset also on a Yosys netlist) | 981f68a, with the flow's Johnson stage | model, RTL |
 | W1 | `signoff sim signoff/prescaler.toml flow --corner tt --samples 0`, the stock OpenROAD flow of the self-test logic (`make flow`, 3.5 minutes) | d998977 | routed logic |
 | K1 | `make cosim`: the prescaler's CLK_OUT at tt, code 10, TEST high, counted by the RTL inside ngspice through d_cosim: 1311 counts against 1310.83 from CLK_OUT's own frequency (409.634 MHz) over the window, on the binary 2-bit stage that the flow replaced by the Johnson stage | 523cc7d | extracted core, RTL |
-| C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, this design | extracted |
-| C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, this design | extracted |
-| C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, this design | extracted |
-| S1 | `signoff sim signoff/prescaler.toml tuning --corner tt --samples 0` on Magic's extraction of the core (a copy of the configuration without its own extraction): code 0 at 505.45 MHz, largest step 2.451%, 8.9 minutes alone on the machine (design notes, section 36) | c33ad5d, this design | extracted |
-| S2 | the same on the core with each transistor's fingers merged: every code within 0.01% of S1, largest step 2.448%, 6.3 minutes alone | working copy of c33ad5d, this design | extracted, fingers merged |
-| S3 | the same with ngspice's bypass: every code within 0.043% of S2, largest step 2.498%, 4.8 minutes, part of it beside four 100 ns profile runs; bypass was taken back after F8 | working copy of c33ad5d, this design | extracted, fingers merged |
-| F9 | .ci/run on a clean clone of 7baa363 with an empty HOME: exit 0 in 65 minutes (rows 45, planted faults 20), the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch (18 of 20: samples 1 and 16 miss 2.40 GHz) and code_step (2.81% at ss_cold) failing, both on the pending list; code_low 386.01 MHz (ff_cold), code_high 426.98 MHz (ss_hot), duty 51.40 to 52.69%, supply 2.457 mA at tt, bias_settle 44.2 ns (ss_cold); model edges 2.29510 and 2.66648 GHz against the prescaler's brackets 2.29166 to 2.29855 and 2.66248 to 2.67048 GHz, model_edges 0.15% (bound), lock_range 14.67%; on the faulty copy the prescaler's lower edge lies between 2.6256 and 2.6807 GHz, so model_edges reads 16.8% | 7baa363, this design | extracted, fingers merged |
+| C1 | `make tuning-plot`: the tuning bench at the four corners, plotted | 99255de and 2b8dd82, before the replica gate bias | extracted |
+| C2 | `make drift`: the trimmed ring's TEST-high frequency at 0, 27, 55 and 85 C at 1.8 V and at the corner's supply, at tt, ss_hot and ff_cold | 675997a, before the replica gate bias | extracted |
+| C3 | `make lock-tt`, which redraws the lock and waveform plots | 675997a, before the replica gate bias | extracted |
+| S1 | `signoff sim signoff/prescaler.toml tuning --corner tt --samples 0` on Magic's extraction of the core (a copy of the configuration without its own extraction): code 0 at 505.45 MHz, largest step 2.451%, 8.9 minutes alone on the machine (design notes, section 36) | c33ad5d, before the replica gate bias | extracted |
+| S2 | the same on the core with each transistor's fingers merged: every code within 0.01% of S1, largest step 2.448%, 6.3 minutes alone | working copy of c33ad5d, before the replica gate bias | extracted, fingers merged |
+| S3 | the same with ngspice's bypass: every code within 0.043% of S2, largest step 2.498%, 4.8 minutes, part of it beside four 100 ns profile runs; bypass was taken back after F8 | working copy of c33ad5d, before the replica gate bias | extracted, fingers merged |
+| F9 | .ci/run on a clean clone of 7baa363 with an empty HOME: exit 0 in 65 minutes (rows 45, planted faults 20), the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch (18 of 20: samples 1 and 16 miss 2.40 GHz) and code_step (2.81% at ss_cold) failing, both on the pending list; code_low 386.01 MHz (ff_cold), code_high 426.98 MHz (ss_hot), duty 51.40 to 52.69%, supply 2.457 mA at tt, bias_settle 44.2 ns (ss_cold); model edges 2.29510 and 2.66648 GHz against the prescaler's brackets 2.29166 to 2.29855 and 2.66248 to 2.67048 GHz, model_edges 0.15% (bound), lock_range 14.67%; on the faulty copy the prescaler's lower edge lies between 2.6256 and 2.6807 GHz, so model_edges reads 16.8% | 7baa363, before the replica gate bias | extracted, fingers merged |
 | F8 | .ci/run on a clean clone of ee440dd (fingers merged, bypass) with an empty HOME: exit 2 in 72 minutes; bias_startup and bias_settle failed at all four corners under bypass (VBN settling in 55 to 74 ns), and the layout fault's build failed in the extraction that `make layout` then held; lock_mismatch read 18 of 20 (samples 11 and 16 lock two inputs) and model_edges 0.15%, its planted fault 16.8% (design notes, section 36) | ee440dd | extracted, fingers merged |
 | S4 | the tuning bench at tt as S2, each transient keeping only the vectors that it writes: every code as S2, 4.3 minutes beside run L3 | working copy of ee440dd without bypass | extracted, fingers merged |
 | L3 | `signoff sim signoff/prescaler.toml lock --corner tt --samples 0` on the same: code 10, all three inputs locked, duty cycle 51.701 to 51.855%, supply 2.457 mA, 5.7 minutes beside S4 | working copy of ee440dd without bypass | extracted, fingers merged |
-| F7 | .ci/run on a clean clone of 878e581 with an empty HOME: exit 0 in 114 minutes, the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch and code_step failing, both on the pending list; spec took 76.5 minutes and the three planted faults 37.8, the model bench's fault run most of it (model edges 2.29638 and 2.66635 GHz and an edge error bound of 0.15%; on the faulty copy the prescaler's lower edge lies between 2.6271 and 2.6822 GHz and its upper between 2.7144 and 2.7223 GHz, so model_edges reads 16.8%) | 878e581, this design | extracted |
+| F7 | .ci/run on a clean clone of 878e581 with an empty HOME: exit 0 in 114 minutes, the core SIGNOFF PASS and the prescaler SIGNOFF OPEN with only lock_mismatch and code_step failing, both on the pending list; spec took 76.5 minutes and the three planted faults 37.8, the model bench's fault run most of it (model edges 2.29638 and 2.66635 GHz and an edge error bound of 0.15%; on the faulty copy the prescaler's lower edge lies between 2.6271 and 2.6822 GHz and its upper between 2.7144 and 2.7223 GHz, so model_edges reads 16.8%) | 878e581, before the replica gate bias | extracted |
 | F6 | .ci/run on a clean clone of a9fb59d with an empty HOME, stopped after 18 minutes with none of the lock bench's first eight jobs ended, each of their lock runs taking about 5.5 minutes (design notes, section 35) | a9fb59d | extracted |
 | F5 | .ci/run on a clean clone of 3eb1da4 with an empty HOME, stopped after 55 minutes because its end would have passed the time left: 186 tests passed and the core was SIGNOFF PASS, and the prescaler's sign-off had finished 12 of the lock bench's 24 jobs (about 22 minutes each, eight side by side) | 3eb1da4 | extracted |
-| F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, this design | extracted |
-| F4 | the same on f9c59a8, the same design with later documents (30.5 minutes), which gave the same table of rows | f9c59a8, this design | extracted |
+| F3 | .ci/run on a clean clone with an empty HOME, which runs `make check`: `signoff run` whole on signoff/core.toml and signoff/prescaler.toml (24.9 minutes on 8 cores). The core was SIGNOFF PASS and the prescaler SIGNOFF OPEN, failing only on rows of the pending list | 653ad39, before the replica gate bias | extracted |
+| F4 | the same on f9c59a8, the same design with later documents (30.5 minutes), which gave the same table of rows | f9c59a8, before the replica gate bias | extracted |
 | F3a | the same, with every run of the trim, tuning and lock benches starting from an operating point with EN high (19.2 minutes), on the TEST tap shaping of design notes section 30, since taken back | 01691a5 | extracted |
 | F3b | the same as F3a without the shaping (21.8 minutes) | 006995b | extracted |
 | T1 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the TEST tap shaping, starting from EN | c6c9b65, the shaping on the design before the grouped bank | extracted |
 | F2 | `make check` (61 minutes on 8 cores) | 7d57263, before the grouped bank | extracted |
 | P1 | ngspice by hand on copies of the test_corner and lock decks of the clean-clone CI run of efc7f2d at ss_cold (code 2) and tt (code 10), run for 300 ns and 3 us from EN and from an operating point with EN high, with the bank's off plates probed, and lock runs at 2.305 to 2.67 GHz at tt from the operating point (design notes, section 28) | efc7f2d, the bank before the grouped bits | extracted |
 | P2 | ngspice by hand on copies of F3a's and F3b's trim decks (sample 2 with its ring and tail nodes probed; the nominal ff part and sample 14 with TEST raised at 2 and 60 ns), and of F3a's decks of samples 2, 7 and 9 with the buffer taken back (design notes, sections 28 and 30) | 01691a5 and 006995b | extracted |
-| E3 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | 653ad39, this design | extracted |
+| E3 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0`, the command of `make lock-range` at both corners (lock edges between fixed-frequency runs, trimmed code, nominal part) | 653ad39, before the replica gate bias | extracted |
 | E1 | `make lock-range` at tt | 0854904, before the trim, bank, bias and buffer changes of design notes sections 21 to 27 | extracted |
 | N1 | `make channel-removed` (the same with the switch channels removed) | 06d855d, the same circuits as E1 | extracted |
 | H1 | the two `signoff sim` commands of `make half-step`, run by hand (lock at ss_hot and ss_cold with a trim error of half a step) | 814719b, the circuits of E1 with the settled trim of design notes section 21 | extracted |
@@ -149,16 +173,15 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, before the grouped bank | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. Run F9, .ci/run on a clean clone of 7baa363 with an empty HOME,
-exited 0 in 65 minutes on 8 cores, with SIGNOFF PASS for the core and
-SIGNOFF OPEN for the prescaler, whose only failing rows, lock_mismatch and
-code_step, stand in signoff/pending. The rows took 45 minutes, most of them
-the lock bench's 24 jobs, and the three planted faults 20, most of them the
-model bench's. F7, on the design before the core's fingers were merged and
-before each run kept only the vectors it writes, took 114 minutes, and CI on
-its landing did not finish within its 120 (design notes, section 36). Runs
-F3 and F4 of the design before the model, logic and flow took 24.9 and
-30.5 minutes on faster days (pending list, ci-time). Every row that is not
+landing. Run F10, .ci/run on a clean clone of 393b015 with an empty HOME,
+exited 0 in 24.9 minutes on 8 cores, with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the prescaler, whose only failing row, code_step, stands in
+signoff/pending. The rows took 17.2 minutes and the three planted faults 7.5.
+On its planted buffer fault the prescaler's lower edge lies between 2.28413
+and 2.28753 GHz and its upper between 2.60446 and 2.60841 GHz, so model_edges
+reads 1.2% against the model's unchanged edges and the fault is caught. The
+time of a whole run depends on the machine's day: F9, of the design before
+the replica gate bias, took 65 minutes on a slower one. Every row that is not
 met stands in signoff/pending with its reason.
 
 ## Running it
@@ -180,9 +203,9 @@ pytest with pip):
 
 ![Lock at tt](doc/lock_tt.png)
 
-The lock plot was made by `make lock-tt` on 224e1d6, this design, with the
-core extracted, and run C3 drew it again unchanged; the layout plot is of
-this design too.
+The lock plot was made by `make lock-tt` on 17d8019, this design, with the
+core extracted (run U3). The layout plot is of this design too, whose core
+is drawn as before.
 
 ![Core layout](doc/core_layout.png)
 
@@ -190,14 +213,17 @@ Recorded runs that CI does not repeat are make targets: `lock-range` (lock
 edges between fixed-frequency runs, CORNER and SAMPLES), `channel-removed`
 (the same edges with the switch channels removed and their capacitance kept,
 CORNER), `half-step` (lock at ss_hot and ss_cold with a trim error of half a
-step of either sign), `conduction` (switch conductance in lock),
-`crossings` (each block's shortest bench at the crossings of the corner
-ranges), `model-plot` (the model bench at tt and the plot of lock range
-against amplitude), `tuning-plot` (frequency against code at the four
-corners), `drift` (the trimmed ring from 0 to 85 C), `test-corner` (the lock bench with the trimmed code's TEST-high run at each corner and sample, for the drift and the lock centre's offset), `flow` and `flow-plot`
-(the self-test logic through the stock OpenROAD flow, and its layout plot)
-and `cosim` (the transistor CLK_OUT counted by the RTL inside ngspice). The
-datasheet (doc/datasheet.rst) gives the figures and plots of these runs.
+step of either sign), `conduction` (switch conductance in lock), `crossings`
+(each block's shortest bench at the crossings of the corner ranges, and the
+lock bench at the passives crossings and at sf), `model-plot` (the model
+bench at tt and the plot of lock range against amplitude), `tuning-plot`
+(frequency against code at the four corners), `drift` (the trimmed ring from
+0 to 85 C), `test-corner` (the lock bench with the trimmed code's TEST-high
+run at each corner and sample, for the drift and the lock centre's offset),
+`flow` and `flow-plot` (the self-test logic through the stock OpenROAD flow,
+and its layout plot) and `cosim` (the transistor CLK_OUT counted by the RTL
+inside ngspice). The datasheet (doc/datasheet.rst) gives the figures and
+plots of these runs.
 
 ## Sign-off
 
