@@ -26,10 +26,10 @@ tap, where the copy is a plain diode at nearly the same current, so the tester
 trims the ring as it runs when locked. At the tester's conditions the lock
 band's centre lies within -1.2 to +0.1% of the TEST-high frequency at the
 typical, slow and fast processes, with the resistors and capacitors moved
-either way (run P3). At the four sign-off corners of section 3, at each
+either way (run P3, extracted core). At the four sign-off corners of section 3, at each
 corner's own supply and temperature, the TEST-high frequency sits +0.83%
 (tt), -0.34% (ss_hot), +2.61% (ss_cold) and -4.10% (ff_cold) from the lock
-centre (run Z1), because the tap's reference moves with the supply, while the
+centre (run Z1, extracted core), because the tap's reference moves with the supply, while the
 trimmed ring's lock centre stays within -0.84 to +0.66% of its trim value.
 
 A 5-bit binary MIM bank on every ring output sets the free-running frequency,
@@ -147,11 +147,11 @@ resistors and capacitors with the transistors.
 Where the resistors and capacitors move against the transistors, a part with
 fast transistors and high passives (1.98 V, 0 C) locks all three inputs with
 its trimmed code, and a part with slow transistors and low passives (1.62 V,
-85 C) locks 2.40 and 2.44 GHz but fails to lock 2.48 GHz (run X4, section 9).
+85 C) locks 2.40 and 2.44 GHz but fails to lock 2.48 GHz (run X4, extracted core, section 9).
 The skewed process corners (sf, fs) are not signed off. A part at sf, trimmed
 as in section 6.2, locks all three inputs at 1.8 V and 27 C, at 1.8 V and 0
 or 85 C, and at 1.62 V and 85 C, but fails to lock 2.40 GHz at 1.62 V and 0 C
-(runs X4 and X7). The fs corner has not been run.
+(runs X4 and X7, extracted core). The fs corner has not been run.
 
 4 Electrical characteristics
 ============================
@@ -533,7 +533,7 @@ figure and its reason, and the design notes record the attempts.
        notes, section 27)
    * - lock_passives (crossings configuration)
      - 2 of 3 at ss with low passives, 1.62 V, 85 C (2.48 GHz unlocked); all
-       three at ff with high passives (X4)
+       three at ff with high passives (X4, extracted)
      - the beta multiplier leaves saturation at 1.62 V with low resistors,
        the ring's tail current falls 15% and the trimmed ring runs 3.9% under
        its trim value. Both ways tried of giving it headroom moved code_low
