@@ -30,7 +30,7 @@ def main():
     name = "conduction"
     params = lock.run_params(code, 0, lock.MAIN_INPUT, lock.AMPLITUDE)
     probes = [vector for vector in vectors if vector.startswith("@")]
-    control = "\n".join([f"save all {' '.join(probes)}", f"tran 40p {lock.LOCK_STOP:g}",
+    control = "\n".join([f"save all {' '.join(probes)}", lock.transient(lock.LOCK_STOP),
                          f"wrdata {name}.txt i(vdd) {' '.join(vectors)}"])
     sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")

@@ -58,6 +58,20 @@ LOCK_WINDOW  = (250e-9, 559e-9)
 # the edges of the range settle to within 0.03.
 LOCK_BOUND   = 0.05             # input cycles of phase spread
 
+# Every run integrates with trap, at most one print step at a time. Gear at
+# that step, about ten points an input cycle, moved the lower lock edge down
+# by about 0.4% of the input, and trap at 20 and 10 ps gives the verdicts of
+# trap at 40 ps.
+METHOD       = "trap"
+PRINT_STEP   = 40e-12           # s, also the largest time step
+
+
+def transient(stop, method=METHOD):
+    """Control lines of one transient run to stop. With method None the
+    configuration's own method holds."""
+    lines = [f"option method={method}"] if method else []
+    return "\n".join(lines + [f"tran {PRINT_STEP:g} {stop:g}"])
+
 
 def run_params(code, test, fin, amp):
     """Deck parameters of one run at a fixed code, with TEST held as given."""
@@ -65,13 +79,13 @@ def run_params(code, test, fin, amp):
             "amp": amp, "ten": ENABLE_AT, "kick": KICK}
 
 
-def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None, stopped=False):
+def free_running(sample, code, vdd=TRIM_VDD, temp=TRIM_TEMP, name=None, stopped=False, method=METHOD):
     """CLK_OUT frequency with TEST high and the input quiet, by default at the
     tester's conditions. With stopped, a clock that does not run gives None
     rather than an error."""
     name = name or f"trim_code{code}"
     params = run_params(code, 1, MAIN_INPUT, 0)
-    control = f"save v(clk) i(vdd)\ntran 40p {TRIM_STOP:g}\nwrdata {name}.txt v(clk) i(vdd)"
+    control = f"save v(clk) i(vdd)\n{transient(TRIM_STOP, method)}\nwrdata {name}.txt v(clk) i(vdd)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     try:
@@ -89,13 +103,13 @@ def staircase_codes(start, increment, count):
     return [min(start + index * increment, CODES - 1) for index in range(count)]
 
 
-def staircase(sample, start, increment, count, vdd=TRIM_VDD, temp=TRIM_TEMP):
+def staircase(sample, start, increment, count, vdd=TRIM_VDD, temp=TRIM_TEMP, method=METHOD):
     """Free-running frequencies of count codes from start, increment apart
     (clipped at code 31), in one run, by default at the tester's conditions."""
     name = f"trim_code{start}_by{increment}"
     params = run_params(start, 1, MAIN_INPUT, 0)
     params.update(codestep=TRIM_STEP, codeinc=increment, tsweep=TRIM_WINDOW[0])
-    control = f"save v(clk)\ntran 40p {TRIM_WINDOW[0] + count * TRIM_STEP:g}\nwrdata {name}.txt v(clk)"
+    control = f"save v(clk)\n{transient(TRIM_WINDOW[0] + count * TRIM_STEP, method)}\nwrdata {name}.txt v(clk)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     codes = staircase_codes(start, increment, count)
@@ -181,7 +195,7 @@ def half_step(sample, code, found, side):
     return high / low - 1, draws
 
 
-def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE):
+def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE, method=METHOD):
     """Inputs at the corner's own supply and temperature, in one ngspice run.
     alters are control lines applied before every input's run. Each run keeps
     only the vectors that it writes, since keeping every node took a quarter
@@ -192,7 +206,7 @@ def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitu
         if index:
             steps += [f"alterparam fin={frequency:g}", "reset"]
         steps += list(alters)
-        steps += [f"save v(clk) v(sp) i(vdd) {STAGES}", f"tran 40p {LOCK_STOP:g}",
+        steps += [f"save v(clk) v(sp) i(vdd) {STAGES}", transient(LOCK_STOP, method),
                   f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd) {STAGES}"]
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, "\n".join(steps)))
     return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(inputs))], draw(log)

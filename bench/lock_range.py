@@ -30,8 +30,9 @@ CHANNEL_SCALE = 1e-6
 DRAWS = set()
 
 
-def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE):
-    tables, draws = lock.lock_runs(sample, code, 0, [frequency], name=name, alters=alters, amplitude=amplitude)
+def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE, method=lock.METHOD):
+    tables, draws = lock.lock_runs(sample, code, 0, [frequency], name=name, alters=alters, amplitude=amplitude,
+                                   method=method)
     DRAWS.update(draws)
     table = tables[0]
     try:
@@ -72,7 +73,7 @@ def free_run(sample, code, alters, probes):
     """CLK_OUT frequency with TEST low and the input quiet, over the lock window."""
     name = "free"
     params = lock.run_params(code, 0, lock.MAIN_INPUT, 0)
-    control = "\n".join([*alters, "save v(clk)", f"tran 40p {lock.LOCK_STOP:g}", f"wrdata {name}.txt v(clk)",
+    control = "\n".join([*alters, "save v(clk)", lock.transient(lock.LOCK_STOP), f"wrdata {name}.txt v(clk)",
                          *[f"print {probe}" for probe in probes]])
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, control))
     DRAWS.update(draw(log))

@@ -45,6 +45,10 @@ NEAR_PUSH    = 0.01
 # The tuning is read in TUNING_RUNS staircase runs side by side.
 TUNING_RUNS  = 2
 
+# Every run of this bench, fit and transistor edges alike, integrates with
+# the configuration's own method (gear) at the lock bench's print step.
+METHOD       = None
+
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
 # edge is first probed START_STEP either side of the model's edge; a bracket
 # there bounds the edge error at START_STEP, half the 0.3% allowed, so the
@@ -69,7 +73,7 @@ def tuning(blocks):
     TUNING_RUNS staircase runs side by side."""
     count = lock.CODES // TUNING_RUNS
     def one(start):
-        return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp)
+        return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp, method=METHOD)
 
     with ThreadPoolExecutor(TUNING_RUNS) as pool:
         runs = list(pool.map(one, range(0, lock.CODES, count)))
@@ -88,7 +92,7 @@ def lock_points(blocks, code, amplitude, inputs, name):
     each in an ngspice run of its own, and the mismatch draws seen."""
     def one(index):
         tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
-                                       amplitude=amplitude)
+                                       amplitude=amplitude, method=METHOD)
         track, _, _, output = lock.judge(tables[0], blocks.vdd)
         return (inputs[index], track.locked, lock.injection_phase(track), output), draws
 
@@ -254,7 +258,7 @@ def edge(sample, code, side, start, amplitude):
         names = [f"edge{side:+d}_{runs + index + 1}" for index in range(len(offsets))]
         runs += len(offsets)
         def one(frequency, name):
-            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude)
+            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude, method=METHOD)
 
         with ThreadPoolExecutor(len(offsets)) as pool:
             found = list(pool.map(one, frequencies, names))
