@@ -110,18 +110,20 @@ channel-removed: python-bench core-netlist | $(RUNS)
 conduction: python-bench core-netlist | $(RUNS)
 	$(SIGNOFF) sim signoff/prescaler.toml conduction --corner tt --samples 0 | tee $(RUNS)/conduction.log
 
-# Each block's shortest bench at the crossings of the corner ranges, and the
-# lock bench at every crossing that the sign-off corners leave out.
-LOCK_CROSSINGS := tt_cold_low,tt_hot_low,tt_cold_high,tt_hot_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,ff_hot_high,ss_passives_low,ff_passives_high,sf
-
+# Each block's shortest bench at the crossings of the corner ranges, the lock
+# bench at every crossing of its rows, and the lock bench at sf, where the
+# rows' lines judge nothing that the specification asks.
 crossings: python-bench core-netlist | $(RUNS)
 	for bench in buffer bias_startup converter startup; do \
 	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high \
 	    > $(RUNS)/crossings-$$bench.log || exit 1; \
 	  cat $(RUNS)/crossings-$$bench.log; \
 	done
-	$(SIGNOFF) sim bench/crossings.toml lock --corner $(LOCK_CROSSINGS) --samples 0 -j 6 \
-	  > $(RUNS)/crossings-lock.log; status=$$?; cat $(RUNS)/crossings-lock.log; exit $$status
+	$(SIGNOFF) sim bench/crossings.toml lock --samples 0 -j 6 > $(RUNS)/crossings-lock.log; \
+	status=$$?; cat $(RUNS)/crossings-lock.log; \
+	$(SIGNOFF) sim bench/crossings.toml lock --corner sf --samples 0 --out build/signoff/crossings.sim.sf \
+	  > $(RUNS)/crossings-sf.log; skewed=$$?; cat $(RUNS)/crossings-sf.log; \
+	test $$status = 0 && test $$skewed = 0
 
 # The transistor prescaler's CLK_OUT at tt, TEST high at the trimmed code,
 # counted by the self-test RTL inside ngspice.

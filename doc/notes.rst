@@ -817,3 +817,60 @@ mode_change). TEST falling with the input on leaves the tails of each pair
 within 10.8 mV. The latched state of note 28 was found from operating points
 with EN high, which no bench runs, so whether a quiet input in use reaches it
 has not been run.
+
+38 Lock at 1.62 V and 0 C, and the lock bench's integration (lock_crossings)
+===========================================================================
+
+The lock bench integrated with gear at a 40 ps step, about ten points an
+input cycle. The typical part, trimmed to code 10 (410.06 MHz), locked 2.40
+GHz at 1.62 V and 0 C there (run I1), but not with gear at 10 ps (5.905
+input cycles an output cycle, run I2) nor with trap at 40, 20 and 10 ps
+(5.916, 5.904 and 5.904, runs I3 to I5). Gear at that step damps the ring's
+pull and moved the lower lock edge down by about 0.4% of the input. Trap at
+40 ps gives the verdicts of the smaller steps and took 144 s for the whole
+bench, against 158 s for gear at 40 ps and about 580 s for either at 10 ps,
+so the lock, lock-range and conduction benches now integrate with trap at 40
+ps. The model bench still fits and brackets with gear at 40 ps. With trap,
+the twelve crossings of 1.62 to 1.98 V and 0 to 85 C at the three processes
+locked all three inputs except the typical part at 1.62 V and 0 C (run X10),
+and the crossings configuration's new row, lock_crossings, failed there on
+the committed bench (run X11).
+
+The switches' conduction, in use and in TEST, follows the tap current, and
+that came from a res_high_po fed with VDD less the VSG of a regular PMOS
+diode. At 1.62 V and 0 C the diode leaves 0.57 V across the resistor, so the
+current was 0.74 of its value at 1.8 V and 27 C (0.89 at 1.62 V and 85 C,
+1.17 at 1.98 V and 0 C). The TEST-high frequency of code 10 with the input
+on rose from 408.8 MHz at 1.8 V and 27 C to 424.3 MHz at 1.62 V and 0 C, and
+the lock band there ran from between 2.405 and 2.41 GHz to between 2.64 and
+2.68 GHz. With the resistor cut to restore the current, the same part ran at
+405.0 MHz in TEST and locked from below 2.36 GHz (run P5).
+
+The drop is now set by XMREFEN, the EN switch above the resistor, as a
+follower of EN, with the mirror made of pfet_01v8_lvt devices at L=1 to
+leave it the headroom. An NMOS VGS falls less with temperature than the PMOS
+diode's VSG, so the current keeps its supply slope and loses most of its
+rise with temperature. Against the old reference at 1.8 V and 27 C, in a DC
+run at tt, it is 0.82 of its value at 1.62 V and 0 C (0.74 before), 0.85 at
+1.62 V and 85 C (0.89), 1.17 at 1.98 V and 0 C (1.17) and 1.18 at 1.98 V and
+85 C (1.31), and it moves with the process as before. The slope with supply
+at 0 C stays, because code 31 at ff_cold needs the conduction that it gives
+(note 30).
+
+The first cut kept the old TEST-high frequency at tt (XRREF at l=105.3) and
+locked the twelve crossings (run X12), but 18 of 20 samples at ss_hot (run
+Y2). Samples 8 and 17 trimmed 1.2% low, to codes 3 and 4, and missed 2.48
+GHz. Sample 17 at code 4 locked up to 2.46 GHz against 2.44 GHz with the old
+reference, but the old reference's trim had taken code 3. The lower
+conduction at 85 C narrows the ss_hot band, so XRREF was shortened to
+l=101.2, 4% more current at every corner. All 20 samples then lock all three
+inputs (run Y3), the twelve crossings, ff with high passives and sf lock all
+three, and ss with low passives keeps 2.40 and 2.44 GHz (run X13). The tuning
+rows move with the current: code_high reads 427.81 MHz (ss_hot), code_low
+380.93 MHz (ff_cold) and code_step 2.86% (ss_cold, run T2).
+
+With the input quiet in use the gates rest at the TEST level, where the
+conduction is now higher at 0 C. Quiet starts from EN at ff_cold split the
+tails of cells 1 and 2 by up to 25.7 mV and their outputs' common modes by
+61.5 mV, against 20.6 and 41 mV before, and TEST falling with the input on
+leaves the tails within 11.8 mV (run B1).

@@ -85,6 +85,12 @@ XMREPT   REPSRC VBN  VSS   VSS      sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf
 * The tap current is set by XRREF, not by the tail mirror. With the tail
 * mirror's share, which rises about 3700 ppm/K, the switches conducted more
 * at 85 C and the trimmed ring ran 5% low at ss_hot.
+*
+* XMREFEN is a follower of EN, so XRREF carries VDD less an NMOS VGS, which
+* moves less with temperature than a PMOS diode's VSG. The lvt mirror leaves
+* the follower that headroom. With the regular PMOS diode setting the drop,
+* the tap current fell 26% at 1.62 V and 0 C, the trimmed ring ran 3.8%
+* fast there, and a typical part lost 2.40 GHz.
 
 XMSWREPP TAP   REPGP TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=2  ad=2.32  as=4.64  pd=17.16 ps=34.32 $ half of the injection switch
 XMSWREPN TAP   REPGN TAILREP VSS    sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=2  ad=2.32  as=4.64  pd=17.16 ps=34.32 $ matched to XMSWREPP
@@ -95,15 +101,15 @@ XRREPN   TAP   REPGN VSS            sky130_fd_pr__res_high_po   w=0.35 l=21     
 CWREPP   REPGP VSS                  5f                                                                                  $ estimated wire, half of the switch gate's
 CWREPN   REPGN VSS                  5f                                                                                  $ matched to CWREPP
 
-XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=95                                             $ 95 kohm, 7.8 uA at tt
-XMREFEN  REFD  EN    PREF  VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off with EN low
-XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=5  ad=1.45  as=1.74  pd=12.9  ps=15.48 $ five units of w=2
-XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=22   l=0.5  nf=11 ad=3.19  as=3.48  pd=28.38 ps=30.96 $ eleven units, 16 uA at tt
+XRREF    PREF  VSS   VSS            sky130_fd_pr__res_high_po   w=0.35 l=101.2                                          $ 101 kohm, 7.8 uA at tt
+XMREFEN  REFD  EN    PREF  VSS      sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ follower of EN, long for matching
+XMPDIODE REFD  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8_lvt w=10   l=1    nf=5  ad=1.45  as=1.74  pd=12.9  ps=15.48 $ five units of w=2
+XMPTAP   TAP   REFD  VDD   VDD      sky130_fd_pr__pfet_01v8_lvt w=22   l=1    nf=11 ad=3.19  as=3.48  pd=28.38 ps=30.96 $ eleven units, 17 uA at tt
 
 * run-mode share
 * One more unit in use puts the locked band's centre on the TEST-high
 * frequency at tt.
-XMPRUN   RUNS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8     w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one unit, 1.5 uA at tt
+XMPRUN   RUNS  REFD  VDD   VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one unit, 1.5 uA at tt
 XMPRUNSW TAP   STOP  RUNS  VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in TEST
 
 * ------------------------------------------------------------------------------
