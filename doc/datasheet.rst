@@ -19,18 +19,20 @@ The switch gates are AC coupled from the buffer and biased from a tap held by
 a copy of the switch on a DC replica of the ring's tails. The copy's gates take
 the buffer's swing as the switch gates do, and it is diode-connected through
 its gate resistors, so the tap settles where the copy's mean current equals a
-current from a res_high_po reference. The switches' mean conduction then
+current from a res_high_po reference, fed with VDD less an NMOS VGS. The switches' mean conduction then
 follows that current, the switch threshold and the tail level, whatever the
 swing. With TEST high the buffer's output tail stops and the gates rest at the
 tap, where the copy is a plain diode at nearly the same current, so the tester
 trims the ring as it runs when locked. At the tester's conditions the lock
 band's centre lies within -1.2 to +0.1% of the TEST-high frequency at the
 typical, slow and fast processes, with the resistors and capacitors moved
-either way (run P3, extracted core). At the four sign-off corners of section 3, at each
-corner's own supply and temperature, the TEST-high frequency sits +0.83%
-(tt), -0.34% (ss_hot), +2.61% (ss_cold) and -4.10% (ff_cold) from the lock
-centre (run Z1, extracted core), because the tap's reference moves with the supply, while the
-trimmed ring's lock centre stays within -0.84 to +0.66% of its trim value.
+either way (run P3, extracted core, on the design before the present tap
+reference, which moves with the process as that one did). At the four
+sign-off corners of section 3, at each corner's own supply and temperature,
+the TEST-high frequency sits +0.07% (tt), +0.06% (ss_hot), +1.31% (ss_cold)
+and -3.69% (ff_cold) from the lock centre (run Z3, extracted core), because
+the tap's reference moves with the supply, while the trimmed ring's lock
+centre stays within -0.86 to +0.61% of its trim value.
 
 A 5-bit binary MIM bank on every ring output sets the free-running frequency,
 and the CML-to-CMOS converter takes stage 4 differentially while dummies load
@@ -144,14 +146,19 @@ resistors and capacitors with the transistors.
      - 0 C
      - low
 
-Where the resistors and capacitors move against the transistors, a part with
-fast transistors and high passives (1.98 V, 0 C) locks all three inputs with
-its trimmed code, and a part with slow transistors and low passives (1.62 V,
-85 C) locks 2.40 and 2.44 GHz but fails to lock 2.48 GHz (run X4, extracted core, section 9).
-The skewed process corners (sf, fs) are not signed off. A part at sf, trimmed
-as in section 6.2, locks all three inputs at 1.8 V and 27 C, at 1.8 V and 0
-or 85 C, and at 1.62 V and 85 C, but fails to lock 2.40 GHz at 1.62 V and 0 C
-(runs X4 and X7, extracted core). The fs corner has not been run.
+At every crossing of 1.62 to 1.98 V and 0 to 85 C with typical, slow and
+fast transistors, the passives following the process, the part locks all
+three inputs with its trimmed code (runs X13 and F12, extracted core). Where
+the resistors and capacitors move against the transistors, a part with fast
+transistors and high passives (1.98 V, 0 C) locks all three inputs, and a
+part with slow transistors and low passives (1.62 V, 85 C) locks 2.40 and
+2.44 GHz but fails to lock 2.48 GHz (run X13, extracted core, section 9).
+The skewed process corners (sf, fs) are not signed off. A part at sf,
+trimmed as in section 6.2, locks all three inputs at 1.8 V and 27 C (run
+X13) and at each crossing of 1.62 and 1.98 V with 0 and 85 C (run X14,
+extracted core). The fs corner has not been
+run. Every lock figure comes from ngspice's trap integration at a 40 ps
+step, where a 20 ps step gives the same verdicts (runs I3 to I6).
 
 4 Electrical characteristics
 ============================
@@ -171,96 +178,96 @@ section 36). Minimum and maximum are over the four corners.
      - Maximum
      - Run
    * - Input cycles per output cycle at 2.44 GHz
-     - 5.999986
-     - 5.999999
-     - 6.000000
-     - F10
+     - 5.999978
+     - 5.999994
+     - 6.000011
+     - F12
    * - Inputs locked of 2.40, 2.44 and 2.48 GHz, trimmed code
      - 3
      - 3
      - 3
-     - F10
+     - F12
    * - Output duty cycle while locked
-     - 51.45%
-     - 51.75 to 51.89%
-     - 52.70%
-     - F10
+     - 51.46%
+     - 51.71 to 51.85%
+     - 52.66%
+     - F12
    * - Supply current, locked at 2.44 GHz
      - 1.87 mA (ss_cold)
      - 2.410 mA
      - 2.75 mA (ff_cold)
-     - F10
+     - F12
    * - Free-running frequency, code 31 (TEST high)
-     - 225.5 MHz (ss_hot)
-     - 294.0 MHz
-     - 386.7 MHz (ff_cold)
-     - F10
+     - 225.8 MHz (ss_hot)
+     - 291.6 MHz
+     - 380.9 MHz (ff_cold)
+     - F12
    * - Free-running frequency, code 0 (TEST high)
-     - 427.3 MHz (ss_hot)
-     - 506.2 MHz
-     - 608.3 MHz (ff_cold)
-     - F10
+     - 427.8 MHz (ss_hot)
+     - 502.3 MHz
+     - 599.8 MHz (ff_cold)
+     - F12
    * - Largest step between adjacent codes
      - 2.03% (ff_cold)
-     - 2.45%
-     - 2.81% (ss_cold)
-     - F10
+     - 2.46%
+     - 2.86% (ss_cold)
+     - F12
    * - Drift of the trimmed ring from its trim value
-     - -3.96% (ff_cold)
-     - -0.02%
-     - +3.28% (ss_cold)
-     - Z1
+     - -4.52% (ff_cold)
+     - -0.03%
+     - +1.93% (ss_cold)
+     - Z3
    * - Time from EN to lock, slowest input
-     - 86 ns (ff_cold)
-     - 122 ns
-     - 200 ns (ss_cold)
-     - F10
+     - 85 ns (ff_cold)
+     - 115 ns
+     - 164 ns (ss_cold)
+     - F12
    * - Largest departure of a ring stage from 45 degrees
-     - 0.71 degrees (ss_hot)
-     - 1.30 degrees
-     - 1.91 degrees (ss_cold)
-     - F10
+     - 0.72 degrees (ss_hot)
+     - 1.13 degrees
+     - 1.25 degrees (ss_cold)
+     - F12
    * - Ring start-up to 90% of its swing after EN
-     - 2.7 ns (ff_cold)
-     - 3.2 ns
-     - 4.2 ns (ss_hot)
-     - F10
+     - 2.8 ns (ff_cold)
+     - 3.5 ns
+     - 4.5 ns (ss_hot)
+     - F12
    * - Lock range between fixed-frequency runs, share of its centre
-     - 9.28% (ss_hot, 2.3028 to 2.5269 GHz)
-     - 14.74% (2.2707 to 2.6322 GHz)
+     - 9.25% (ss_hot, 2.3119 to 2.5361 GHz)
+     - 15.58% (2.2479 to 2.6276 GHz)
      -
-     - E4
+     - E5
    * - Lock range with the switch channels removed, share of its centre
      -
-     - 3.39% (2.6706 to 2.7626 GHz)
+     - 3.58% (2.6751 to 2.7726 GHz)
      -
-     - N2
+     - N3
    * - Switch conductance in lock, mean and 6f part, each switch
      -
-     - 186 to 191 uS, 319 to 331 uS
+     - 217 to 218 uS, 371 to 373 uS
      -
-     - G3
+     - G4
    * - Trimmed ring at 1.8 V, 0 to 85 C, from its trim value (tt, ss and ff
        processes)
-     - -1.09% (ss, 85 C)
-     - +0.27% (0 C) to -0.96% (85 C)
-     - +0.35% (ss, 0 C)
-     - U2
+     - -0.83% (tt, 0 C)
+     - -0.83% (0 C) to +0.61% (85 C)
+     - +0.61% (tt, 85 C)
+     - U4
    * - Model lock edges against the prescaler's, share of the input, 400 mVpp
      -
-     - at most 0.2% (lower) and 0.15% (upper), by the brackets
+     - at most 0.15% at both edges, by the brackets
      -
-     - M6, F10
+     - F12
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
      -
      - W1
 
-The free-running frequency against code at the four corners (run U1), the
-drift of the trimmed ring with temperature at three processes (run U2) and
-a locked waveform at 2.44 GHz and tt with its duty cycle (run U3) are
-plotted below, all on the extracted core. In run U2 the points at the
+The free-running frequency against code at the four corners (run T2), the
+drift of the trimmed ring with temperature at three processes (run U4) and
+a locked waveform at 2.44 GHz and tt with its duty cycle (run U5) are
+plotted below, all on the extracted core. In run U4 the points at the
 corners' own supply show that the drift at ss_cold and ff_cold comes from the
 supply, not from temperature.
 
@@ -286,11 +293,13 @@ whether the block holds a feedback loop.
      - two CML stages (w=16 and w=12 pairs, 2.1 and 1.7 kohm loads), 0.3 pF
        coupling to the switch gates, a quarter-cell tail replica, and a
        switch replica in two halves with 0.15 pF coupling and 20 kohm gate
-       resistors of their own, fed 16 uA (tt) from a 95 kohm res_high_po
-       reference, and one more 1.5 uA unit in use
+       resistors of their own, fed 17 uA (tt) through an lvt mirror from a
+       101 kohm res_high_po under a follower of EN, and one more 1.5 uA unit
+       in use
      - the switch replica's diode connection through its gate resistors. The
-       tap settles without overshoot within about 60 ns after EN and after
-       TEST falls (run P4).
+       tap settled without overshoot within about 60 ns after EN and after
+       TEST falls with the reference before the follower (run P4), and was
+       not rerun with the follower.
    * - delay_cell
      - w=32 pair, 3 kohm loads, tail of 12 mirror units (0.24 mA), series EN
        switch
@@ -452,8 +461,9 @@ along the probe frequency, meet the probe itself, and the locked phases
 then give phi0 and the delay of the path to CLK_OUT (design notes,
 sections 33 and 35). A near probe that still locks is moved 1% of the
 input further out, at most three times, because at this design the beats
-of the far probes read the range narrow. The fitted ranges of run M6 are
-given below, at the trimmed code 10 (409.85 MHz).
+of the far probes read the range narrow. Every run of the model bench
+integrates with gear at a 40 ps step. The fitted ranges of run F12 are
+given below, at the trimmed code 10 (406.50 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -463,25 +473,26 @@ given below, at the trimmed code 10 (409.85 MHz).
      - Half range
      - Edges
    * - 300 mVpp
-     - 408.76 MHz
-     - 7.49%
-     - 2.2688 to 2.6363 GHz
+     - 405.71 MHz
+     - 7.95%
+     - 2.2409 to 2.6277 GHz
    * - 400 mVpp
-     - 408.60 MHz
-     - 7.53%
-     - 2.2671 to 2.6361 GHz
+     - 405.50 MHz
+     - 8.01%
+     - 2.2382 to 2.6279 GHz
    * - 500 mVpp
-     - 408.33 MHz
-     - 7.54%
-     - 2.2653 to 2.6348 GHz
+     - 405.31 MHz
+     - 8.02%
+     - 2.2369 to 2.6269 GHz
 
 The bench then searches the prescaler's own edges at 400 mVpp by
 fixed-frequency lock runs, first 0.15% either side of each of the model's
 edges, and stops at the first bracket that holds the edge, printing the
 bound that it gives, the bracket's end further from the model's edge. In
-run M6 the upper edge lay in its first bracket (0.15%) and the lower one
-between 2.27053 and 2.27166 GHz, 0.2% from the model's 2.26713 GHz, and the
-locking range is 14.70% of the output frequency. Below 300 mVpp the model
+run F12 both edges lay in their first brackets (0.15%), the lower between
+2.23490 and 2.24162 GHz and the upper between 2.62385 and 2.63173 GHz,
+against the model's 2.23826 and 2.62779 GHz, and the locking range is
+15.71% of the output frequency. Below 300 mVpp the model
 interpolates to zero and was not fitted. From 300 to 500 mVpp the band
 hardly moves, because the buffer's output stage steers fully and the switch
 replica holds the switches' mean conduction whatever the swing.
@@ -526,14 +537,14 @@ figure and its reason, and the design notes record the attempts.
      - Best figure
      - Reason
    * - code_step
-     - 2.81% at ss_cold, codes 1 to 2 (F10)
+     - 2.86% at ss_cold, codes 1 to 2 (F12)
      - the bank's weight moves 2.2 times between ss_hot and ff_cold against
        1.4 times for the rest of the node, so the steps near code 0 cannot
        fall below about 2.7% while code_high and code_low hold (design
        notes, section 27)
    * - lock_passives (crossings configuration)
      - 2 of 3 at ss with low passives, 1.62 V, 85 C (2.48 GHz unlocked); all
-       three at ff with high passives (X4, extracted)
+       three at ff with high passives (X13, extracted)
      - the beta multiplier leaves saturation at 1.62 V with low resistors,
        the ring's tail current falls 15% and the trimmed ring runs 3.9% under
        its trim value. Both ways tried of giving it headroom moved code_low

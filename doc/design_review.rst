@@ -106,7 +106,7 @@ and the run that covers it. The runs are named in section 2.
        left its mode and ran near 1.3 GHz with tails 1 and 2 apart by 0.12 V.
        The gates are AC coupled and biased from a switch replica, and the
        common-mode loop gain stays near 0.25 at tt with the switches'
-       mean conductance of about 190 uS (G3). With the gates at the TEST tap a
+       mean conductance of about 220 uS (G4). With the gates at the TEST tap a
        latched state remains: some parts rest in it from an operating point
        with EN high, and TEST raised on a running ring steps the gates up
        and stops it (design notes, section 28). The benches start from EN
@@ -119,10 +119,9 @@ and the run that covers it. The runs are named in section 2.
      - blocks lock at ss_hot
      - The lock range is now about 15% at tt and all three inputs lock at
        ss_hot with the trimmed code. With a trim error of half a step all
-       three inputs lock at ss_hot either way and at ss_cold half a step
-       low, and at ss_cold half a step high 2.40 GHz is lost (design notes,
-       sections 23 and 37).
-     - H1, H2
+       three inputs lock at ss_hot and ss_cold either way (design notes,
+       sections 23, 37 and 38).
+     - H1, H3
    * - D3
      - code_high and code_low are reachable with a larger unit.
      - binding rows given up too early
@@ -155,9 +154,9 @@ and the run that covers it. The runs are named in section 2.
        under every unit of bits 0 to 2 and one under every group of four of
        bits 3 and 4, so its steps are binary and the step at the codes where
        the slow part trims is 2.5 to 2.9% (design notes, sections 27 and
-       29). The half-step runs lock all three inputs except at ss_cold half
-       a step high, and all 20 samples at ss_hot lock all three.
-     - E4, H2, Y1, Z2
+       29). The half-step runs lock all three inputs, and all 20 samples at
+       ss_hot lock all three.
+     - E5, H3, Y3, Z4
    * - C3
      - The switches' conductance is convex in the gate voltage, so a trim
        with the gates at rest misses the locked band's centre.
@@ -209,6 +208,13 @@ and the run that covers it. The runs are named in section 2.
      - Gate bias from a replica switch carrying the swing; ss, low passives,
        misses 2.48 GHz.
      - X3, X4
+   * - X2
+     - Gear at 40 ps hid a typical part at 1.62 V, 0 C missing 2.40 GHz;
+       the PMOS-diode tap reference fell to 0.74 there.
+     - blocks lock
+     - Trap at 40 ps; the reference from a follower of EN through an lvt
+       mirror.
+     - I1 to I6, X11, X13
 
 2 Recorded runs
 ===============
@@ -225,17 +231,17 @@ schematics. The runs of the first cut, on its schematic, are superseded.
      - Run
      - Result
    * - R2, C1, L2
-     - Z1, Z2, T1
+     - Z3, Z4, T1
      - The lock bench trims each part at 1.8 V and 27 C and tests it at the
-       corner. The trimmed ring drifts -0.02, -0.11, +3.28 and -3.96% at tt,
-       ss_hot, ss_cold and ff_cold (Z1), and -1.30 to +2.03% over the 20
-       samples (Z2), against the 1% design target. A TEST tap shaped with
+       corner. The trimmed ring drifts -0.03, +0.56, +1.93 and -4.52% at tt,
+       ss_hot, ss_cold and ff_cold (Z3), and -0.99 to +2.65% over the 20
+       samples (Z4), against the 1% design target. A TEST tap shaped with
        supply held the four corners within -0.49 to +0.60% on an earlier
        design (T1), but moved code 31 at ff_cold above code_low's limit and
        was taken back.
    * - R3, R4
-     - F10 (startup, mode_change)
-     - t90 is 3.2, 4.2, 3.9 and 2.7 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 24.9, 25.9, 24.5 and 21.7 ns.
+     - F12 (startup, mode_change)
+     - t90 is 3.5, 4.5, 2.9 and 2.8 ns at tt, ss_hot, ss_cold and ff_cold, and VBN settles within 1% in 25.1, 25.8, 24.6 and 21.7 ns.
    * - R6
      - not rerun
      - The bound of 0.05 input cycles is unchanged, and its test case stays
@@ -255,7 +261,7 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        the fit of design notes section 33, and M3 missed with 0.43% on a
        first cut of the shorter fit (section 35).
    * - R9
-     - Q1, Q2, Q3, F7, F10
+     - Q1, Q2, Q3, F7, F12
      - The model bench on a copy with the buffer's tails on VBN keeps the
        model's edges (2.2929 and 2.6725 GHz), while the prescaler locks
        2.7045 GHz and misses 2.3204 GHz, each 1.2% beyond the model's edge
@@ -267,20 +273,20 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        between 2.6506 and 2.6781 GHz, about 14% above the model's. The fault's run in
        CI repeats it. With the replica gate bias the switches' mean
        conduction no longer follows the swing, so the faulty part's band
-       narrows instead of moving: in run F10 its edges lay between 2.28413
-       and 2.28753 GHz and between 2.60446 and 2.60841 GHz, and model_edges
-       read 1.2%.
+       narrows instead of moving: in run F12 its edges lay between 2.25505
+       and 2.25840 GHz and between 2.58837 and 2.59625 GHz, and model_edges
+       read 1.5%.
    * - C3
-     - Z1, Z2, P3
-     - The TEST-high frequency sits +0.83, -0.34, +2.61 and -4.10% from the
-       fitted lock centre at tt, ss_hot, ss_cold and ff_cold (Z1), and -1.36
-       to +2.13% over the 20 samples, all of which lock all three inputs
-       (Z2). At the tester's conditions the centre lies within -1.2 to +0.1%
+     - Z3, Z4, P3
+     - The TEST-high frequency sits +0.07, +0.06, +1.31 and -3.69% from the
+       fitted lock centre at tt, ss_hot, ss_cold and ff_cold (Z3), and -0.78
+       to +3.15% over the 20 samples, all of which lock all three inputs
+       (Z4). At the tester's conditions the centre lay within -1.2 to +0.1%
        of the TEST-high frequency at the three processes with the passives
-       moved either way (P3).
+       moved either way, on the design before the follower reference (P3).
    * - C4, D1
-     - F10 (mode_change)
-     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.5 ns (ss_hot). The tails of cells 1 and 2 stay within 1.4 mV at tt and the slow corners and split by up to 20.6 mV at ff_cold, where the gates of a quiet part in use rest at the TEST level. After TEST falls with the input on, the gates peak at 1.22 to 1.69 V and the tails of each pair stay within 10.8 mV.
+     - F12 (mode_change)
+     - Quiet starts with a tail imbalance of either sign reach 90% of the swing in at most 4.4 ns (ff_cold). The tails of cells 1 and 2 stay within 3.6 mV at tt and the slow corners and split by up to 25.7 mV at ff_cold, where the gates of a quiet part in use rest at the TEST level. After TEST falls with the input on, the gates peak at 1.22 to 1.70 V and the tails of each pair stay within 11.8 mV.
    * - D1
      - F3a, F3b
      - From an operating point with EN high, parts rest latched with the
@@ -288,24 +294,23 @@ schematics. The runs of the first cut, on its schematic, are superseded.
        and 3 off), and TEST raised on a running ring stops it (design
        notes, section 28). The fault stands on the pending list.
    * - L1
-     - G3
-     - The switches conduct a mean 186 and 191 uS in lock at tt, with a 6f
-       part of 319 and 331 uS and 34 mV of fourth harmonic across each.
+     - G4
+     - The switches conduct a mean 218 and 217 uS in lock at tt, with a 6f
+       part of 373 and 371 uS and 34 mV of fourth harmonic across each.
    * - L1
-     - N2
+     - N3
      - With the switch channels removed and their capacitance kept, the ring
-       free-runs at 454.5 MHz and locks from 2.6706 to 2.7626 GHz, 3.39% of
-       its centre, against 14.74% for the design (E4).
+       free-runs at 456.1 MHz and locks from 2.6751 to 2.7726 GHz, 3.58% of
+       its centre, against 15.58% for the design (E5).
    * - C2
-     - E4
-     - Between fixed-frequency runs the trimmed part locks from 2.2707 to
-       2.6322 GHz (14.74%) at tt and the nominal part from 2.3028 to
-       2.5269 GHz (9.28%) at ss_hot, against the 12% target there. The
-       bracket over the 20 samples at ss_hot is not made, and both stand on
-       the pending list.
+     - E5
+     - Between fixed-frequency runs the trimmed part locks from 2.2479 to
+       2.6276 GHz (15.58%) at tt and the nominal part from 2.3119 to
+       2.5361 GHz (9.25%) at ss_hot, against the 12% target there. The
+       bracket over the 20 samples at ss_hot is not made, and the ss_hot
+       target stands on the pending list.
    * - D2, C2
-     - H2
+     - H3
      - At ss_hot and ss_cold, with the inputs scaled for a trim error of
-       -1.48% (half the step to code 1) and +1.34% (half the step to code 3)
-       from the trimmed code 2, all three inputs lock in three cases, and
-       at ss_cold with +1.34% the input that stands for 2.40 GHz is lost.
+       -1.51% (half the step to code 1) and +1.36% (half the step to code 3)
+       from the trimmed code 2, all three inputs lock in all four cases.

@@ -874,3 +874,12 @@ conduction is now higher at 0 C. Quiet starts from EN at ff_cold split the
 tails of cells 1 and 2 by up to 25.7 mV and their outputs' common modes by
 61.5 mV, against 20.6 and 41 mV before, and TEST falling with the input on
 leaves the tails within 11.8 mV (run B1).
+
+On the repaired design the trimmed ring drifts +1.93% at ss_cold and -4.52%
+at ff_cold, against +3.28 and -3.96% before (run Z3). The part at tt locks
+from 2.2479 to 2.6276 GHz between fixed-frequency runs and the nominal part
+at ss_hot from 2.3119 to 2.5361 GHz (run E5), and a trim error of half a
+step either way at ss_hot and ss_cold locks all three inputs, where 2.40 GHz
+was lost at ss_cold half a step high before (run H3). The sf part locks all
+three inputs at the four crossings of supply and temperature, 2.40 GHz at
+1.62 V and 0 C included (run X14).

@@ -44,93 +44,125 @@ in every run.
 
 | Row | Limit | Result | Worst at | Met | Source, run |
 |---|---|---|---|---|---|
-| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999999 (trimmed code 10) | tt | yes | extracted, F10 |
-| divide: the same at every corner | 5.9994 to 6.0006 | 5.999986 to 6.000000 | ss_hot | yes | extracted, F10 |
-| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F10 |
-| lock_mismatch: the same over 20 samples at ss_hot | 3 | 3 in every sample | | yes | extracted, F10 |
-| code_low: lowest free-running frequency | at most 390 MHz | 386.75 MHz | ff_cold | yes | extracted, F10 |
-| code_high: highest free-running frequency | at least 425 MHz | 427.31 MHz | ss_hot | yes | extracted, F10 |
-| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F10 |
-| code_step: largest step between adjacent codes | at most 2% | 2.81% (codes 1 to 2) | ss_cold | no | extracted, F10 |
-| startup: ring at 90% of its swing after EN | at most 50 ns | 4.2 ns (2.7 to 4.2) | ss_hot | yes | extracted, F10 |
-| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.45 to 52.70% | ff_cold, ss_cold | yes | extracted, F10 |
-| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.410 mA | tt | yes | extracted, F10 |
-| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.5 ns | ss_hot | yes | extracted, F10 |
-| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.688 V, tails within 10.8 mV | ff_cold | yes | extracted, F10 |
-| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F10 |
-| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.2% (lower edge) and 0.15% (upper), the bounds of the brackets | tt | yes | model against extracted, F10 and M6 |
-| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 14.70% between the brackets' locked runs (2.27166 to 2.63214 GHz) | tt | yes | extracted, F10 and M6 |
-| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 and F10 |
-| logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 and F10 |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 and F10 |
-| flow_hold: worst hold slack, slow and fast corners | at least 0 ns | 0.127 ns | fast (ff, 1.95 V, -40 C) | yes | routed logic, W1 and F10 |
-| flow_route: routing and design-rule violations | 0 | 0 | | yes | routed logic, W1 and F10 |
-| lock_passives (crossings configuration, not run in CI): the lock row at the two passives crossings | 3 | 3 at ff_passives_high; 2 at ss_passives_low (2.48 GHz at 398.02 MHz) | ss_passives_low | no | extracted, X4 |
+| divide_typical: input cycles per output cycle at 2.44 GHz, tt | 5.9994 to 6.0006 | 5.999994 (trimmed code 10) | tt | yes | extracted, F12 |
+| divide: the same at every corner | 5.9994 to 6.0006 | 5.999978 to 6.000011 | ss_hot | yes | extracted, F12 |
+| lock: inputs of 2.40, 2.44, 2.48 GHz locked with the trimmed code | 3 | 3 at all four corners | | yes | extracted, F12 |
+| lock_mismatch: the same over 20 samples at ss_hot | 3 | 3 in every sample | | yes | extracted, F12 |
+| code_low: lowest free-running frequency | at most 390 MHz | 380.93 MHz | ff_cold | yes | extracted, F12 |
+| code_high: highest free-running frequency | at least 425 MHz | 427.81 MHz | ss_hot | yes | extracted, F12 |
+| code_high on the drawn core alone (core configuration) | at least 425 MHz | met (SIGNOFF PASS) | ss_hot | yes | extracted, F12 |
+| code_step: largest step between adjacent codes | at most 2% | 2.86% (codes 1 to 2) | ss_cold | no | extracted, F12 |
+| startup: ring at 90% of its swing after EN | at most 50 ns | 4.5 ns (2.8 to 4.5) | ss_hot | yes | extracted, F12 |
+| duty_low, duty_high: output duty cycle while locked | 45 to 55% | 51.46 to 52.66% | ff_cold, ss_cold | yes | extracted, F12 |
+| supply_current: locked at 2.44 GHz, tt | at most 3 mA | 2.410 mA | tt | yes | extracted, F12 |
+| cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.4 ns | ff_cold | yes | extracted, F12 |
+| test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.698 V, tails within 11.8 mV | ff_cold | yes | extracted, F12 |
+| bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F12 |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.15% at both edges, the bounds of the brackets, with the model's fit and the brackets in gear at 40 ps | tt | yes | model against extracted, F12 |
+| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 15.71% between the brackets' locked runs (2.24162 to 2.62385 GHz), gear at 40 ps | tt | yes | extracted, F12 |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 and F12 |
+| logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 and F12 |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 and F12 |
+| flow_hold: worst hold slack, slow and fast corners | at least 0 ns | 0.127 ns | fast (ff, 1.95 V, -40 C) | yes | routed logic, W1 and F12 |
+| flow_route: routing and design-rule violations | 0 | 0 | | yes | routed logic, W1 and F12 |
+| lock_crossings (crossings configuration, not run in CI): the lock row at the nine crossings of supply and temperature that the sign-off corners leave out | 3 | 3 at every one | | yes | extracted, X13 |
+| lock_passives (crossings configuration, not run in CI): the lock row at the two passives crossings | 3 | 3 at ff_passives_high; 2 at ss_passives_low (2.48 GHz at 399.90 MHz) | ss_passives_low | no | extracted, X13 |
 
-The lock bench prints more than the rows hold. From runs Z1 and Z2, on the
+Every lock verdict comes from ngspice's trap integration at a 40 ps step.
+Gear at that step moved the lower lock edge down by about 0.4% of the input,
+and trap at 20 ps gives the same verdicts (runs I1 to I6). The model bench
+still fits and brackets with gear at 40 ps.
+
+The lock bench prints more than the rows hold. From runs Z3 and Z4, on the
 extracted core, with the TEST-high run at each corner that CI does not make
 (`make test-corner` makes it): the trimmed ring's drift from its trim value
-is -0.02% at tt, -0.11% at ss_hot, +3.28% at ss_cold and -3.96% at ff_cold,
-and -1.30 to +2.03% over the 20 samples at ss_hot, against a design target
-of 1%. The TEST-high frequency sits +0.83% (tt), -0.34% (ss_hot), +2.61%
-(ss_cold) and -4.10% (ff_cold) from the lock centre fitted to the locked
-phases, and -1.36 to +2.13% over the 20 samples, all of which lock all three
-inputs. At the tester's conditions the centre lies within -1.2 to +0.1% of
-the TEST-high frequency at the three processes with the passives moved
-either way (run P3), so the cold corners' offsets come from the tap's
-reference, which moves with the supply. The ring's stages depart from 45
-degrees by at most 1.91 degrees (ss_cold), and the slowest input locks 200 ns
-after EN (ss_cold). The duty cycle of the 20 samples spans 48.3 to 54.3%.
-Run T1, on an earlier design, shaped the TEST tap with supply and held the
-drift within -0.49 to +0.60% at the four corners, but moved code 31 at
-ff_cold to 403.6 MHz (run F3a), so it was taken back. Runs F3a and F3b,
-which started from an operating point with EN high, found parts that rest
-latched with the gates at the TEST tap, and a ring that stops when TEST rises
-while it runs (design notes, section 28; pending list, test-tap-latch). Run
-E4 brackets the lock range between fixed-frequency runs: at tt the part locks
-from 2.2707 to 2.6322 GHz, 14.74% of its centre, against the 14% target, and
-the nominal part at ss_hot from 2.3028 to 2.5269 GHz, 9.28%, against the 12%
-target (pending list, lock-range-targets). Run N2 repeats the bracket at tt
-with the switch channels removed and their capacitance kept: 3.39% (2.6706 to
-2.7626 GHz), so the lock comes from the switches' conduction. Run G3 gives
-the switches' conductance in lock at tt: a mean of 186 uS (switch 1-2) and
-191 uS (switch 3-4) with a 6f part of 319 and 331 uS, 34 mV of fourth
-harmonic across each switch, and 17.2 and 17.5 uA of 2f channel current
-through each, taken as the conductance times the voltage across. Run H2
-locks all three inputs at ss_hot and ss_cold with a trim error of half a step
-either way, except at ss_cold half a step high, where the input that stands
-for 2.40 GHz is lost. Run X4 runs each block's shortest bench at the four
-crossings of the corner ranges (the buffer swings at least 405 mV, the
-converter toggles with a duty cycle of 50.5 to 50.8%, the ring reaches 90% of
-its swing within 26.1 ns and VBN settles within 38.0 ns) and the lock bench
-at the two passives crossings and at sf. The part with fast transistors and
-high passives locks all three inputs, the one with slow transistors and low
-passives misses 2.48 GHz (design notes, section 37), and the sf part locks
-all three at 1.8 V and 27 C. Run X7 shows the sf part missing 2.40 GHz at
-1.62 V and 0 C. Run X9 locks all three inputs at the ten crossings of supply
-and temperature with the passives following the process. The skewed corners are not signed off.
+is -0.03% at tt, +0.56% at ss_hot, +1.93% at ss_cold and -4.52% at ff_cold,
+and -0.99 to +2.65% over the 20 samples at ss_hot, against a design target
+of 1%. The TEST-high frequency sits +0.07% (tt), +0.06% (ss_hot), +1.31%
+(ss_cold) and -3.69% (ff_cold) from the lock centre fitted to the locked
+phases, and -0.78 to +3.15% over the 20 samples, all of which lock all three
+inputs. The cold corners' offsets come from the tap's reference, which keeps
+a slope with the supply because code 31 at ff_cold needs it. The ring's
+stages depart from 45 degrees by at most 1.25 degrees (ss_cold), and the
+slowest input locks 164 ns after EN (ss_cold, run F12). The duty cycle of
+the 20 samples spans 48.3 to 54.4%. Run T1, on an earlier design, shaped the TEST tap with supply
+and held the drift within -0.49 to +0.60% at the four corners, but moved
+code 31 at ff_cold to 403.6 MHz (run F3a), so it was taken back. Runs F3a
+and F3b, which started from an operating point with EN high, found parts
+that rest latched with the gates at the TEST tap, and a ring that stops when
+TEST rises while it runs (design notes, section 28; pending list,
+test-tap-latch). Run E5 brackets the lock range between fixed-frequency
+runs: at tt the part locks from 2.2479 to 2.6276 GHz, 15.58% of its centre,
+against the 14% target, and the nominal part at ss_hot from 2.3119 to
+2.5361 GHz, 9.25%, against the 12% target (pending list,
+lock-range-targets). Run N3 repeats the bracket at tt with the switch
+channels removed and their capacitance kept: 3.58% (2.6751 to 2.7726 GHz),
+the ring free-running at 456.1 MHz, so the lock comes
+from the switches' conduction. Run G4 gives the switches' conductance in
+lock at tt: a mean of 218 uS (switch 1-2) and 217 uS (switch 3-4) with a
+6f part of 373 and 371 uS, 34 mV of fourth harmonic across each switch, and
+18.6 and 19.0 uA of 2f channel current through each, taken as the
+conductance times the voltage across. Run H3 locks all three inputs at ss_hot and ss_cold
+with a trim error of half a step either way. Run X13 runs the lock bench of
+the crossings configuration (`make crossings`): the trimmed part locks all
+three inputs at the nine crossings of supply and temperature that the
+sign-off corners leave out, with the passives following the process, and so
+does the sign-off's own lock bench at ss_hot, ss_cold and ff_cold (run F12).
+The part with fast transistors and high passives locks all three inputs, the
+one with slow transistors and low passives misses 2.48 GHz (design notes,
+section 37), and the sf part locks all three at 1.8 V and 27 C and at the
+four crossings of supply and temperature (run X14). Run X15 runs each
+block's shortest bench at the four crossings of the corner ranges (the
+buffer swings at least 404 mV, the converter toggles with a duty cycle of
+50.5 to 50.8%, the ring reaches 90% of its swing within 25.3 ns and VBN
+settles within 38.0 ns). The skewed corners are not signed off.
 
-The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
+The runs, all with `signoff` on signoff/prescaler.toml unless stated, are
+listed below. Runs on commits before 9cd596a integrated their lock runs with
+gear at 40 ps, and the model bench still does.
 
 | Run | Command | Design | Core |
 |---|---|---|---|
-| F10 | .ci/run on a clean clone of 393b015 with an empty HOME (figures in the results table) | 393b015, this design | extracted, fingers merged |
+| F12 | .ci/run on a clean clone of 1447d2a with an empty HOME (figures in the results table) | 1447d2a, this design | extracted, fingers merged |
+| I1 | the lock bench at tt, 1.62 V and 0 C (`signoff sim` on a copy of bench/crossings.toml with that corner), its lock runs in gear at 40 ps as the bench then stood: code 10 (409.65 MHz), all three inputs locked, 158 s | working copy of 8ce387d | extracted, fingers merged |
+| I2 | the same in gear at 10 ps: code 10 (410.21 MHz), 2.40 GHz unlocked (output 406.46 MHz), 585 s beside I3 to I5 | working copy of 8ce387d | extracted, fingers merged |
+| I3 | the same in trap at 40 ps: code 10 (410.06 MHz), 2.40 GHz unlocked (405.70 MHz), 144 s | working copy of 8ce387d | extracted, fingers merged |
+| I4 | the same in trap at 20 ps: code 10 (410.22 MHz), 2.40 GHz unlocked (406.51 MHz), 394 s beside X10 | working copy of 8ce387d | extracted, fingers merged |
+| I5 | the same in trap at 10 ps: code 10 (410.23 MHz), 2.40 GHz unlocked (406.53 MHz), 583 s | working copy of 8ce387d | extracted, fingers merged |
+| I6 | `signoff sim bench/crossings.toml lock --corner tt_cold_low --samples 0` on a copy of the repository with the lock bench's step at 20 ps: code 10 (406.83 MHz), all three inputs locked | working copy of 1447d2a's circuits | extracted, fingers merged |
+| X10 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ff_cold --at vdd=1.62,1.98 --at temp=0,85 --samples 0` with the lock runs in trap at 40 ps: all three inputs locked at the twelve crossings except at tt, 1.62 V, 0 C (2.40 GHz unlocked) | working copy of 8ce387d | extracted, fingers merged |
+| X11 | `signoff sim bench/crossings.toml lock --corner tt_cold_low --samples 0` on a clean clone of 9cd596a: code 10, 2.40 GHz unlocked (405.70 MHz), lock_crossings missed | 9cd596a, the PMOS-diode reference | extracted, fingers merged |
+| P5 | ngspice by hand on copies of the lock deck at tt, code 10: TEST high with the input on at 1.8 V and 27 C, 1.62 V and 0 C, 1.62 V and 85 C and 1.98 V and 0 C (408.8, 424.3, 411.0 and 390.8 MHz), and at 1.62 V and 0 C with XRREF at l=70 (405.0 MHz); lock runs at 1.62 V and 0 C from 2.36 to 2.72 GHz on both; DC runs of both references at tt, ss and ff (design notes, section 38) | working copies of 8ce387d | extracted, fingers merged |
+| X12 | the command of X10 on the first cut of the follower reference (XRREF at l=105.3): all three inputs locked at the twelve crossings | working copy, first cut | extracted, fingers merged |
+| Y2 | `signoff sim signoff/prescaler.toml lock --corner ss_hot --samples 20` on the first cut: 18 of 20, samples 8 and 17 (trimmed to 401.57 and 401.89 MHz) missing 2.48 GHz | working copy, first cut | extracted, fingers merged |
+| Y3 | the same: all 20 samples lock all three inputs | 1447d2a's circuits | extracted, fingers merged |
+| X13 | `signoff sim bench/crossings.toml lock --corner` with the nine crossings of lock_crossings, ss_passives_low, ff_passives_high and sf, and `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ss_cold,ff_cold --samples 0`: all three inputs locked at every corner except ss_passives_low (code 31, 406.08 MHz; 2.48 GHz at 399.90 MHz) | 1447d2a's circuits | extracted, fingers merged |
+| X14 | `signoff sim bench/crossings.toml lock --corner sf --at vdd=1.62,1.98 --at temp=0,85 --samples 0`: all three inputs locked at each | 1447d2a | extracted, fingers merged |
+| X15 | `signoff sim bench/crossings.toml buffer bias_startup converter startup --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high --samples 0`, the block benches of `make crossings` | 1447d2a | extracted, fingers merged |
+| T2 | `signoff sim signoff/prescaler.toml tuning --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, plotted by doc/plot_tuning.py: code_high 427.81 MHz, code_low 380.93 MHz, code_step 2.86% | 1447d2a's circuits | extracted, fingers merged |
+| B1 | `signoff sim signoff/prescaler.toml mode_change startup buffer bias bias_startup kick converter --corner tt,ss_hot,ss_cold,ff_cold --samples 0`: every row met, the same figures as F12 | 1447d2a's circuits | extracted, fingers merged |
+| Z3, Z4 | `make test-corner`: the lock bench with the TEST-high run at the four corners (Z3) and over the 20 samples at ss_hot (Z4) | 1447d2a | extracted, fingers merged |
+| H3 | `make half-step`: all three inputs locked at ss_hot and ss_cold with trim errors of -1.51 and +1.36% | 1447d2a | extracted, fingers merged |
+| E5 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0` | 1447d2a | extracted, fingers merged |
+| G4, N3 | `signoff sim signoff/prescaler.toml conduction --corner tt --samples 0` and `... lock_range_no_channel --corner tt --samples 0`, the commands of `make conduction` and `make channel-removed` | 1447d2a | extracted, fingers merged |
+| U4, U5 | `signoff sim signoff/prescaler.toml drift --corner tt,ss_hot,ff_cold --samples 0`, plotted by doc/plot_drift.py, and the lock and waveform plots drawn by doc/plot_lock.py and doc/plot_waveform.py from the tt run of X13 | 1447d2a | extracted, fingers merged |
+| F10 | .ci/run on a clean clone of 393b015 with an empty HOME: exit 0 in 24.9 minutes, the same verdicts as F12 | 393b015, before the follower reference | extracted, fingers merged |
 | X3 | `signoff sim bench/crossings.toml lock --corner ff_passives_high,ss_passives_low --samples 0`: ff_passives_high trims to code 2 (407.03 MHz) and locks none of the three inputs, near 440 MHz; ss_passives_low trims to code 31 (406.50 MHz) and misses 2.48 GHz | 2224576, the gates at a fixed offset under the tap | extracted, fingers merged |
-| X4 | `make crossings`: the block benches at the four crossings, and the lock bench at ss_passives_low (code 31, 406.78 MHz; 2.40 and 2.44 GHz locked, 2.48 GHz at 398.02 MHz), ff_passives_high (code 2, 407.81 MHz, all three locked) and sf (code 9, 408.61 MHz, all three locked) | 17d8019, this design | extracted, fingers merged |
+| X4 | `make crossings`: the block benches at the four crossings, and the lock bench at ss_passives_low (code 31, 406.78 MHz; 2.40 and 2.44 GHz locked, 2.48 GHz at 398.02 MHz), ff_passives_high (code 2, 407.81 MHz, all three locked) and sf (code 9, 408.61 MHz, all three locked) | 17d8019, before the follower reference | extracted, fingers merged |
 | X5 | the lock bench at both passives crossings and at the four corners, and the tuning bench at ss_hot and ff_cold, with the beta multiplier's PMOS as pfet_01v8_lvt and its output at w=17.3: every lock 3 of 3, code_low missed with 400.48 MHz at ff_cold (design notes, section 37) | working copy of 17d8019's circuits with that bias, taken back | extracted, fingers merged |
 | X6 | the lock bench at both passives crossings and the tuning bench at ss_hot and ff_cold, with the beta multiplier's NMOS pair at twice its width and XRBETA at l=48.36: both crossings 3 of 3, code_high missed with 424.55 MHz at ss_hot | working copy of 17d8019's circuits with that bias, taken back | extracted, fingers merged |
-| X9 | `signoff sim signoff/prescaler.toml lock --corner tt,ff_cold --at vdd=1.62,1.98 --at temp=0,85` and the same at ss_hot with vdd=1.98: all three inputs locked at every one of the ten supply and temperature crossings, passives with the process | 393b015, this design | extracted, fingers merged |
+| X9 | `signoff sim signoff/prescaler.toml lock --corner tt,ff_cold --at vdd=1.62,1.98 --at temp=0,85` and the same at ss_hot with vdd=1.98, with the lock runs in gear at 40 ps: all three inputs locked at every one of the ten supply and temperature crossings, passives with the process, a verdict that trap and smaller steps do not keep at tt, 1.62 V and 0 C (runs I1 to I5) | 393b015, before the follower reference | extracted, fingers merged |
 | X7 | `signoff sim bench/crossings.toml lock --corner sf --at vdd=1.62,1.8 --at temp=0,85`: all three inputs locked except 2.40 GHz at 1.62 V and 0 C | working copy, the circuits of 17d8019 | extracted, fingers merged |
 | P3 | ngspice by hand on copies of the lock bench's decks: lock runs 2% of the input apart around the trimmed code at the tester's conditions and at each corner's own, and Adler fits of their locked phases, for tt, ss and ff with high and low passives, on the design before and after the replica bias and with one and two run-mode units (design notes, section 37) | 2224576 and working copies of 17d8019's circuits | extracted, fingers merged |
-| P4 | ngspice by hand on copies of the lock deck at tt, ss_cold and ff_cold, code 10, with TEST falling at 250 ns, the input on and quiet: TAP settles within about 60 ns after EN and after TEST falls, without overshoot | 17d8019, this design | extracted, fingers merged |
+| P4 | ngspice by hand on copies of the lock deck at tt, ss_cold and ff_cold, code 10, with TEST falling at 250 ns, the input on and quiet: TAP settles within about 60 ns after EN and after TEST falls, without overshoot | 17d8019, before the follower reference | extracted, fingers merged |
 | Y1 | `signoff sim signoff/prescaler.toml lock --corner ss_hot --samples 20`: all 20 samples lock all three inputs | working copy before 17d8019, the same circuits but for the replica's source junction areas | extracted, fingers merged |
-| Z1, Z2 | `make test-corner`: the lock bench with the TEST-high run at the four corners (Z1) and over the 20 samples at ss_hot (Z2) | 17d8019, this design | extracted, fingers merged |
-| M6 | `make model-plot`: model edges 2.26713 and 2.63609 GHz, the prescaler's lower edge between 2.27053 and 2.27166 GHz and its upper within the first bracket, model_edges 0.2% (bound), lock_range 14.70%; the plot was redrawn from it | 17d8019, this design | extracted, fingers merged |
-| G3 | `make conduction` | 17d8019, this design | extracted, fingers merged |
-| N2 | `make channel-removed` at tt: the ring free-runs at 454.47 MHz and locks from 2.6706 to 2.7626 GHz | 17d8019, this design | extracted, fingers merged |
-| E4 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0` (`make lock-range` at both corners) | 17d8019, this design | extracted, fingers merged |
-| H2 | `make half-step` | 17d8019, this design | extracted, fingers merged |
-| U1, U2, U3 | `make tuning-plot`, `make drift` and `make lock-tt`, which redrew the tuning, drift, lock and waveform plots | 17d8019, this design | extracted, fingers merged |
+| Z1, Z2 | `make test-corner`: the lock bench with the TEST-high run at the four corners (Z1) and over the 20 samples at ss_hot (Z2) | 17d8019, before the follower reference | extracted, fingers merged |
+| M6 | `make model-plot`: model edges 2.26713 and 2.63609 GHz, the prescaler's lower edge between 2.27053 and 2.27166 GHz and its upper within the first bracket, model_edges 0.2% (bound), lock_range 14.70%; the plot was redrawn from it | 17d8019, before the follower reference | extracted, fingers merged |
+| G3 | `make conduction` | 17d8019, before the follower reference | extracted, fingers merged |
+| N2 | `make channel-removed` at tt: the ring free-runs at 454.47 MHz and locks from 2.6706 to 2.7626 GHz | 17d8019, before the follower reference | extracted, fingers merged |
+| E4 | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot --samples 0` (`make lock-range` at both corners) | 17d8019, before the follower reference | extracted, fingers merged |
+| H2 | `make half-step` | 17d8019, before the follower reference | extracted, fingers merged |
+| U1, U2, U3 | `make tuning-plot`, `make drift` and `make lock-tt`, which redrew the tuning, drift, lock and waveform plots | 17d8019, before the follower reference | extracted, fingers merged |
 | M1 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0`, the model bench, whose plot `make model-plot` draws (49 minutes beside other runs) | 2c6b43c, before the replica gate bias | extracted |
 | M2 | the same on the edge search in stages of up to three lock runs side by side: the same fits, model edges and brackets as M1, in 14 edge runs (47 minutes beside run Q2) | 20ed6f0, before the replica gate bias | extracted |
 | M3 | the same on the shorter fit of design notes section 35 (tuning in four staircases, far probes 12% out in the first stage, one near pair at 1.04 of their range): model_edges missed with 0.43% at the lower edge, the near probes lying 1.1 to 1.7% outside the edges (29 minutes) | working copy of 9b4b229 | extracted |
@@ -173,14 +205,16 @@ The runs, all with `signoff` on signoff/prescaler.toml unless stated, are:
 | X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, before the grouped bank | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. Run F10, .ci/run on a clean clone of 393b015 with an empty HOME,
-exited 0 in 24.9 minutes on 8 cores, with SIGNOFF PASS for the core and
-SIGNOFF OPEN for the prescaler, whose only failing row, code_step, stands in
-signoff/pending. The rows took 17.2 minutes and the three planted faults 7.5.
-On its planted buffer fault the prescaler's lower edge lies between 2.28413
-and 2.28753 GHz and its upper between 2.60446 and 2.60841 GHz, so model_edges
-reads 1.2% against the model's unchanged edges and the fault is caught. The
-time of a whole run depends on the machine's day: F9, of the design before
+landing. Run F12, .ci/run on a clean clone of 1447d2a with an empty HOME,
+exited 0 in 44.7 minutes on 8 cores, beside other runs of this design that
+kept the machine loaded, with SIGNOFF PASS for the core and SIGNOFF OPEN for
+the prescaler, whose only failing row, code_step, stands in signoff/pending.
+The rows took 32.9 minutes and the three planted faults 11.5. On its planted
+buffer fault the prescaler's lower edge lies between 2.25505 and 2.25840 GHz
+and its upper between 2.58837 and 2.59625 GHz, so model_edges reads 1.5%
+against the model's unchanged edges and the fault is caught. The time of a
+whole run depends on the machine's load and day: F10, of the design before
+the follower reference, took 24.9 minutes, and F9, of the design before
 the replica gate bias, took 65 minutes on a slower one. Every row that is not
 met stands in signoff/pending with its reason.
 
@@ -203,9 +237,9 @@ pytest with pip):
 
 ![Lock at tt](doc/lock_tt.png)
 
-The lock plot was made by `make lock-tt` on 17d8019, this design, with the
-core extracted (run U3). The layout plot is of this design too, whose core
-is drawn as before.
+The lock plot was drawn by doc/plot_lock.py from the tt run of run X13 on
+this design's circuits, with the core extracted (run U5). The layout plot is
+of this design too, whose core is drawn as before.
 
 ![Core layout](doc/core_layout.png)
 
@@ -215,7 +249,7 @@ edges between fixed-frequency runs, CORNER and SAMPLES), `channel-removed`
 CORNER), `half-step` (lock at ss_hot and ss_cold with a trim error of half a
 step of either sign), `conduction` (switch conductance in lock), `crossings`
 (each block's shortest bench at the crossings of the corner ranges, and the
-lock bench at the passives crossings and at sf), `model-plot` (the model
+lock bench at the crossings of its rows and at sf), `model-plot` (the model
 bench at tt and the plot of lock range against amplitude), `tuning-plot`
 (frequency against code at the four corners), `drift` (the trimmed ring from
 0 to 85 C), `test-corner` (the lock bench with the trimmed code's TEST-high
