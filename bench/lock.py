@@ -59,9 +59,8 @@ LOCK_WINDOW  = (250e-9, 559e-9)
 LOCK_BOUND   = 0.05             # input cycles of phase spread
 
 # Every run integrates with trap, at most one print step at a time. Gear at
-# that step, about ten points an input cycle, moved the lower lock edge down
-# by about 0.4% of the input, and trap at 20 and 10 ps gives the verdicts of
-# trap at 40 ps.
+# that step, about ten points an input cycle, locked 2.40 GHz at tt, 1.62 V
+# and 0 C where gear at 10 ps and trap at 40, 20 and 10 ps did not.
 METHOD       = "trap"
 PRINT_STEP   = 40e-12           # s, also the largest time step
 

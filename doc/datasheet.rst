@@ -15,14 +15,15 @@ its complement. The switches conduct on every crest of the gate swing, so each
 mixes the 6f input with the 4f across it into a 2f tail current, which the
 pairs mix down to f.
 
-The switch gates are AC coupled from the buffer and biased from a tap held by
-a copy of the switch on a DC replica of the ring's tails. The copy's gates take
-the buffer's swing as the switch gates do, and it is diode-connected through
-its gate resistors, so the tap settles where the copy's mean current equals a
-current from a res_high_po reference, fed with VDD less an NMOS VGS. The switches' mean conduction then
-follows that current, the switch threshold and the tail level, whatever the
-swing. With TEST high the buffer's output tail stops and the gates rest at the
-tap, where the copy is a plain diode at nearly the same current, so the tester
+The switch gates are AC coupled from the buffer and biased from a tap held
+by a copy of the switch on a DC replica of the ring's tails. The copy's
+gates take the buffer's swing as the switch gates do, and it is
+diode-connected through its gate resistors, so the tap settles where the
+copy's mean current equals a current from a res_high_po reference, fed with
+VDD less an NMOS VGS. The switches' mean conduction then follows that
+current, the switch threshold and the tail level, whatever the swing. With
+TEST high the buffer's output tail stops and the gates rest at the tap,
+where the copy is a plain diode at nearly the same current, so the tester
 trims the ring as it runs when locked. At the tester's conditions the lock
 band's centre lies within -1.2 to +0.1% of the TEST-high frequency at the
 typical, slow and fast processes, with the resistors and capacitors moved
@@ -156,9 +157,9 @@ part with slow transistors and low passives (1.62 V, 85 C) locks 2.40 and
 The skewed process corners (sf, fs) are not signed off. A part at sf,
 trimmed as in section 6.2, locks all three inputs at 1.8 V and 27 C (run
 X13) and at each crossing of 1.62 and 1.98 V with 0 and 85 C (run X14,
-extracted core). The fs corner has not been
-run. Every lock figure comes from ngspice's trap integration at a 40 ps
-step, where a 20 ps step gives the same verdicts (runs I3 to I6).
+extracted core). The fs corner has not been run. Every figure of the lock
+bench comes from ngspice's trap integration at a 40 ps step. At tt, 1.62 V
+and 0 C a 20 ps step gave the same verdicts (runs I4 and I6).
 
 4 Electrical characteristics
 ============================

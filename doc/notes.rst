@@ -825,16 +825,15 @@ The lock bench integrated with gear at a 40 ps step, about ten points an
 input cycle. The typical part, trimmed to code 10 (410.06 MHz), locked 2.40
 GHz at 1.62 V and 0 C there (run I1), but not with gear at 10 ps (5.905
 input cycles an output cycle, run I2) nor with trap at 40, 20 and 10 ps
-(5.916, 5.904 and 5.904, runs I3 to I5). Gear at that step damps the ring's
-pull and moved the lower lock edge down by about 0.4% of the input. Trap at
-40 ps gives the verdicts of the smaller steps and took 144 s for the whole
-bench, against 158 s for gear at 40 ps and about 580 s for either at 10 ps,
-so the lock, lock-range and conduction benches now integrate with trap at 40
-ps. The model bench still fits and brackets with gear at 40 ps. With trap,
-the twelve crossings of 1.62 to 1.98 V and 0 to 85 C at the three processes
-locked all three inputs except the typical part at 1.62 V and 0 C (run X10),
-and the crossings configuration's new row, lock_crossings, failed there on
-the committed bench (run X11).
+(5.916, 5.904 and 5.904, runs I3 to I5), so gear at that step moved the
+lower lock edge down. Trap at 40 ps gave the verdicts of the smaller steps
+there and took 144 s for the whole bench, against 158 s for gear at 40 ps
+and about 580 s for either at 10 ps, so the lock, lock-range and conduction
+benches now integrate with trap at 40 ps. The model bench still fits and
+brackets with gear at 40 ps. With trap, the twelve crossings of 1.62 to 1.98
+V and 0 to 85 C at the three processes locked all three inputs except the
+typical part at 1.62 V and 0 C (run X10), and the crossings configuration's
+new row, lock_crossings, failed there on the committed bench (run X11).
 
 The switches' conduction, in use and in TEST, follows the tap current, and
 that came from a res_high_po fed with VDD less the VSG of a regular PMOS

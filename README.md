@@ -68,10 +68,11 @@ in every run.
 | lock_crossings (crossings configuration, not run in CI): the lock row at the nine crossings of supply and temperature that the sign-off corners leave out | 3 | 3 at every one | | yes | extracted, X13 |
 | lock_passives (crossings configuration, not run in CI): the lock row at the two passives crossings | 3 | 3 at ff_passives_high; 2 at ss_passives_low (2.48 GHz at 399.90 MHz) | ss_passives_low | no | extracted, X13 |
 
-Every lock verdict comes from ngspice's trap integration at a 40 ps step.
-Gear at that step moved the lower lock edge down by about 0.4% of the input,
-and trap at 20 ps gives the same verdicts (runs I1 to I6). The model bench
-still fits and brackets with gear at 40 ps.
+Every verdict of the lock bench comes from ngspice's trap integration at a
+40 ps step. Gear at that step locked 2.40 GHz at tt, 1.62 V and 0 C, where
+gear at 10 ps and trap at 40, 20 and 10 ps did not, and trap at 20 ps gave
+the verdicts of 40 ps there on this design too (runs I1 to I6). The model
+bench still fits and brackets with gear at 40 ps.
 
 The lock bench prints more than the rows hold. From runs Z3 and Z4, on the
 extracted core, with the TEST-high run at each corner that CI does not make
