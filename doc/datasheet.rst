@@ -159,7 +159,9 @@ trimmed as in section 6.2, locks all three inputs at 1.8 V and 27 C (run
 X13) and at each crossing of 1.62 and 1.98 V with 0 and 85 C (run X14,
 extracted core). The fs corner has not been run. Every figure of the lock
 bench comes from ngspice's trap integration at a 40 ps step. At tt, 1.62 V
-and 0 C a 20 ps step gave the same verdicts (runs I4 and I6).
+and 0 C a 20 ps step gave the same verdicts (runs I4 and I6). At the ends of
+the tt band a 20 ps step moved both edges up by 0.1 to 0.2% of the input
+(run I7), so a verdict that close to an edge is not settled at 40 ps.
 
 4 Electrical characteristics
 ============================

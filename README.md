@@ -58,7 +58,7 @@ in every run.
 | cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.4 ns | ff_cold | yes | extracted, F12 |
 | test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.698 V, tails within 11.8 mV | ff_cold | yes | extracted, F12 |
 | bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F12 |
-| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.15% at both edges, the bounds of the brackets, with the model's fit and the brackets in gear at 40 ps | tt | yes | model against extracted, F12 |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.15% at both edges, the bounds of the brackets, with the model's fit and the brackets in gear at 40 ps, not yet at a settled step (pending list, model-edges-step) | tt | yes | model against extracted, F12 |
 | lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 15.71% between the brackets' locked runs (2.24162 to 2.62385 GHz), gear at 40 ps | tt | yes | extracted, F12 |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 and F12 |
 | logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 and F12 |
@@ -71,8 +71,12 @@ in every run.
 Every verdict of the lock bench comes from ngspice's trap integration at a
 40 ps step. Gear at that step locked 2.40 GHz at tt, 1.62 V and 0 C, where
 gear at 10 ps and trap at 40, 20 and 10 ps did not, and trap at 20 ps gave
-the verdicts of 40 ps there on this design too (runs I1 to I6). The model
-bench still fits and brackets with gear at 40 ps.
+the verdicts of 40 ps there on this design too (runs I1 to I6). At the ends
+of the tt band, though, trap at 20 ps moved both edges up by 0.1 to 0.2% of
+the input against 40 ps (run I7), so a verdict that close to an edge is not
+settled at 40 ps. The model bench still fits and brackets with gear at 40 ps,
+and its model_edges figure is not yet checked at a settled step (pending
+list, model-edges-step).
 
 The lock bench prints more than the rows hold. From runs Z3 and Z4, on the
 extracted core, with the TEST-high run at each corner that CI does not make
@@ -131,6 +135,9 @@ gear at 40 ps, and the model bench still does.
 | I4 | the same in trap at 20 ps: code 10 (410.22 MHz), 2.40 GHz unlocked (406.51 MHz), 394 s beside X10 | working copy of 8ce387d | extracted, fingers merged |
 | I5 | the same in trap at 10 ps: code 10 (410.23 MHz), 2.40 GHz unlocked (406.53 MHz), 583 s | working copy of 8ce387d | extracted, fingers merged |
 | I6 | `signoff sim bench/crossings.toml lock --corner tt_cold_low --samples 0` on a copy of the repository with the lock bench's step at 20 ps: code 10 (406.83 MHz), all three inputs locked | working copy of 1447d2a's circuits | extracted, fingers merged |
+| I7 | ngspice by hand on copies of the lock deck at tt, 1.8 V, 27 C, code 10, in trap with a 20 ps largest step: 2.24498 and 2.24665 GHz beat (5.914 and 5.940), 2.62758 and 2.63215 GHz lock, where at 40 ps 2.24665 locked (M7) and 2.63215 beat (E5) | 1447d2a's circuits | extracted, fingers merged |
+| M7 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0` with the transistor brackets in trap at 40 ps and the fit in gear: the model's edges 2.23826 and 2.62779 GHz, the prescaler's lower edge between 2.24498 and 2.24665 GHz, model_edges 0.375% | working copy of 5bfbe9e with that change to bench/model.py | extracted, fingers merged |
+| M8 | the same with the fit in trap at 40 ps too: the model's edges 2.24251 and 2.63118 GHz, both of the prescaler's edges in their first brackets, model_edges 0.15%, locking range 15.65% | working copy of 5bfbe9e with that change | extracted, fingers merged |
 | X10 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ff_cold --at vdd=1.62,1.98 --at temp=0,85 --samples 0` with the lock runs in trap at 40 ps: all three inputs locked at the twelve crossings except at tt, 1.62 V, 0 C (2.40 GHz unlocked) | working copy of 8ce387d | extracted, fingers merged |
 | X11 | `signoff sim bench/crossings.toml lock --corner tt_cold_low --samples 0` on a clean clone of 9cd596a: code 10, 2.40 GHz unlocked (405.70 MHz), lock_crossings missed | 9cd596a, the PMOS-diode reference | extracted, fingers merged |
 | P5 | ngspice by hand on copies of the lock deck at tt, code 10: TEST high with the input on at 1.8 V and 27 C, 1.62 V and 0 C, 1.62 V and 85 C and 1.98 V and 0 C (408.8, 424.3, 411.0 and 390.8 MHz), and at 1.62 V and 0 C with XRREF at l=70 (405.0 MHz); lock runs at 1.62 V and 0 C from 2.36 to 2.72 GHz on both; DC runs of both references at tt, ss and ff (design notes, section 38) | working copies of 8ce387d | extracted, fingers merged |
