@@ -886,9 +886,12 @@ three inputs at the four crossings of supply and temperature, 2.40 GHz at
 At the ends of the tt band trap at 20 ps did not keep the verdicts of 40 ps:
 2.24665 GHz, locked at 40 ps, beat at 20 ps (5.940 input cycles an output
 cycle), and 2.63215 GHz, unlocked at 40 ps, locked at 20 ps (run I7). Both
-edges move up by 0.1 to 0.2% of the input, so the 40 ps step settles the
-verdicts of inputs further than that from an edge, as at tt, 1.62 V and 0 C,
-but not the model bench's brackets. With its brackets in trap at 40 ps and
-its fit left in gear, model_edges read 0.375% (run M7), and with the fit in
-trap too, 0.15% (run M8), neither at a settled step; the model bench stays
-in gear at 40 ps until the step for its fit and brackets is settled.
+edges move up by 0.1 to 0.2% of the input, and trap at 10 ps gave the
+verdicts of 20 ps at 2.24665 and 2.63215 GHz (run I8). A verdict at 40 ps
+therefore holds only for an input further than that from an edge, as at tt,
+1.62 V and 0 C, and the model bench's brackets are not settled. With its
+brackets in trap at 40 ps and its fit left in gear, model_edges read 0.375%
+(run M7), and with the fit in trap too, 0.15% (run M8), neither at a settled
+step; the model bench stays in gear at 40 ps until the step for its fit and
+brackets is settled.
+
