@@ -161,7 +161,9 @@ extracted core). The fs corner has not been run. Every figure of the lock
 bench comes from ngspice's trap integration at a 40 ps step. At tt, 1.62 V
 and 0 C a 20 ps step gave the same verdicts (runs I4 and I6). At the ends of
 the tt band a 20 ps step moved both edges up by 0.1 to 0.2% of the input
-(run I7), so a verdict that close to an edge is not settled at 40 ps.
+(run I7), so a verdict that close to an edge is not settled at 40 ps. At
+20 ps the lock bench gave the verdicts of 40 ps at the four corners and at
+every crossing of this section that it runs (run X16).
 
 4 Electrical characteristics
 ============================

@@ -888,8 +888,10 @@ At the ends of the tt band trap at 20 ps did not keep the verdicts of 40 ps:
 cycle), and 2.63215 GHz, unlocked at 40 ps, locked at 20 ps (run I7). Both
 edges move up by 0.1 to 0.2% of the input, and trap at 10 ps gave the
 verdicts of 20 ps at 2.24665 and 2.63215 GHz (run I8). A verdict at 40 ps
-therefore holds only for an input further than that from an edge, as at tt,
-1.62 V and 0 C, and the model bench's brackets are not settled. With its
+therefore holds only for an input further than that from an edge. The lock
+bench at 20 ps gave the verdicts of 40 ps at the four corners and at the
+eleven crossings of the crossings configuration (run X16), but the model
+bench's brackets are not settled. With its
 brackets in trap at 40 ps and its fit left in gear, model_edges read 0.375%
 (run M7), and with the fit in trap too, 0.15% (run M8), neither at a settled
 step; the model bench stays in gear at 40 ps until the step for its fit and

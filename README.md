@@ -74,7 +74,9 @@ gear at 10 ps and trap at 40, 20 and 10 ps did not, and trap at 20 ps gave
 the verdicts of 40 ps there on this design too (runs I1 to I6). At the ends
 of the tt band, though, trap at 20 ps moved both edges up by 0.1 to 0.2% of
 the input against 40 ps (run I7), where trap at 10 ps gave the verdicts of
-20 ps (run I8), so a verdict that close to an edge is not settled at 40 ps. The model bench still fits and brackets with gear at 40 ps,
+20 ps (run I8), so a verdict that close to an edge is not settled at 40 ps.
+The lock bench at 20 ps gave the verdicts of 40 ps at the four corners, the
+nine crossings of lock_crossings and the two passives crossings (run X16). The model bench still fits and brackets with gear at 40 ps,
 and its model_edges figure is not yet checked at a settled step (pending
 list, model-edges-step).
 
@@ -135,6 +137,7 @@ gear at 40 ps, and the model bench still does.
 | I4 | the same in trap at 20 ps: code 10 (410.22 MHz), 2.40 GHz unlocked (406.51 MHz), 394 s beside X10 | working copy of 8ce387d | extracted, fingers merged |
 | I5 | the same in trap at 10 ps: code 10 (410.23 MHz), 2.40 GHz unlocked (406.53 MHz), 583 s | working copy of 8ce387d | extracted, fingers merged |
 | I6 | `signoff sim bench/crossings.toml lock --corner tt_cold_low --samples 0` on a copy of the repository with the lock bench's step at 20 ps: code 10 (406.83 MHz), all three inputs locked | working copy of 1447d2a's circuits | extracted, fingers merged |
+| X16 | the lock bench's runs of X13 at the four corners, the nine crossings and the two passives crossings, on a copy of the repository with the lock bench's step at 20 ps: the same verdicts as at 40 ps, all three inputs locked everywhere but ss_passives_low (2.40 and 2.44 GHz locked); the ff part trims to code 30 there, against 29 at 40 ps | 98d4089's circuits | extracted, fingers merged |
 | I7 | ngspice by hand on copies of the lock deck at tt, 1.8 V, 27 C, code 10, in trap with a 20 ps largest step: 2.24498 and 2.24665 GHz beat (5.914 and 5.940), 2.62758 and 2.63215 GHz lock, where at 40 ps 2.24665 locked (M7) and 2.63215 beat (E5) | 1447d2a's circuits | extracted, fingers merged |
 | I8 | the same at 10 ps: 2.24665 and 2.24830 GHz beat (5.931 and 5.957), 2.63215 GHz locks and 2.63670 GHz beats, the verdicts of 20 ps where both were run | 1447d2a's circuits | extracted, fingers merged |
 | M7 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0` with the transistor brackets in trap at 40 ps and the fit in gear: the model's edges 2.23826 and 2.62779 GHz, the prescaler's lower edge between 2.24498 and 2.24665 GHz, model_edges 0.375% | working copy of 5bfbe9e with that change to bench/model.py | extracted, fingers merged |
