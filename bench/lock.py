@@ -65,11 +65,11 @@ METHOD       = "trap"
 PRINT_STEP   = 40e-12           # s, also the largest time step
 
 
-def transient(stop, method=METHOD):
-    """Control lines of one transient run to stop. With method None the
-    configuration's own method holds."""
+def transient(stop, method=METHOD, step=PRINT_STEP):
+    """Control lines of one transient run to stop, printed and stepped at
+    most step apart. With method None the configuration's own method holds."""
     lines = [f"option method={method}"] if method else []
-    return "\n".join(lines + [f"tran {PRINT_STEP:g} {stop:g}"])
+    return "\n".join(lines + [f"tran {step:g} {stop:g}"])
 
 
 def run_params(code, test, fin, amp):
@@ -102,13 +102,13 @@ def staircase_codes(start, increment, count):
     return [min(start + index * increment, CODES - 1) for index in range(count)]
 
 
-def staircase(sample, start, increment, count, vdd=TRIM_VDD, temp=TRIM_TEMP, method=METHOD):
+def staircase(sample, start, increment, count, vdd=TRIM_VDD, temp=TRIM_TEMP, method=METHOD, step=PRINT_STEP):
     """Free-running frequencies of count codes from start, increment apart
     (clipped at code 31), in one run, by default at the tester's conditions."""
     name = f"trim_code{start}_by{increment}"
     params = run_params(start, 1, MAIN_INPUT, 0)
     params.update(codestep=TRIM_STEP, codeinc=increment, tsweep=TRIM_WINDOW[0])
-    control = f"save v(clk)\n{transient(TRIM_WINDOW[0] + count * TRIM_STEP, method)}\nwrdata {name}.txt v(clk)"
+    control = f"save v(clk)\n{transient(TRIM_WINDOW[0] + count * TRIM_STEP, method, step)}\nwrdata {name}.txt v(clk)"
     log = sample.run(name, sample.deck(name, vdd, temp, params, control))
     table = measure.read_table(sample.folder / f"{name}.txt")
     codes = staircase_codes(start, increment, count)
@@ -194,7 +194,8 @@ def half_step(sample, code, found, side):
     return high / low - 1, draws
 
 
-def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE, method=METHOD):
+def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitude=AMPLITUDE, method=METHOD,
+              step=PRINT_STEP):
     """Inputs at the corner's own supply and temperature, in one ngspice run.
     alters are control lines applied before every input's run. Each run keeps
     only the vectors that it writes, since keeping every node took a quarter
@@ -205,7 +206,7 @@ def lock_runs(sample, code, test, inputs=INPUTS, name="lock", alters=(), amplitu
         if index:
             steps += [f"alterparam fin={frequency:g}", "reset"]
         steps += list(alters)
-        steps += [f"save v(clk) v(sp) i(vdd) {STAGES}", transient(LOCK_STOP, method),
+        steps += [f"save v(clk) v(sp) i(vdd) {STAGES}", transient(LOCK_STOP, method, step),
                   f"wrdata {name}{index}.txt v(clk) v(sp) i(vdd) {STAGES}"]
     log = sample.run(name, sample.deck(name, sample.vdd, sample.temp, params, "\n".join(steps)))
     return [measure.read_table(sample.folder / f"{name}{index}.txt") for index in range(len(inputs))], draw(log)

@@ -30,9 +30,10 @@ CHANNEL_SCALE = 1e-6
 DRAWS = set()
 
 
-def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE, method=lock.METHOD):
+def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE, method=lock.METHOD,
+              step=lock.PRINT_STEP):
     tables, draws = lock.lock_runs(sample, code, 0, [frequency], name=name, alters=alters, amplitude=amplitude,
-                                   method=method)
+                                   method=method, step=step)
     DRAWS.update(draws)
     table = tables[0]
     try:

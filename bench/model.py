@@ -45,9 +45,14 @@ NEAR_PUSH    = 0.01
 # The tuning is read in TUNING_RUNS staircase runs side by side.
 TUNING_RUNS  = 2
 
-# Every run of this bench, fit and transistor edges alike, integrates with
-# the configuration's own method (gear) at the lock bench's print step.
+# The fit integrates with the configuration's own method (gear) at the lock
+# bench's print step. The transistor edges are bracketed with trap at
+# EDGE_STEP, half the lock bench's step: at tt, trap at 20 ps moved both
+# edges up by 0.1 to 0.2% of the input against 40 ps, and trap at 10 ps kept
+# the verdicts of 20 ps.
 METHOD       = None
+EDGE_METHOD  = "trap"
+EDGE_STEP    = 20e-12
 
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
 # edge is first probed START_STEP either side of the model's edge; a bracket
@@ -258,7 +263,8 @@ def edge(sample, code, side, start, amplitude):
         names = [f"edge{side:+d}_{runs + index + 1}" for index in range(len(offsets))]
         runs += len(offsets)
         def one(frequency, name):
-            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude, method=METHOD)
+            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude, method=EDGE_METHOD,
+                                        step=EDGE_STEP)
 
         with ThreadPoolExecutor(len(offsets)) as pool:
             found = list(pool.map(one, frequencies, names))

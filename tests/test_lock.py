@@ -196,3 +196,4 @@ def test_free_running_stopped_clock(tmp_path, capsys):
 def test_transient_sets_trap_unless_told_otherwise():
     assert lock.transient(560e-9).splitlines() == ["option method=trap", "tran 4e-11 5.6e-07"]
     assert lock.transient(270e-9, None).splitlines() == ["tran 4e-11 2.7e-07"]
+    assert lock.transient(560e-9, "trap", 20e-12).splitlines() == ["option method=trap", "tran 2e-11 5.6e-07"]

@@ -279,7 +279,7 @@ def test_tuning_joins_the_staircase_runs(monkeypatch):
     class Blocks:
         vdd, temp = 1.8, 27
 
-    def staircase(sample, start, increment, count, vdd, temp, method=None):
+    def staircase(sample, start, increment, count, vdd, temp, method=None, step=None):
         return {code: 420e6 - code * 1e6 for code in range(start, start + count)}, [0.0]
 
     monkeypatch.setattr(lock, "staircase", staircase)
@@ -292,7 +292,7 @@ def test_tuning_with_a_code_missing_fails(monkeypatch):
     class Blocks:
         vdd, temp = 1.8, 27
 
-    def staircase(sample, start, increment, count, vdd, temp, method=None):
+    def staircase(sample, start, increment, count, vdd, temp, method=None, step=None):
         return {code: 420e6 for code in range(start, start + count) if code != 13}, [0.0]
 
     monkeypatch.setattr(lock, "staircase", staircase)
@@ -328,7 +328,8 @@ LOW, HIGH = 2.30e9, 2.67e9
 def known_range(monkeypatch):
     calls = []
 
-    def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE, method=None):
+    def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE, method=None, step=None):
+        assert (method, step) == (model.EDGE_METHOD, model.EDGE_STEP)
         calls.append(frequency)
         return LOW <= frequency <= HIGH
 
@@ -361,7 +362,7 @@ def test_edge_of_a_band_moved_between_probes(monkeypatch):
     # the widening probes at 9.6 and 19.2%
     calls = []
 
-    def locked_at(sample, code, frequency, name, alters=(), amplitude=0, method=None):
+    def locked_at(sample, code, frequency, name, alters=(), amplitude=0, method=None, step=None):
         calls.append(frequency)
         return 2.58e9 <= frequency <= 2.72e9
 
@@ -391,6 +392,6 @@ def test_edge_beyond_the_first_probes_is_found_to_the_resolution(known_range):
 def test_edge_with_the_band_beyond_the_start_fails(monkeypatch):
     # locked only outside the start, on the far side of an unlocked run
     monkeypatch.setattr(lock_range, "locked_at",
-                        lambda sample, code, frequency, name, alters=(), amplitude=0, method=None: frequency > 2.6701e9)
+                        lambda sample, code, frequency, name, alters=(), amplitude=0, method=None, step=None: frequency > 2.6701e9)
     with pytest.raises(SimulationError):
         model.edge(None, 10, +1, 2.67e9, lock.AMPLITUDE)
