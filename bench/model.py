@@ -45,14 +45,12 @@ NEAR_PUSH    = 0.01
 # The tuning is read in TUNING_RUNS staircase runs side by side.
 TUNING_RUNS  = 2
 
-# The fit integrates with the configuration's own method (gear) at the lock
-# bench's print step. The transistor edges are bracketed with trap at
-# EDGE_STEP, half the lock bench's step: at tt, trap at 20 ps moved both
+# Every run of this bench, fit and transistor edges alike, integrates with
+# trap at STEP, half the lock bench's step: at tt, trap at 20 ps moved both
 # edges up by 0.1 to 0.2% of the input against 40 ps, and trap at 10 ps kept
 # the verdicts of 20 ps.
-METHOD       = None
-EDGE_METHOD  = "trap"
-EDGE_STEP    = 20e-12
+METHOD       = "trap"
+STEP         = 20e-12
 
 # The model's edges are stepped at MODEL_STEP of the input. Each transistor
 # edge is first probed START_STEP either side of the model's edge; a bracket
@@ -78,7 +76,8 @@ def tuning(blocks):
     TUNING_RUNS staircase runs side by side."""
     count = lock.CODES // TUNING_RUNS
     def one(start):
-        return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp, method=METHOD)
+        return lock.staircase(blocks, start, 1, count, blocks.vdd, blocks.temp, method=METHOD,
+                              step=STEP)
 
     with ThreadPoolExecutor(TUNING_RUNS) as pool:
         runs = list(pool.map(one, range(0, lock.CODES, count)))
@@ -97,7 +96,7 @@ def lock_points(blocks, code, amplitude, inputs, name):
     each in an ngspice run of its own, and the mismatch draws seen."""
     def one(index):
         tables, draws = lock.lock_runs(blocks, code, 0, [inputs[index]], name=f"{name}{index}",
-                                       amplitude=amplitude, method=METHOD)
+                                       amplitude=amplitude, method=METHOD, step=STEP)
         track, _, _, output = lock.judge(tables[0], blocks.vdd)
         return (inputs[index], track.locked, lock.injection_phase(track), output), draws
 
@@ -263,8 +262,8 @@ def edge(sample, code, side, start, amplitude):
         names = [f"edge{side:+d}_{runs + index + 1}" for index in range(len(offsets))]
         runs += len(offsets)
         def one(frequency, name):
-            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude, method=EDGE_METHOD,
-                                        step=EDGE_STEP)
+            return lock_range.locked_at(sample, code, frequency, name, amplitude=amplitude, method=METHOD,
+                                        step=STEP)
 
         with ThreadPoolExecutor(len(offsets)) as pool:
             found = list(pool.map(one, frequencies, names))

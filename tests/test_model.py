@@ -280,6 +280,7 @@ def test_tuning_joins_the_staircase_runs(monkeypatch):
         vdd, temp = 1.8, 27
 
     def staircase(sample, start, increment, count, vdd, temp, method=None, step=None):
+        assert (method, step) == (model.METHOD, model.STEP)
         return {code: 420e6 - code * 1e6 for code in range(start, start + count)}, [0.0]
 
     monkeypatch.setattr(lock, "staircase", staircase)
@@ -329,7 +330,7 @@ def known_range(monkeypatch):
     calls = []
 
     def locked_at(sample, code, frequency, name, alters=(), amplitude=lock.AMPLITUDE, method=None, step=None):
-        assert (method, step) == (model.EDGE_METHOD, model.EDGE_STEP)
+        assert (method, step) == (model.METHOD, model.STEP)
         calls.append(frequency)
         return LOW <= frequency <= HIGH
 
