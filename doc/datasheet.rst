@@ -260,9 +260,9 @@ section 36). Minimum and maximum are over the four corners.
      - U4
    * - Model lock edges against the prescaler's, share of the input, 400 mVpp
      -
-     - at most 0.15% at both edges, by the brackets
+     - at most 0.2% (lower) and 0.15% (upper), by the brackets
      -
-     - F12
+     - M10
    * - Self-test logic slack, routed, slow and fast corners with 5% derate
      - setup 0.188 ns (slow), hold 0.127 ns (fast)
      -
@@ -467,8 +467,10 @@ then give phi0 and the delay of the path to CLK_OUT (design notes,
 sections 33 and 35). A near probe that still locks is moved 1% of the
 input further out, at most three times, because at this design the beats
 of the far probes read the range narrow. Every run of the model bench
-integrates with gear at a 40 ps step. The fitted ranges of run F12 are
-given below, at the trimmed code 10 (406.50 MHz).
+integrates with trap at a 20 ps step, half the lock bench's, and trap at
+10 ps gives the verdicts of 20 ps at the ends of the prescaler's brackets
+(runs I9 and I10). The fitted ranges of run M10 are given below, at the
+trimmed code 10 (406.96 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -478,26 +480,26 @@ given below, at the trimmed code 10 (406.50 MHz).
      - Half range
      - Edges
    * - 300 mVpp
-     - 405.71 MHz
-     - 7.95%
-     - 2.2409 to 2.6277 GHz
+     - 406.86 MHz
+     - 7.92%
+     - 2.2478 to 2.6345 GHz
    * - 400 mVpp
-     - 405.50 MHz
-     - 8.01%
-     - 2.2382 to 2.6279 GHz
+     - 406.49 MHz
+     - 7.95%
+     - 2.2452 to 2.6328 GHz
    * - 500 mVpp
-     - 405.31 MHz
-     - 8.02%
-     - 2.2369 to 2.6269 GHz
+     - 406.20 MHz
+     - 7.93%
+     - 2.2439 to 2.6305 GHz
 
 The bench then searches the prescaler's own edges at 400 mVpp by
 fixed-frequency lock runs, first 0.15% either side of each of the model's
 edges, and stops at the first bracket that holds the edge, printing the
 bound that it gives, the bracket's end further from the model's edge. In
-run F12 both edges lay in their first brackets (0.15%), the lower between
-2.23490 and 2.24162 GHz and the upper between 2.62385 and 2.63173 GHz,
-against the model's 2.23826 and 2.62779 GHz, and the locking range is
-15.71% of the output frequency. Below 300 mVpp the model
+run M10 the model's edges are 2.24519 and 2.63274 GHz. The prescaler's
+lower edge lies between 2.24856 and 2.24968 GHz, a bound of 0.2%, and its
+upper edge in its first bracket, between 2.62879 and 2.63669 GHz (0.15%),
+and the locking range is 15.54% of the output frequency. Below 300 mVpp the model
 interpolates to zero and was not fitted. From 300 to 500 mVpp the band
 hardly moves, because the buffer's output stage steers fully and the switch
 replica holds the switches' mean conduction whatever the swing.

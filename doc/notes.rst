@@ -897,3 +897,30 @@ brackets in trap at 40 ps and its fit left in gear, model_edges read 0.375%
 step; the model bench stays in gear at 40 ps until the step for its fit and
 brackets is settled.
 
+
+39 Step of the model bench's fit and brackets (model_edges)
+===========================================================
+
+The model bench fitted its lock ranges and bracketed the prescaler's edges
+with gear at 40 ps, so the two shared one error, and model_edges read 0.15%.
+With the brackets at trap 20 ps and the fit left as it was, the model's
+edges at tt were 2.23826 and 2.62779 GHz, the prescaler's lower edge lay
+between 2.24833 and 2.25001 GHz and its upper between 2.63173 and 2.63304
+GHz, so model_edges read 0.525% against 0.3% (run M9). Trap at 10 ps gave
+the verdicts of 20 ps at all four ends of those brackets (run I9).
+
+The tuning, the fit and the brackets now all run in trap at 20 ps. The
+tuning reads code 10 at 406.96 MHz, against 406.50 MHz in gear at 40 ps,
+and the fitted band at 400 mVpp runs from 2.2452 to 2.6328 GHz, against
+2.2382 to 2.6279 GHz. The model's edges are 2.24519 and 2.63274 GHz, the
+prescaler's lower edge lies between 2.24856 and 2.24968 GHz and its upper
+in its first bracket, 2.62879 to 2.63669 GHz, so model_edges reads 0.2%
+(run M10), and trap at 10 ps keeps the verdicts at 2.24856, 2.24968 and
+2.62879 GHz (run I10). The whole bench at 10 ps moved the model's edges to
+2.24560 and 2.63269 GHz, by 0.02% and under 0.01% of the input, found the
+lower edge between 2.24897 and 2.25009 GHz, and read 0.2% too (run M11).
+From runs I10 and M11 the prescaler's lower edge lies between 2.24897 and
+2.24968 GHz, 0.17 to 0.2% above the model's, and from M9 the upper between
+2.63173 and 2.63304 GHz, within 0.04% of it. The bench took 12.1 minutes at
+20 ps, against 9.4 minutes with the fit in gear at 40 ps and 18.2 minutes
+at 10 ps.

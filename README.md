@@ -58,8 +58,8 @@ in every run.
 | cm_startup: start-up against a tail imbalance of either sign | at most 50 ns | 4.4 ns | ff_cold | yes | extracted, F12 |
 | test_release_gate, test_release_tails: TEST falling with the input on | 1.98 V, 20 mV | gates at most 1.698 V, tails within 11.8 mV | ff_cold | yes | extracted, F12 |
 | bias_startup, bias_settle: beta multiplier from EN and a supply ramp | flag 1, 50 ns | starts at every corner; VBN settled in 34.5 to 44.2 ns | ss_cold | yes | schematic bias, F12 |
-| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.15% at both edges, the bounds of the brackets, with the model's fit and the brackets in gear at 40 ps, not yet at a settled step (pending list, model-edges-step) | tt | yes | model against extracted, F12 |
-| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 15.71% between the brackets' locked runs (2.24162 to 2.62385 GHz), gear at 40 ps | tt | yes | extracted, F12 |
+| model_edges: model lock edges against the transistors', share of the input, tt | at most 0.3% | at most 0.2% at the lower edge and 0.15% at the upper, the bounds of the brackets | tt | yes | model against extracted, M10 |
+| lock_range (stretch): transistors' locking range, share of the output frequency, tt | at least 10% | 15.54% between the brackets' locked runs (2.24968 to 2.62879 GHz) | tt | yes | extracted, M10 |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 251 | | yes | model and RTL, L2 and F12 |
 | logic_reset: outputs unknown after reset, RTL and gate netlist | 0 | 0 | | yes | RTL and Yosys netlist, L2 and F12 |
 | flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.188 ns | slow (ss, 1.60 V, 100 C) | yes | routed logic, W1 and F12 |
@@ -76,9 +76,9 @@ of the tt band, though, trap at 20 ps moved both edges up by 0.1 to 0.2% of
 the input against 40 ps (run I7), where trap at 10 ps gave the verdicts of
 20 ps (run I8), so a verdict that close to an edge is not settled at 40 ps.
 The lock bench at 20 ps gave the verdicts of 40 ps at the four corners, the
-nine crossings of lock_crossings and the two passives crossings (run X16). The model bench still fits and brackets with gear at 40 ps,
-and its model_edges figure is not yet checked at a settled step (pending
-list, model-edges-step).
+nine crossings of lock_crossings and the two passives crossings (run X16).
+The model bench fits and brackets with trap at 20 ps, and trap at 10 ps
+gives the verdicts of 20 ps at the ends of its brackets (runs I9 and I10).
 
 The lock bench prints more than the rows hold. From runs Z3 and Z4, on the
 extracted core, with the TEST-high run at each corner that CI does not make
@@ -126,7 +126,8 @@ settles within 38.0 ns). The skewed corners are not signed off.
 
 The runs, all with `signoff` on signoff/prescaler.toml unless stated, are
 listed below. Runs on commits before 9cd596a integrated their lock runs with
-gear at 40 ps, and the model bench still does.
+gear at 40 ps. The model bench fitted with gear at 40 ps up to e3f1696, and
+bracketed with it before that commit.
 
 | Run | Command | Design | Core |
 |---|---|---|---|
@@ -142,6 +143,11 @@ gear at 40 ps, and the model bench still does.
 | I8 | the same at 10 ps: 2.24665 and 2.24830 GHz beat (5.931 and 5.957), 2.63215 GHz locks and 2.63670 GHz beats, the verdicts of 20 ps where both were run | 1447d2a's circuits | extracted, fingers merged |
 | M7 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0` with the transistor brackets in trap at 40 ps and the fit in gear: the model's edges 2.23826 and 2.62779 GHz, the prescaler's lower edge between 2.24498 and 2.24665 GHz, model_edges 0.375% | working copy of 5bfbe9e with that change to bench/model.py | extracted, fingers merged |
 | M8 | the same with the fit in trap at 40 ps too: the model's edges 2.24251 and 2.63118 GHz, both of the prescaler's edges in their first brackets, model_edges 0.15%, locking range 15.65% | working copy of 5bfbe9e with that change | extracted, fingers merged |
+| M9 | `signoff sim signoff/prescaler.toml model --corner tt --samples 0` with the fit in gear at 40 ps and the brackets in trap at 20 ps: the model's edges 2.23826 and 2.62779 GHz, the prescaler's lower edge between 2.24833 and 2.25001 GHz and its upper between 2.63173 and 2.63304 GHz, model_edges 0.525% (9.4 minutes) | e3f1696 | extracted, fingers merged |
+| I9 | ngspice by hand on copies of the lock deck of M9's folder, trap with a 10 ps largest step: 2.24833 GHz beats (5.957), 2.25001 GHz locks, 2.63173 GHz locks and 2.63304 GHz beats (6.023), the verdicts of 20 ps | e3f1696 | extracted, fingers merged |
+| M10 | the same with the fit in trap at 20 ps too: the model's edges 2.24519 and 2.63274 GHz, the prescaler's lower edge between 2.24856 and 2.24968 GHz and its upper in its first bracket (2.62879 to 2.63669 GHz), model_edges 0.2%, locking range 15.54% (12.1 minutes) | 46a9088 | extracted, fingers merged |
+| I10 | the runs of I9 at M10's bracket ends: 2.24856 GHz beats (5.957), 2.24968 and 2.62879 GHz lock, the verdicts of 20 ps | 46a9088 | extracted, fingers merged |
+| M11 | the model bench of M10 on a copy of the repository with its step at 10 ps: the model's edges 2.24560 and 2.63269 GHz, the prescaler's lower edge between 2.24897 and 2.25009 GHz and its upper in its first bracket, model_edges 0.2%, locking range 15.52% (18.2 minutes) | 46a9088 | extracted, fingers merged |
 | X10 | `signoff sim signoff/prescaler.toml lock --corner tt,ss_hot,ff_cold --at vdd=1.62,1.98 --at temp=0,85 --samples 0` with the lock runs in trap at 40 ps: all three inputs locked at the twelve crossings except at tt, 1.62 V, 0 C (2.40 GHz unlocked) | working copy of 8ce387d | extracted, fingers merged |
 | X11 | `signoff sim bench/crossings.toml lock --corner tt_cold_low --samples 0` on a clean clone of 9cd596a: code 10, 2.40 GHz unlocked (405.70 MHz), lock_crossings missed | 9cd596a, the PMOS-diode reference | extracted, fingers merged |
 | P5 | ngspice by hand on copies of the lock deck at tt, code 10: TEST high with the input on at 1.8 V and 27 C, 1.62 V and 0 C, 1.62 V and 85 C and 1.98 V and 0 C (408.8, 424.3, 411.0 and 390.8 MHz), and at 1.62 V and 0 C with XRREF at l=70 (405.0 MHz); lock runs at 1.62 V and 0 C from 2.36 to 2.72 GHz on both; DC runs of both references at tt, ss and ff (design notes, section 38) | working copies of 8ce387d | extracted, fingers merged |
