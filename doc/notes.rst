@@ -924,3 +924,11 @@ From runs I10 and M11 the prescaler's lower edge lies between 2.24897 and
 2.63173 and 2.63304 GHz, within 0.04% of it. The bench took 12.1 minutes at
 20 ps, against 9.4 minutes with the fit in gear at 40 ps and 18.2 minutes
 at 10 ps.
+
+The cost is CI time. A clean-clone run of .ci/run took 38.2 minutes with
+no other run on the machine (run F16), against 20.0 minutes for the same
+circuits with the model bench at 40 ps (run F15): the prescaler's rows took
+21.7 minutes against 13.5, and its planted faults 16.4 against 6.3, most of
+it the buffer fault's model bench, whose edges lie 0.75 and 1.05% of the
+input from the model's and take widening stages at 20 ps. CI aims at 30
+minutes, so ci-time stands on the pending list again.

@@ -131,7 +131,9 @@ bracketed with it before that commit.
 
 | Run | Command | Design | Core |
 |---|---|---|---|
+| F16 | .ci/run on a clean clone of be54b62 with an empty HOME: exit 0 in 38.2 minutes, the rows of F12 with model_edges 0.2% and lock_range 15.54% (M10); the planted buffer fault reads 1.05% | be54b62, this design | extracted, fingers merged |
 | F12 | .ci/run on a clean clone of 1447d2a with an empty HOME (figures in the results table) | 1447d2a, this design | extracted, fingers merged |
+| F15 | .ci/run on a clean clone of 13a4566 with an empty HOME, with no other run on the machine: exit 0 in 20.0 minutes, the rows of F12 | 13a4566, with the model bench in gear at 40 ps | extracted, fingers merged |
 | I1 | the lock bench at tt, 1.62 V and 0 C (`signoff sim` on a copy of bench/crossings.toml with that corner), its lock runs in gear at 40 ps as the bench then stood: code 10 (409.65 MHz), all three inputs locked, 158 s | working copy of 8ce387d | extracted, fingers merged |
 | I2 | the same in gear at 10 ps: code 10 (410.21 MHz), 2.40 GHz unlocked (output 406.46 MHz), 585 s beside I3 to I5 | working copy of 8ce387d | extracted, fingers merged |
 | I3 | the same in trap at 40 ps: code 10 (410.06 MHz), 2.40 GHz unlocked (405.70 MHz), 144 s | working copy of 8ce387d | extracted, fingers merged |
@@ -223,17 +225,22 @@ bracketed with it before that commit.
 | X2 | `signoff sim bench/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` for buffer, converter and startup together and for bias_startup, the runs of `make crossings` | efc7f2d, before the grouped bank | extracted |
 
 CI repeats every row of the specification on the final design at each
-landing. Run F12, .ci/run on a clean clone of 1447d2a with an empty HOME,
-exited 0 in 44.7 minutes on 8 cores, beside other runs of this design that
-kept the machine loaded, with SIGNOFF PASS for the core and SIGNOFF OPEN for
-the prescaler, whose only failing row, code_step, stands in signoff/pending.
-The rows took 32.9 minutes and the three planted faults 11.5. On its planted
-buffer fault the prescaler's lower edge lies between 2.25505 and 2.25840 GHz
-and its upper between 2.58837 and 2.59625 GHz, so model_edges reads 1.5%
-against the model's unchanged edges and the fault is caught. The time of a
-whole run depends on the machine's load and day: F10, of the design before
-the follower reference, took 24.9 minutes, and F9, of the design before
-the replica gate bias, took 65 minutes on a slower one. Every row that is not
+landing. Run F16, .ci/run on a clean clone of be54b62 with an empty HOME,
+exited 0 in 38.2 minutes on 8 cores with no other run on the machine, with
+SIGNOFF PASS for the core and SIGNOFF OPEN for the prescaler, whose only
+failing row, code_step, stands in signoff/pending. Its model_edges and
+lock_range read as M10's and its other rows as F12's. The prescaler's rows took 21.7
+minutes and its three planted faults 16.4. On its planted buffer fault the
+prescaler's lower edge lies between 2.25866 and 2.26203 GHz and its upper
+between 2.60510 and 2.60905 GHz, so model_edges reads 1.05% against the
+model's unchanged edges and the fault is caught. CI aims at 30 minutes, and
+the model bench's 20 ps step, in its own run and in the fault's, takes it
+over (pending list, ci-time); F12, with the model bench at 40 ps, took 44.7
+minutes beside other runs, and F15, of the same circuits, 20.0 minutes
+alone. The time of a whole run also depends on the machine's load
+and day: F10, of the design before the follower reference, took 24.9
+minutes, and F9, of the design before the replica gate bias, took 65
+minutes on a slower one. Every row that is not
 met stands in signoff/pending with its reason.
 
 ## Running it
