@@ -217,7 +217,7 @@ and the run that covers it. The runs are named in section 2.
      - I1 to I6, X11, X13
    * - X3
      - The model's fit and model_edges' brackets both ran gear at 40 ps;
-       with brackets at a settled step model_edges read 0.525%.
+       settled brackets read 0.525%.
      - blocks model_edges
      - Fit and brackets in trap at 20 ps, which trap at 10 ps keeps.
      - M9, I9, I10, M10
