@@ -467,9 +467,10 @@ then give phi0 and the delay of the path to CLK_OUT (design notes,
 sections 33 and 35). A near probe that still locks is moved 1% of the
 input further out, at most three times, because at this design the beats
 of the far probes read the range narrow. Every run of the model bench
-integrates with trap at a 20 ps step, half the lock bench's, and trap at
-10 ps gives the verdicts of 20 ps at the ends of the prescaler's brackets
-(runs I9 and I10). The fitted ranges of run M10 are given below, at the
+integrates with trap at a 20 ps step, half the lock bench's. Trap at 10 ps
+gives the verdicts of 20 ps at the four ends of run M9's brackets and three
+of M10's (runs I9 and I10), and the whole bench at 10 ps reads the same
+model_edges (run M11). The fitted ranges of run M10 are given below, at the
 trimmed code 10 (406.96 MHz).
 
 .. list-table::

@@ -220,7 +220,7 @@ and the run that covers it. The runs are named in section 2.
        settled brackets read 0.525%.
      - blocks model_edges
      - Fit and brackets in trap at 20 ps, which trap at 10 ps keeps.
-     - M9, I9, I10, M10
+     - M9, I9, I10, M10, M11
 
 2 Recorded runs
 ===============

@@ -77,8 +77,10 @@ the input against 40 ps (run I7), where trap at 10 ps gave the verdicts of
 20 ps (run I8), so a verdict that close to an edge is not settled at 40 ps.
 The lock bench at 20 ps gave the verdicts of 40 ps at the four corners, the
 nine crossings of lock_crossings and the two passives crossings (run X16).
-The model bench fits and brackets with trap at 20 ps, and trap at 10 ps
-gives the verdicts of 20 ps at the ends of its brackets (runs I9 and I10).
+The model bench fits and brackets with trap at 20 ps. Trap at 10 ps gives
+the verdicts of 20 ps at the four ends of run M9's brackets and three of
+M10's (runs I9 and I10), and the whole bench at 10 ps reads the same
+model_edges (run M11).
 
 The lock bench prints more than the rows hold. From runs Z3 and Z4, on the
 extracted core, with the TEST-high run at each corner that CI does not make
