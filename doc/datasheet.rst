@@ -470,8 +470,9 @@ of the far probes read the range narrow. Every run of the model bench
 integrates with trap at a 20 ps step, half the lock bench's. Trap at 10 ps
 gives the verdicts of 20 ps at the four ends of run M9's brackets and three
 of M10's (runs I9 and I10), and the whole bench at 10 ps reads the same
-model_edges (run M11). The fitted ranges of run M10 are given below, at the
-trimmed code 10 (406.96 MHz).
+model_edges (run M11). The fit and the brackets both run on the extracted
+core, with the buffer and the bias from their schematics. The fitted ranges
+of run M10 are given below, at the trimmed code 10 (406.96 MHz).
 
 .. list-table::
    :header-rows: 1
